@@ -31,10 +31,4 @@ XMsrcr srcr vbp vdd vdd sg13_hv_pmos w=40u l=4u ng=4
 * W/L 100 keeps vdsat at 0.15 V to 0.20 V
 XMpcl mirror vcp srcl vdd sg13_hv_pmos w=100u l=1u ng=4
 XMpcr out vcp srcr vdd sg13_hv_pmos w=100u l=1u ng=4
-
-* wire loads, estimates for a compact layout
-Xwfl foldl vss cparasitic c=20f
-Xwfr foldr vss cparasitic c=20f
-Xwmir mirror vss cparasitic c=30f
-Xwtail tail vss cparasitic c=20f
 .ends grovix_ota
