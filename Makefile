@@ -1,29 +1,60 @@
 CONFIG := signoff/grovix.toml
-BENCHES := ota_ac follower offset settle idd leak scan wake sat small_step
+CONFIGS := signoff/grovix_core.toml signoff/grovix_schematic.toml signoff/grovix.toml
+BENCHES := ota_ac follower offset settle idd leak scan wake sat small_step overdrive
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+GDS := build/gds/grovix_core.gds
 
-.PHONY: tt corner pytest signoff test clean
+.PHONY: tt corner layout pytest signoff test clean
 
 # every bench at the typical corner, then the results table
-tt:
+tt: layout
 	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/tt
 	@cat build/tt/spec/table.md
 
 # one bench at one corner: make corner BENCH=ota_ac CORNER=ss_cold
-corner:
+corner: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+layout: $(GDS)
+
+$(GDS): layout/grovix_core.py
+	$(PYTHON) layout/grovix_core.py $@
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Every configuration runs even after one fails, so one CI run shows them all.
+signoff: layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@failed=0; for config in $(CONFIGS); do signoff run $$config || failed=1; done; exit $$failed
 
 # the CI check
 test: pytest signoff
 
 clean:
 	rm -rf build
+
+# Runs outside CI, on their own configuration. Each keeps two simulations at a
+# time and renders its doc tables even when a row is missed, then exits with
+# the status of the simulations.
+EXTRA := bench/extra.toml
+CROSSINGS := ff_cold_3v6,ff_hot_3v0,sf_cold_3v0,sf_hot_3v0,fs_cold_3v0,fs_hot_3v0,ss_hot_3v6,tt_wcs,tt_bcs
+CROSSING_BENCHES := ota_ac sat follower leak overdrive scan wake
+
+.PHONY: crossings mismatch listing
+
+crossings:
+	signoff sim $(EXTRA) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings; \
+	status=$$?; $(PYTHON) doc/crossings_tables.py crossings build/crossings && exit $$status
+
+mismatch:
+	signoff sim $(EXTRA) offset --corner ss_cold,ff_hot --samples 30 --schematic -j 2 --out build/mismatch/offset; \
+	first=$$?; \
+	signoff sim $(EXTRA) sat --corner ss_hot --samples 30 --schematic -j 2 --out build/mismatch/sat; \
+	second=$$?; $(PYTHON) doc/crossings_tables.py mismatch build/mismatch && exit $$(( first | second ))
+
+listing:
+	signoff sim $(EXTRA) listing --corner ff_hot --schematic --out build/listing
+	@cat build/listing/spec/listing/ff_hot/listing.md

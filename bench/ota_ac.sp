@@ -1,4 +1,5 @@
 Grovix ota_ac: follower loop gain through the channel's own source network
+* The folding nodes are probed by their extracted names, labelled in the layout.
 .include spice/grovix_mux8.spice
 .include spice/grovix_core.spice
 
@@ -68,16 +69,16 @@ Iptopi 0 outtopi dc 0 ac 1
 
 .control
 op
-let fl = v(xlowv.xcore.xota.foldl)*1000
-let fr = v(xlowv.xcore.xota.foldr)*1000
+let fl = v(xlowv.xcore.xota_foldl)*1000
+let fr = v(xlowv.xcore.xota_foldr)*1000
 echo "fold_left_in050_mv = $&fl"
 echo "fold_right_in050_mv = $&fr"
-let fl = v(xmidv.xcore.xota.foldl)*1000
-let fr = v(xmidv.xcore.xota.foldr)*1000
+let fl = v(xmidv.xcore.xota_foldl)*1000
+let fr = v(xmidv.xcore.xota_foldr)*1000
 echo "fold_left_in100_mv = $&fl"
 echo "fold_right_in100_mv = $&fr"
-let fl = v(xtopv.xcore.xota.foldl)*1000
-let fr = v(xtopv.xcore.xota.foldr)*1000
+let fl = v(xtopv.xcore.xota_foldl)*1000
+let fr = v(xtopv.xcore.xota_foldr)*1000
 echo "fold_left_intop_mv = $&fl"
 echo "fold_right_intop_mv = $&fr"
 

@@ -11,8 +11,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.raw import RawError, read_plot
-from measure.saturation import (SWITCH_NETS, MarginError, NetlistError, least_margin,
-                                read_subcircuit, signal_devices, vector_name)
+from measure.saturation import (SWITCH_NETS, MarginError, NetlistError, instance_nets, least_margin,
+                                match_flat, parse_subcircuit, read_subcircuit, signal_devices,
+                                vector_name)
 
 LEVELS = ("spice/grovix_mux8.spice", "spice/grovix_core.spice", "spice/grovix.spice")
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
@@ -118,11 +119,45 @@ def measure(folder, vdd, path, devices):
     return worst, source[worst.index], vds[worst.device][worst.index], vdss[worst.device][worst.index]
 
 
+def judged_devices(root, netlist, options, switch_nets):
+    """The signal-path devices and the instance path that reaches them.
+
+    An extracted cell is flat and renumbered, so there the devices are found by their
+    terminal nets, taken from the subcircuit's own schematic.
+    """
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {netlist}: {error.strerror}") from None
+
+    path = options.path.lower()
+    if re.search(rf"^\s*\.subckt\s+{re.escape(options.subckt)}\s", text, re.IGNORECASE | re.MULTILINE):
+        devices = signal_devices(parse_subcircuit(text, options.subckt).devices, switch_nets)
+    else:
+        parent, instance = path.rsplit(".", 1)
+        schematic = read_subcircuit(root / "spice" / f"{options.subckt}.spice", options.subckt)
+        cell = root / "spice" / f"{options.cell}.spice"
+        try:
+            pins = instance_nets(cell.read_text(), options.cell, instance)
+        except OSError as error:
+            raise BenchError(f"cannot read {cell}: {error.strerror}") from None
+        flat = parse_subcircuit(text, options.cell)
+        reference = signal_devices(schematic.devices, switch_nets)
+        devices = signal_devices(match_flat(reference, flat.devices, schematic.ports, pins, f"{instance}_"),
+                                 switch_nets)
+        path = parent
+    if not devices:
+        raise BenchError(f"{options.subckt} has no signal-path MOS devices")
+    return devices, path
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 bench/sat.py",
                                      description="Least vds minus vdsat of the OTA's signal-path devices.")
     parser.add_argument("--subckt", default="grovix_ota", help="subcircuit whose devices are judged")
     parser.add_argument("--path", default="xdut.xcore.xota", help="its instance path in the bench")
+    parser.add_argument("--cell", default="grovix_core",
+                        help="the drawn cell that holds the subcircuit, flat once extracted")
     parser.add_argument("--switch-nets", default=",".join(SWITCH_NETS),
                         help="comma-separated gate nets of power-down switches, which are left out")
     options = parser.parse_args(arguments)
@@ -135,17 +170,14 @@ def main(arguments=None):
         vdd = float(setting("SIGNOFF_VDD"))
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
 
-        ota = read_subcircuit(netlist, options.subckt)
         switch_nets = [net.strip() for net in options.switch_nets.split(",") if net.strip()]
-        devices = signal_devices(ota.devices, switch_nets)
-        if not devices:
-            raise BenchError(f"{options.subckt} has no signal-path MOS devices")
+        devices, path = judged_devices(root, netlist, options, switch_nets)
 
         folder.mkdir(parents=True, exist_ok=True)
         write_spiceinit(folder)
-        write_deck(folder, header, netlist, root, vdd, options.path.lower(), devices)
+        write_deck(folder, header, netlist, root, vdd, path, devices)
         simulate(folder)
-        worst, source, drain, saturation = measure(folder, vdd, options.path.lower(), devices)
+        worst, source, drain, saturation = measure(folder, vdd, path, devices)
     except (BenchError, NetlistError, RawError, MarginError, ValueError) as error:
         print(f"sat: {error}", file=sys.stderr)
         return 1

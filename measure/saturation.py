@@ -137,6 +137,51 @@ def signal_devices(devices, switch_nets=SWITCH_NETS):
     return [device for device in devices if not is_dummy(device) and not is_switch(device, switch_nets)]
 
 
+def instance_nets(text, parent, instance):
+    """Nets on the pins of one subcircuit instance inside a parent subcircuit."""
+    depth, inside = 0, False
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+            inside = depth == 1 and len(words) > 1 and words[1].lower() == parent.lower()
+        elif keyword == ".ends":
+            depth -= 1
+            inside = False
+        elif inside and keyword == instance.lower():
+            return [word for word in words[1:-1] if "=" not in word]
+    raise NetlistError(f"{parent} has no instance {instance}")
+
+
+def _key(device, nets):
+    return (device.model, nets(device.gate), nets(device.bulk),
+            frozenset((nets(device.drain), nets(device.source))))
+
+
+def match_flat(reference, flat, ports, pins, prefix):
+    """Devices of a flat netlist that stand for the reference devices, found by their terminal nets.
+
+    A reference net that is a port becomes the net on its pin, and an inner net gets
+    the instance prefix, as the extraction names it (x1/n becomes x1_n). Every
+    reference device must be found at least once, because a missing one would
+    leave its margin unjudged.
+    """
+    if len(ports) != len(pins):
+        raise NetlistError(f"{len(ports)} ports against {len(pins)} pins")
+    outer = {port.lower(): pin.lower() for port, pin in zip(ports, pins)}
+
+    def reference_net(net):
+        return outer.get(net.lower(), f"{prefix}{net}".lower())
+
+    wanted = {_key(device, reference_net): device.name for device in reference}
+    found = [device for device in flat if _key(device, str.lower) in wanted]
+    missing = set(wanted.values()) - {wanted[_key(device, str.lower)] for device in found}
+    if missing:
+        raise NetlistError(f"no device in the flat netlist stands for {', '.join(sorted(missing))}")
+    return found
+
+
 def vector_name(path, device, quantity):
     """ngspice name of an operating-point value, e.g. @n.xdut.xm1.nsg13_hv_nmos[vds]."""
     return f"@n.{path}.{device.name}.{device.inner}[{quantity}]".lower()

@@ -3,8 +3,8 @@ import pytest
 
 from conftest import CASES, run_ngspice
 from measure.raw import read_plot
-from measure.saturation import (MarginError, NetlistError, least_margin, parse_subcircuit, read_subcircuit,
-                                signal_devices, vector_name)
+from measure.saturation import (MarginError, NetlistError, instance_nets, least_margin, match_flat,
+                                parse_subcircuit, read_subcircuit, signal_devices, vector_name)
 
 
 def test_toy_ota_devices():
@@ -46,6 +46,52 @@ def test_netlist_errors():
         parse_subcircuit(".subckt a x\nXM1 x x 0 sg13_hv_nmos w=1u\n.ends\n", "a")
     with pytest.raises(NetlistError, match="continues nothing"):
         parse_subcircuit("+ l=1u\n.subckt a x\n.ends\n", "a")
+
+
+PINS = ["inp", "inn", "out", "vbt", "vbp", "vcp", "vcn", "vdd", "vss"]
+
+
+def test_flat_devices_found_by_their_nets():
+    ota = read_subcircuit(CASES / "toy_ota.spice", "grovix_ota")
+    flat = read_subcircuit(CASES / "toy_core_flat.spice", "grovix_core")
+
+    found = match_flat(signal_devices(ota.devices), flat.devices, ota.ports, PINS, "xota_")
+
+    # fingers in either orientation; the bias diode, the dummy and the switch stay out
+    assert [device.name for device in found] == ["X0", "X1", "X2", "X3", "X4", "X5", "X6", "X7"]
+
+
+def test_flat_device_missing():
+    ota = read_subcircuit(CASES / "toy_ota.spice", "grovix_ota")
+    flat = read_subcircuit(CASES / "toy_core_flat.spice", "grovix_core")
+    without_x5 = [device for device in flat.devices if device.name != "X5"]
+
+    with pytest.raises(NetlistError, match="stands for XM4"):
+        match_flat(signal_devices(ota.devices), without_x5, ota.ports, PINS, "xota_")
+    with pytest.raises(NetlistError, match="9 ports against 8 pins"):
+        match_flat(signal_devices(ota.devices), flat.devices, ota.ports, PINS[:-1], "xota_")
+
+
+def test_pins_swapped_on_the_instance():
+    ota = read_subcircuit(CASES / "toy_ota.spice", "grovix_ota")
+    flat = read_subcircuit(CASES / "toy_core_flat.spice", "grovix_core")
+    swapped = ["inn", "inp"] + PINS[2:]
+
+    # with inp and inn exchanged the pair's fingers no longer match
+    with pytest.raises(NetlistError, match="XM2, XM3"):
+        match_flat(signal_devices(ota.devices), flat.devices, ota.ports, swapped, "xota_")
+
+
+def test_instance_nets():
+    text = """.subckt grovix_core inp inn out vdd vss
+Xbias ibias vbp vss vdd grovix_bias
+Xota inp inn out vbt vbp
++ vcp vcn vdd vss grovix_ota
+.ends
+"""
+    assert instance_nets(text, "grovix_core", "xota") == PINS
+    with pytest.raises(NetlistError, match="no instance xmux"):
+        instance_nets(text, "grovix_core", "xmux")
 
 
 def test_nested_subcircuit_stays_out():

@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+"""Largest substrate-tie distance (LU.b) and least space margin beside a wide line, from a GDS."""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ACTIV = (1, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+
+# layer, (width above which a line is wide, run above which the space applies, space), um
+WIDE_RULES = (
+    ("Metal1", (8, 0), ((0.3, 1.0, 0.22), (10.0, 10.0, 0.6))),
+    ("Metal2", (10, 0), ((0.39, 1.0, 0.24), (10.0, 10.0, 0.6))),
+    ("Metal3", (30, 0), ((0.39, 1.0, 0.24), (10.0, 10.0, 0.6))),
+    ("Metal4", (50, 0), ((0.39, 1.0, 0.24), (10.0, 10.0, 0.6))),
+    ("Metal5", (67, 0), ((0.39, 1.0, 0.24), (10.0, 10.0, 0.6))),
+    ("TopMetal2", (134, 0), ((5.0, 50.0, 5.0),)),
+)
+
+# Neighbours are searched up to this far beyond the space. A layout whose wide
+# lines have none that close prints this value, which is then a lower bound.
+SEARCH_BEYOND = 2.0
+
+RESOLUTION = 0.01
+CIRCLE_POINTS = 256
+
+
+class LayoutError(Exception):
+    """The layout cannot give a trustworthy figure."""
+
+
+def load(path, top_name):
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise LayoutError(f"cannot read {path}: {error}") from None
+
+    if top_name:
+        if not layout.has_cell(top_name):
+            raise LayoutError(f"{path} has no cell {top_name}")
+        return layout, layout.cell(top_name)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LayoutError(f"{path} has {len(tops)} top cells, so name the one to measure")
+    return layout, tops[0]
+
+
+def flat_region(layout, top, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index)).merged()
+
+
+def circle(radius):
+    # Vertices lie on the circle, so the polygon sits inside it and a grown
+    # tie never reaches farther than the true distance.
+    return db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * index / CIRCLE_POINTS)),
+                                round(radius * math.sin(2 * math.pi * index / CIRCLE_POINTS)))
+                       for index in range(CIRCLE_POINTS)])
+
+
+def tie_distance(layout, top):
+    """Largest distance from any point of N+ outside an n-well to its nearest substrate tie, um.
+
+    The channel under a gate is kept in the N+ area, because Activ runs
+    unbroken under GatPoly and the kit's own N+ layer keeps it too.
+    """
+    activ = flat_region(layout, top, ACTIV)
+    psd = flat_region(layout, top, PSD)
+    nwell = flat_region(layout, top, NWELL)
+    nplus = activ - psd - nwell
+    ties = (activ & psd) - nwell
+    if nplus.is_empty():
+        raise LayoutError("there is no N+ area outside an n-well")
+    if ties.is_empty():
+        raise LayoutError("there is no substrate tie")
+
+    def covered(distance):
+        return (nplus - ties.minkowski_sum(circle(distance))).is_empty()
+
+    # Bisection in steps of RESOLUTION, rounded up. The 256-gon falls short of
+    # its circle by under 1e-4 of the distance, 2 nm at 20 um.
+    step = round(RESOLUTION / layout.dbu)
+    box = (nplus + ties).bbox()
+    reach = math.hypot(box.width(), box.height()) / math.cos(math.pi / CIRCLE_POINTS)
+    low, high = 0, math.ceil(reach / step) + 1
+    if not covered(high * step):
+        raise LayoutError("the N+ area is not covered even across the whole layout")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if covered(middle * step):
+            high = middle
+        else:
+            low = middle
+    return high * step * layout.dbu
+
+
+def wide_spacing(layout, top):
+    """Least space minus rule beside a wide line, with the place it was found."""
+    dbu = layout.dbu
+    least = None
+    pieces = 0
+    for name, layer, rules in WIDE_RULES:
+        metal = flat_region(layout, top, layer)
+        if metal.is_empty():
+            continue
+
+        for order, (width, run, space) in enumerate(rules):
+            # Opening by half the width keeps the parts wider than it, and a
+            # line of exactly that width vanishes.
+            half = round(width / dbu / 2)
+            wide = metal.sized(-half).sized(half) & metal
+            if order == 0:
+                pieces += wide.count()
+            if wide.is_empty():
+                continue
+
+            search = round((space + SEARCH_BEYOND) / dbu)
+            pairs = metal.separation_check(wide, search, False, db.Region.Projection)
+            for pair in pairs.each():
+                # the edges come clipped to the stretch where they face each other
+                overlap = min(pair.first.length(), pair.second.length()) * dbu
+                if overlap <= run:
+                    continue
+                margin = pair.distance() * dbu - space
+                if least is None or margin < least[0]:
+                    least = (margin, name, pair.bbox().center())
+
+    if pieces == 0:
+        raise LayoutError("there is no wide line to judge")
+    if least is None:
+        return SEARCH_BEYOND, pieces, None
+    margin, name, center = least
+    return margin, pieces, f"{name} near ({center.x * dbu:.3f}, {center.y * dbu:.3f}) um"
+
+
+def same_cell(layout, top, netlist):
+    """The netlist extracted from this layout defines the top cell, with a label on every port."""
+    try:
+        text = open(netlist).read()
+    except OSError as error:
+        raise LayoutError(f"cannot read {netlist}: {error.strerror}") from None
+    found = re.search(rf"^\s*\.subckt\s+{re.escape(top.name)}\b([^\n]*)", text, re.IGNORECASE | re.MULTILINE)
+    if not found:
+        raise LayoutError(f"{netlist} does not define {top.name}, so the GDS is not the simulated cell")
+
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            labels.add(shape.text_string.lower())
+    ports = [word.lower() for word in found.group(1).split() if "=" not in word]
+    missing = [port for port in ports if port not in labels]
+    if missing:
+        raise LayoutError(f"ports of {top.name} without a label in the GDS: {', '.join(missing)}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds")
+    parser.add_argument("top", nargs="?", default=None)
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="netlist of the same cell (default $SIGNOFF_NETLIST), checked against the GDS")
+    arguments = parser.parse_args()
+
+    try:
+        layout, top = load(arguments.gds, arguments.top)
+        if arguments.netlist:
+            same_cell(layout, top, arguments.netlist)
+        distance = tie_distance(layout, top)
+        margin, pieces, place = wide_spacing(layout, top)
+    except LayoutError as error:
+        print(f"layout_rules: {error}", file=sys.stderr)
+        return 1
+
+    if place is None:
+        print(f"layout_rules: no wide line has a neighbour within {SEARCH_BEYOND} um of its space, "
+              "so the margin is a lower bound", file=sys.stderr)
+    else:
+        print(f"layout_rules: least wide-line margin on {place}", file=sys.stderr)
+    print(f"lu_b_um = {distance:.2f}")
+    print(f"wide_space_margin_um = {margin:.3f}")
+    print(f"wide_lines = {pieces}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
