@@ -41,7 +41,7 @@ clean:
 # the status of the simulations.
 EXTRA := bench/extra.toml
 CROSSINGS := ff_cold_3v6,ff_hot_3v0,sf_cold_3v0,sf_hot_3v0,fs_cold_3v0,fs_hot_3v0,ss_hot_3v6,tt_wcs,tt_bcs
-CROSSING_BENCHES := ota_ac sat follower leak overdrive scan wake
+CROSSING_BENCHES := ota_ac sat follower settle leak overdrive scan wake
 
 .PHONY: crossings mismatch listing
 

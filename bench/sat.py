@@ -75,10 +75,15 @@ def write_deck(folder, header, netlist, root, vdd, path, devices):
     start, stop, _ = sweep_points(vdd)
     lines = [f"* Grovix OTA saturation margin, inputs {start:g} V to {stop:.4g} V",
              f'.include "{header}"', f'.include "{netlist}"']
+    # A level that the netlist already holds, such as the extracted grovix_core, stays
+    # out, because ngspice keeps the first of two definitions and only warns.
+    held = netlist.read_text()
     for level in LEVELS:
         file = root / level
         if not file.is_file():
             raise BenchError(f"{file} is missing")
+        if re.search(rf"^\s*\.subckt\s+{re.escape(file.stem)}\s", held, re.IGNORECASE | re.MULTILINE):
+            continue
         lines.append(f'.include "{file}"')
     lines += ["", *network(), "", ".control", "save v(src)"]
     for device in devices:

@@ -13,27 +13,22 @@ from measure.settling import SettlingError, crossing_time, settling_time
 BAND = 1e-3
 OFF_WINDOW = 500e-9
 
-# limits
-MAX_FINAL_ERROR_MV = 10.0
-MAX_IDD_OFF_UA = 1.0
-MAX_OUT_OFF_MV = 50.0
-
 # The enable edge is taken to begin where en has made 10 % of its swing.
 # The 50 % point would put the gate-charge spike of the edge into the off
 # window.
 EN_START_SHARE = 0.1
 
 
-def settle(folder, raw_name, source_name, figures, problems):
+def settle(folder, raw_name, source_name, figures, notes):
     plot = read_plot(folder / raw_name, "time")
     time, source, out = _vectors(plot, "time", source_name, "v(out)")
 
-    _final_error(source, out, figures, problems)
+    figures["final_err_mv"] = _final_error(source, out)
     reference = crossing_time(time, source, (source[0] + source[-1]) / 2, "rise")
-    return _settling(time, out, reference, problems)
+    _settling(time, out, reference, figures, notes)
 
 
-def wake(folder, raw_name, source_name, supply, figures, problems):
+def wake(folder, raw_name, source_name, supply, figures, notes):
     plot = read_plot(folder / raw_name, "time")
     time, enable, source, out, current = _vectors(plot, "time", "v(en)", source_name, "v(out)", supply)
 
@@ -43,22 +38,16 @@ def wake(folder, raw_name, source_name, supply, figures, problems):
         raise SettlingError(f"en rises {start * 1e9:.6g} ns into the record, "
                             f"less than the {OFF_WINDOW * 1e9:.0f} ns off window")
 
-    # drawn current while off
+    # current drawn while off
     drawn = -_mean(time, current, start - OFF_WINDOW, start)
     figures["idd_off_ua"] = abs(drawn) * 1e6
-    if figures["idd_off_ua"] > MAX_IDD_OFF_UA:
-        problems.append(f"supply current while off is {figures['idd_off_ua']:.6g} uA, "
-                        f"above {MAX_IDD_OFF_UA:g} uA")
 
     # undriven output while off
     off_times = np.append(time[time < start], start)
     figures["out_off_mv"] = np.max(np.abs(np.interp(off_times, time, out))) * 1e3
-    if figures["out_off_mv"] > MAX_OUT_OFF_MV:
-        problems.append(f"output reaches {figures['out_off_mv']:.6g} mV while off, "
-                        f"above {MAX_OUT_OFF_MV:g} mV")
 
-    _final_error(source, out, figures, problems)
-    return _settling(time, out, reference, problems)
+    figures["final_err_mv"] = _final_error(source, out)
+    _settling(time, out, reference, figures, notes)
 
 
 def _vectors(plot, *names):
@@ -68,19 +57,17 @@ def _vectors(plot, *names):
     return vectors
 
 
-def _final_error(source, out, figures, problems):
-    figures["final_err_mv"] = abs(out[-1] - source[-1]) * 1e3
-    if figures["final_err_mv"] > MAX_FINAL_ERROR_MV:
-        problems.append(f"output ends {figures['final_err_mv']:.6g} mV away from the source, "
-                        f"above {MAX_FINAL_ERROR_MV:g} mV, so it does not follow")
+def _final_error(source, out):
+    return abs(out[-1] - source[-1]) * 1e3
 
 
-def _settling(time, out, reference, problems):
+def _settling(time, out, reference, figures, notes):
+    # An output that never steps or never settles has no settling time, so
+    # t_ns is left out and its row fails as unmeasured.
     try:
-        return settling_time(time, out, BAND, reference) * 1e9
+        figures["t_ns"] = settling_time(time, out, BAND, reference) * 1e9
     except SettlingError as error:
-        problems.append(f"settling: {error}")
-        return None
+        notes.append(f"no settling time: {error}")
 
 
 def _mean(time, values, begin, end):
@@ -108,27 +95,21 @@ def main(arguments=None):
         return 1
     folder = Path(folder)
 
-    figures, problems = {}, []
-    settled = None
+    figures, notes = {}, []
     try:
         if options.bench == "settle":
-            settled = settle(folder, options.raw, options.source, figures, problems)
+            settle(folder, options.raw, options.source, figures, notes)
         else:
-            settled = wake(folder, options.raw, options.source, options.supply, figures, problems)
+            wake(folder, options.raw, options.source, options.supply, figures, notes)
     except (RawError, SettlingError) as error:
         print(f"step {options.bench}: {error}", file=sys.stderr)
         return 1
 
-    # A missed check leaves its figure to fail the row and withholds t_ns,
-    # which would mean nothing. Only a record that can't be read fails the run.
+    # The rows judge every figure. Only a record that can't be read fails the run.
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if problems or settled is None:
-        for problem in problems:
-            print(f"step {options.bench}: {problem}", file=sys.stderr)
-        print(f"step {options.bench}: t_ns withheld", file=sys.stderr)
-        return 0
-    print(f"t_ns = {settled:.6g}")
+    for note in notes:
+        print(f"step {options.bench}: {note}", file=sys.stderr)
     return 0
 
 

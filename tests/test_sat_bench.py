@@ -91,3 +91,20 @@ def test_refuses_without_printing_a_margin(tmp_path, change):
     assert done.returncode != 0
     assert done.stdout == ""
     assert done.stderr.startswith("sat: ")
+
+
+def test_extracted_core_found_by_nets(tmp_path):
+    root, settings = project(tmp_path)
+    (root / "spice" / "grovix_ota.spice").write_text((CASES / "toy_ota.spice").read_text())
+    (root / "spice" / "grovix_core.spice").write_text(
+        ".subckt grovix_core inp inn out ibias en vdd vss\n"
+        "Xota inp inn out vbt vbp vcp vcn vdd vss grovix_ota\n.ends\n")
+    settings["SIGNOFF_NETLIST"] = str(CASES / "toy_core_flat.spice")
+
+    run(root, settings)
+
+    # the extracted core replaces the level file, and its fingers are judged by their flat names
+    deck = (tmp_path / "run" / "sat.sp").read_text()
+    assert "grovix_core.spice" not in deck
+    saved = sorted(set(re.findall(r"@n\.xdut\.xcore\.(x\d+)\.nsg13_hv_[np]mos\[vds\]", deck)))
+    assert saved == ["x0", "x1", "x2", "x3", "x4", "x5", "x6", "x7"]

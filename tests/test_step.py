@@ -80,19 +80,30 @@ def test_settle_stuck_output(tmp_path, monkeypatch, capsys):
     code, figures, error = run(["settle"], tmp_path, monkeypatch, capsys)
 
     assert code == 0
-    assert "t_ns" not in figures
-    assert figures["final_err_mv"] == pytest.approx(1550)
-    assert "does not follow" in error
+    assert figures == {"final_err_mv": pytest.approx(1550)}
+    assert "no step was seen" in error
 
 
-def test_settle_gain_error_withholds_time(tmp_path, monkeypatch, capsys):
+def test_settle_gain_error_keeps_time(tmp_path, monkeypatch, capsys):
+    # out settles to 0.98 of the step, 20 mV short, and enters the 1 mV band
+    # tau ln(980) after it starts
     write_raw(tmp_path / "settle.raw", settle_waves(out_gain=0.98))
 
     code, figures, _ = run(["settle"], tmp_path, monkeypatch, capsys)
 
     assert code == 0
-    assert "t_ns" not in figures
     assert figures["final_err_mv"] == pytest.approx(20, rel=1e-3)
+    assert figures["t_ns"] == pytest.approx(50 + 100 * math.log(980), rel=1e-3)
+
+
+def test_settle_overshoot_is_not_a_gain(tmp_path, monkeypatch, capsys):
+    write_raw(tmp_path / "settle.raw", settle_waves(out_gain=1.02))
+
+    code, figures, _ = run(["settle"], tmp_path, monkeypatch, capsys)
+
+    assert code == 0
+    assert figures["final_err_mv"] == pytest.approx(20, rel=1e-3)
+    assert figures["t_ns"] == pytest.approx(50 + 100 * math.log(1020), rel=1e-3)
 
 
 def test_settle_never_settles(tmp_path, monkeypatch, capsys):
@@ -104,8 +115,22 @@ def test_settle_never_settles(tmp_path, monkeypatch, capsys):
     code, figures, error = run(["settle"], tmp_path, monkeypatch, capsys)
 
     assert code == 0
-    assert "t_ns" not in figures
+    assert set(figures) == {"final_err_mv"}
     assert "last 10 %" in error
+
+
+def test_settle_falling_source_fails(tmp_path, monkeypatch, capsys):
+    # A falling step has no rising 50 % point, so the reference must not be
+    # taken from the wrong edge.
+    waves = settle_waves()
+    waves["v(src)"] = 2.1 - waves["v(src)"]
+    waves["v(out)"] = 2.1 - waves["v(out)"]
+    write_raw(tmp_path / "settle.raw", waves)
+
+    code, figures, error = run(["settle"], tmp_path, monkeypatch, capsys)
+
+    assert code == 1 and not figures
+    assert "rise edge" in error
 
 
 def test_settle_failures_without_figures(tmp_path, monkeypatch, capsys):
@@ -137,16 +162,31 @@ def test_wake_good(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("waves, figure, value", [
     (dict(idd_off=2e-6), "idd_off_ua", 2.0),
     (dict(idd_off=-2e-6), "idd_off_ua", 2.0),
+    (dict(idd_off=1.05e-6), "idd_off_ua", 1.05),
     (dict(out_off=0.3), "out_off_mv", 300),
+    (dict(out_off=-0.055), "out_off_mv", 55),
 ])
-def test_wake_off_checks(tmp_path, monkeypatch, capsys, waves, figure, value):
+def test_wake_off_figures_leave_time(tmp_path, monkeypatch, capsys, waves, figure, value):
     write_raw(tmp_path / "wake.raw", wake_waves(**waves))
 
     code, figures, _ = run(["wake"], tmp_path, monkeypatch, capsys)
 
     assert code == 0
-    assert "t_ns" not in figures
     assert figures[figure] == pytest.approx(value, rel=1e-6)
+    assert figures["t_ns"] == pytest.approx(SETTLED_NS, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.02, -0.045), (-0.045, 0.02)])
+def test_wake_off_output_largest_either_order(tmp_path, monkeypatch, capsys, first, second):
+    waves = wake_waves()
+    time = waves["time"]
+    waves["v(out)"] = np.where(time < 0.3e-6, first, np.where(time < 0.6e-6, second, waves["v(out)"]))
+    write_raw(tmp_path / "wake.raw", waves)
+
+    code, figures, _ = run(["wake"], tmp_path, monkeypatch, capsys)
+
+    assert code == 0
+    assert figures["out_off_mv"] == pytest.approx(45, rel=1e-6)
 
 
 def test_wake_stuck_output(tmp_path, monkeypatch, capsys):
@@ -154,11 +194,13 @@ def test_wake_stuck_output(tmp_path, monkeypatch, capsys):
     waves["v(out)"] = np.zeros_like(waves["time"])
     write_raw(tmp_path / "wake.raw", waves)
 
-    code, figures, _ = run(["wake"], tmp_path, monkeypatch, capsys)
+    code, figures, error = run(["wake"], tmp_path, monkeypatch, capsys)
 
     assert code == 0
     assert "t_ns" not in figures
     assert figures["final_err_mv"] == pytest.approx(1000)
+    assert figures["out_off_mv"] == 0
+    assert "no step was seen" in error
 
 
 def test_wake_mean_is_time_weighted(tmp_path, monkeypatch, capsys):
@@ -199,27 +241,22 @@ def test_command_line(tmp_path):
     assert [FIGURE.fullmatch(line)[1] for line in done.stdout.splitlines()] == ["final_err_mv", "t_ns"]
 
 
-@pytest.mark.parametrize("waves, passes", [
-    (dict(idd_off=0.95e-6), True), (dict(idd_off=1.05e-6), False),
-    (dict(out_off=0.045), True), (dict(out_off=-0.055), False),
-])
-def test_wake_limits(tmp_path, monkeypatch, capsys, waves, passes):
-    write_raw(tmp_path / "wake.raw", wake_waves(**waves))
+@pytest.mark.parametrize("damage", ["truncated", "garbled header", "no points"])
+def test_unreadable_record_fails(tmp_path, monkeypatch, capsys, damage):
+    path = tmp_path / "wake.raw"
+    write_raw(path, wake_waves())
+    data = path.read_bytes()
+    if damage == "truncated":
+        path.write_bytes(data[:len(data) // 2])
+    elif damage == "garbled header":
+        path.write_bytes(data.replace(b"No. Points:", b"No Points", 1))
+    else:
+        path.write_bytes(data[:data.index(b"Binary:\n") + 8])
 
-    code, figures, _ = run(["wake"], tmp_path, monkeypatch, capsys)
+    code, figures, error = run(["wake"], tmp_path, monkeypatch, capsys)
 
-    assert code == 0
-    assert ("t_ns" in figures) == passes
-
-
-@pytest.mark.parametrize("gain, passes", [(0.991, True), (0.989, False)])
-def test_settle_final_error_limit(tmp_path, monkeypatch, capsys, gain, passes):
-    write_raw(tmp_path / "settle.raw", settle_waves(out_gain=gain))
-
-    code, figures, _ = run(["settle"], tmp_path, monkeypatch, capsys)
-
-    assert code == 0
-    assert ("t_ns" in figures) == passes
+    assert code == 1 and not figures
+    assert error.startswith("step wake: ")
 
 
 def test_other_vector_names(tmp_path, monkeypatch, capsys):
