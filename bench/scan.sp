@@ -23,32 +23,36 @@ Vsel7 sel7 0 pwl(0 0 7u 0 7.002u {vdd})
 Ven en 0 {vdd}
 
 .control
-tran 1n 8u 0 2n
+tran 1n 8u 0 1n
+compose pads values 0.550000 0.692857 0.835714 0.978571 1.121429 1.264286 1.407143 1.550000
+
+* channels within 10 mV of their pad at the end of their slot
 let ok = 0
-meas tran out0 find v(out) at=0.995u
-let err0 = abs(out0 - 0.550000)
-let ok = ok + (err0 lt 0.01)
-meas tran out1 find v(out) at=1.995u
-let err1 = abs(out1 - 0.692857)
-let ok = ok + (err1 lt 0.01)
-meas tran out2 find v(out) at=2.995u
-let err2 = abs(out2 - 0.835714)
-let ok = ok + (err2 lt 0.01)
-meas tran out3 find v(out) at=3.995u
-let err3 = abs(out3 - 0.978571)
-let ok = ok + (err3 lt 0.01)
-meas tran out4 find v(out) at=4.995u
-let err4 = abs(out4 - 1.121429)
-let ok = ok + (err4 lt 0.01)
-meas tran out5 find v(out) at=5.995u
-let err5 = abs(out5 - 1.264286)
-let ok = ok + (err5 lt 0.01)
-meas tran out6 find v(out) at=6.995u
-let err6 = abs(out6 - 1.407143)
-let ok = ok + (err6 lt 0.01)
-meas tran out7 find v(out) at=7.995u
-let err7 = abs(out7 - 1.550000)
-let ok = ok + (err7 lt 0.01)
+let channel = 0
+while channel < 8
+  let slot_end = (channel + 0.995)*1e-6
+  unlet out_end
+  meas tran out_end find v(out) at=$&slot_end
+  let ok = ok + (abs(out_end - pads[channel]) lt 0.01)
+  let channel = channel + 1
+end
 echo "channels_ok = $&ok"
+
+* dip at each channel change
+* Charge from the opening switches and from the new channel's middle node, held at 0 V
+* until the edge, can pull out below the old channel's value for a few ns.
+let dip = 0
+let channel = 1
+while channel < 8
+  let edge = channel*1e-6
+  let window = edge + 100e-9
+  unlet out_edge out_low
+  meas tran out_edge find v(out) at=$&edge
+  meas tran out_low min v(out) from=$&edge to=$&window
+  let dip = max(dip, out_edge - out_low)
+  let channel = channel + 1
+end
+let dip_mv = dip*1000
+echo "dip_mv = $&dip_mv"
 .endc
 .end

@@ -26,3 +26,11 @@ Bench faults
 - The scan bench counted no channel at first, although every output was within 0.2 mV of its pad. In ngspice's control language ``<`` redirects input, so the comparison never ran. The bench uses ``lt``.
 - The leak bench failed with "no assignment found" because a vector made after one operating point is not visible after the next one, which opens a new plot. Values that must survive are kept in ``set`` variables.
 - The wake post script first exited with an error whenever one of its checks missed. signoff then voided the run, so the planted enable fault showed as a crash and not as a caught failure. The script now prints every figure it measured and withholds only the start-up time, and it exits with an error only when the record can't be read.
+
+Drawing and extracting grovix_core
+----------------------------------
+
+- lvs refused the first schematic of grovix_core because it still held the cparasitic wire loads, which are ideal elements with nothing drawn for them. The drawn cell now gets its wire capacitance from extraction, so grovix_core and grovix_ota lost those loads.
+- ota_ac printed no folding-node voltage on the extracted core, and every row of the bench went unmeasured ('RHS v(xlowv.xcore.xota.foldl) invalid'). The extraction is flat, and the nets keep the schematic's names with the instance joined by an underscore. The bench probes ``xcore.xota_foldl`` and ``xcore.xota_foldr``, which are labelled on Metal2 in the top cell.
+- bench/sat.py looked for a subcircuit grovix_ota, which the flat extraction no longer has. It now takes the signal-path devices from the schematic of grovix_ota and finds every extracted finger by its terminal nets, through the pins of the xota instance in grovix_core. It also included spice/grovix_core.spice after the extracted cell. ngspice kept the first definition and only warned, so the margin was right by luck. Levels that the netlist already defines are now left out.
+- The layout rules bench was first refused by signoff, which voids a command bench that never reads $SIGNOFF_NETLIST. The bench now also checks that the netlist defines the measured top cell and that every port of it has a label in the GDS.
