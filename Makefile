@@ -5,12 +5,17 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 GDS := build/gds/grovix_core.gds
 
-.PHONY: tt corner layout pytest signoff test clean
+.PHONY: tt corner schematic layout pytest signoff test clean
 
 # every bench at the typical corner, then the results table
 tt: layout
 	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/tt
 	@cat build/tt/spec/table.md
+
+# every bench at every corner of its row, with the schematic core in place of the drawn one
+schematic: layout
+	signoff sim $(CONFIG) $(BENCHES) --schematic -j $(JOBS) --out build/schematic
+	@cat build/schematic/spec/table.md
 
 # one bench at one corner: make corner BENCH=ota_ac CORNER=ss_cold
 corner: layout
@@ -36,23 +41,24 @@ test: pytest signoff
 clean:
 	rm -rf build
 
-# Runs outside CI, on their own configuration. Each keeps two simulations at a
+# Runs outside CI, on their own configuration. Each keeps EXTRA_JOBS simulations at a
 # time and renders its doc tables even when a row is missed, then exits with
 # the status of the simulations.
 EXTRA := bench/extra.toml
+EXTRA_JOBS ?= 2
 CROSSINGS := ff_cold_3v6,ff_hot_3v0,sf_cold_3v0,sf_hot_3v0,fs_cold_3v0,fs_hot_3v0,ss_hot_3v6,tt_wcs,tt_bcs
 CROSSING_BENCHES := ota_ac sat follower settle leak overdrive scan wake
 
 .PHONY: crossings mismatch listing
 
-crossings:
-	signoff sim $(EXTRA) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings; \
+crossings: layout
+	signoff sim $(EXTRA) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(EXTRA_JOBS) --out build/crossings; \
 	status=$$?; $(PYTHON) doc/crossings_tables.py crossings build/crossings && exit $$status
 
 mismatch:
-	signoff sim $(EXTRA) offset --corner ss_cold,ff_hot --samples 30 --schematic -j 2 --out build/mismatch/offset; \
+	signoff sim $(EXTRA) offset --corner ss_cold,ff_hot --samples 30 --schematic -j $(EXTRA_JOBS) --out build/mismatch/offset; \
 	first=$$?; \
-	signoff sim $(EXTRA) sat --corner ss_hot --samples 30 --schematic -j 2 --out build/mismatch/sat; \
+	signoff sim $(EXTRA) sat --corner ss_hot --samples 30 --schematic -j $(EXTRA_JOBS) --out build/mismatch/sat; \
 	second=$$?; $(PYTHON) doc/crossings_tables.py mismatch build/mismatch && exit $$(( first | second ))
 
 listing:

@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.raw import RawError, read_plot
 from measure.saturation import MODELS, NetlistError, logical_lines
-from sat import ERRORS, LEVELS, BenchError, setting, write_spiceinit
+from sat import LEVELS, BenchError, run_deck, setting, write_spiceinit
 
 # thick-oxide rating of sg13_hv_nmos and sg13_hv_pmos
 RATING = 3.3
@@ -199,22 +198,7 @@ def write_deck(folder, header, netlist, root, levels, case, vdd, nets):
 
 
 def simulate(folder, case):
-    log = folder / f"{case.name}.log"
-    (folder / f"{case.name}.raw").unlink(missing_ok=True)
-    try:
-        with log.open("w") as stream:
-            done = subprocess.run(["ngspice", "-b", f"{case.name}.sp"], cwd=folder, stdout=stream,
-                                  stderr=subprocess.STDOUT, timeout=MINUTES * 60)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran longer than {MINUTES} minutes on {case.name}") from None
-    text = log.read_text(errors="replace")
-    if found := ERRORS.search(text):
-        line = text[found.start():].split("\n", 1)[0].strip()
-        raise BenchError(f"ngspice reported {line!r}, see {log}")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}, see {log}")
+    run_deck(folder, case.name, MINUTES)
 
 
 def largest(folder, case, transistors):

@@ -1,12 +1,12 @@
 Grovix ota_ac: follower loop gain through the channel's own source network
-* The folding nodes are probed by their extracted names, labelled in the layout.
 .include spice/grovix_mux8.spice
 .include spice/grovix_core.spice
 
 * One channel with its follower loop cut at inn. Two copies run side by side at each
 * input, one with voltage and one with current injection (Tian), so a single ac run
-* gives the loop gain with the loading of both sides of the cut.
-.subckt follower_cut src inn out vdd
+* gives the loop gain with the loading of both sides of the cut. The cores sit at the
+* top level, where their inner nets can be probed on the extracted cell too.
+.subckt channel_front src mux ibias en vdd
 Rsrc src in0 1k
 Cpad0 in0 0 1p
 Xprot0 in0 p0 vdd 0 grovix_prot
@@ -39,9 +39,7 @@ Xmux p0 p1 p2 p3 p4 p5 p6 p7 mux vdd 0 0 0 0 0 0 0 vdd 0 grovix_mux8
 Ven en 0 {vdd}
 Vibsup ibsup 0 {vdd}
 Iib ibsup ibias 10u
-Xcore mux inn out ibias en vdd 0 grovix_core
-Cload out 0 5p
-.ends follower_cut
+.ends channel_front
 
 Vsup vdd 0 {vdd}
 Vlow slow 0 0.5
@@ -49,17 +47,29 @@ Vmid smid 0 1.0
 Vtop stop 0 {vdd-1.4}
 
 * voltage injection
-Xlowv slow innlowv outlowv vdd follower_cut
-Xmidv smid innmidv outmidv vdd follower_cut
-Xtopv stop inntopv outtopv vdd follower_cut
+Xlowv slow muxlowv iblowv enlowv vdd channel_front
+Xmidv smid muxmidv ibmidv enmidv vdd channel_front
+Xtopv stop muxtopv ibtopv entopv vdd channel_front
+Xcorelowv muxlowv innlowv outlowv iblowv enlowv vdd 0 grovix_core
+Xcoremidv muxmidv innmidv outmidv ibmidv enmidv vdd 0 grovix_core
+Xcoretopv muxtopv inntopv outtopv ibtopv entopv vdd 0 grovix_core
+Cloadlowv outlowv 0 5p
+Cloadmidv outmidv 0 5p
+Cloadtopv outtopv 0 5p
 Vplowv innlowv outlowv dc 0 ac 1
 Vpmidv innmidv outmidv dc 0 ac 1
 Vptopv inntopv outtopv dc 0 ac 1
 
 * current injection
-Xlowi slow innlowi outlowi vdd follower_cut
-Xmidi smid innmidi outmidi vdd follower_cut
-Xtopi stop inntopi outtopi vdd follower_cut
+Xlowi slow muxlowi iblowi enlowi vdd channel_front
+Xmidi smid muxmidi ibmidi enmidi vdd channel_front
+Xtopi stop muxtopi ibtopi entopi vdd channel_front
+Xcorelowi muxlowi innlowi outlowi iblowi enlowi vdd 0 grovix_core
+Xcoremidi muxmidi innmidi outmidi ibmidi enmidi vdd 0 grovix_core
+Xcoretopi muxtopi inntopi outtopi ibtopi entopi vdd 0 grovix_core
+Cloadlowi outlowi 0 5p
+Cloadmidi outmidi 0 5p
+Cloadtopi outtopi 0 5p
 Vplowi innlowi outlowi dc 0
 Vpmidi innmidi outmidi dc 0
 Vptopi inntopi outtopi dc 0
@@ -69,16 +79,16 @@ Iptopi 0 outtopi dc 0 ac 1
 
 .control
 op
-let fl = v(xlowv.xcore.xota_foldl)*1000
-let fr = v(xlowv.xcore.xota_foldr)*1000
+let fl = v(xcorelowv.xota.foldl)*1000
+let fr = v(xcorelowv.xota.foldr)*1000
 echo "fold_left_in050_mv = $&fl"
 echo "fold_right_in050_mv = $&fr"
-let fl = v(xmidv.xcore.xota_foldl)*1000
-let fr = v(xmidv.xcore.xota_foldr)*1000
+let fl = v(xcoremidv.xota.foldl)*1000
+let fr = v(xcoremidv.xota.foldr)*1000
 echo "fold_left_in100_mv = $&fl"
 echo "fold_right_in100_mv = $&fr"
-let fl = v(xtopv.xcore.xota_foldl)*1000
-let fr = v(xtopv.xcore.xota_foldr)*1000
+let fl = v(xcoretopv.xota.foldl)*1000
+let fr = v(xcoretopv.xota.foldr)*1000
 echo "fold_left_intop_mv = $&fl"
 echo "fold_right_intop_mv = $&fr"
 

@@ -92,17 +92,18 @@ def write_deck(folder, header, netlist, root, vdd, path, devices):
     (folder / "sat.sp").write_text("\n".join(lines) + "\n")
 
 
-def simulate(folder):
-    log = folder / "sat.log"
-    (folder / "sat.raw").unlink(missing_ok=True)
+def run_deck(folder, name, minutes=MINUTES):
+    """Run folder/NAME.sp in ngspice and refuse a run that reported an error."""
+    log = folder / f"{name}.log"
+    (folder / f"{name}.raw").unlink(missing_ok=True)
     try:
         with log.open("w") as stream:
-            done = subprocess.run(["ngspice", "-b", "sat.sp"], cwd=folder, stdout=stream,
-                                  stderr=subprocess.STDOUT, timeout=MINUTES * 60)
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
+                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
     except FileNotFoundError:
         raise BenchError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran longer than {MINUTES} minutes") from None
+        raise BenchError(f"ngspice ran longer than {minutes} minutes on {name}") from None
     text = log.read_text(errors="replace")
     if found := ERRORS.search(text):
         line = text[found.start():].split("\n", 1)[0].strip()
@@ -181,7 +182,7 @@ def main(arguments=None):
         folder.mkdir(parents=True, exist_ok=True)
         write_spiceinit(folder)
         write_deck(folder, header, netlist, root, vdd, path, devices)
-        simulate(folder)
+        run_deck(folder, "sat")
         worst, source, drain, saturation = measure(folder, vdd, path, devices)
     except (BenchError, NetlistError, RawError, MarginError, ValueError) as error:
         print(f"sat: {error}", file=sys.stderr)

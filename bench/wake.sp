@@ -10,6 +10,12 @@ Vsrc src0 0 1.0
 Ven en 0 pwl(0 0 2u 0 2.002u {vdd})
 .ic v(out)=0
 
+* With en low most OTA nodes hang between off devices. At fs, 3.0 V, -40 C the
+* operating point then found no solution, and the transient op that ngspice fell
+* back to ignored .ic. A 1 TOhm shunt on every node lets it converge, and adds
+* about 4 nA to the off current (tt).
+.option rshunt=1e12
+
 .control
 set filetype=binary
 tran 0.1n 6u 0 1n

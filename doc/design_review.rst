@@ -3,7 +3,7 @@ Design review
 
 Before any design work, the plan of Grovix went through a design review that had only the requirements and the plan to go on. Each finding is a concrete case worked through the plan, and only faults that could be shown were kept. A second reading of the plan added R8. The table keeps each fault, what was changed, and the test or run that covers it now.
 
-Unless a row says otherwise, its figures come from one run of ``signoff run signoff/grovix.toml`` on the schematic netlists at the corners tt, ss_cold, ss_hot and ff_hot.
+Unless a row says otherwise, the figures of this first table come from the run of ``signoff run signoff/grovix.toml`` on the first cut (schematic netlists, single transmission-gate switches), at the corners tt, ss_cold, ss_hot and ff_hot. The later tables name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -48,9 +48,84 @@ Unless a row says otherwise, its figures come from one run of ``signoff run sign
      - At VDD = 3.6 V the rail-driven gates see 3.6 V, above the kit's 3.3 V rating, which holds only for L of 0.6 um (NMOS) and 0.5 um (PMOS) or more.
      - minor
      - Every rail-driven device (switches, inverters, power-down devices) has at least those lengths. The datasheet will state that 3.6 V is above the rating.
-     - Not run yet. The listing of the largest gate voltage of every device at ff_hot comes with the datasheet and is on the open list.
+     - ``make listing`` lists every device's largest gate-source, gate-drain and drain-source voltage at ff_hot (see M2 and V3 below). Every rail-driven gate sees 3.6 V there. The datasheet statement is on the open list.
    * - R8
      - The start-up row passes a channel that ignores en, since its output is already settled when en rises, and also one that never starts, since an output stuck at 0 V never leaves its band. No bench looked at the disabled state.
      - serious
-     - wake holds en low for 2 us first. Its post script measures the vdd current and the output while en is low and the final output against the 1.0 V source, and withholds the start-up time when any of them is out of bounds. Three rows of the project's own bound them at 1 uA, 50 mV and 10 mV.
+     - wake holds en low for 2 us first. Its post script measures the vdd current and the output while en is low and the final output against the 1.0 V source. Three rows of the project's own bound them at 1 uA, 50 mV and 10 mV, and an output that never steps has no start-up time, so its row fails.
      - The planted fault ``tests/faults/enable_ignored.patch``, which puts the power-down gates on their off rails, is caught by the off-current row at 244 uA (ff_hot). The stuck output is a pytest case of the post script.
+
+Review of the first cut
+-----------------------
+
+The first cut, with every row met on the schematic at the four corners, was read and simulated in a copy of the project by a reviewer who had no part in it. The repairs below changed the mux switch, the benches and the layout flow. Figures marked CI come from the run of the three configurations named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - Channel 0 selected at 1.0 V and off pad 1 driven through its 1 kOhm to -0.5 V. The secondary clamps hold p1 only at about -0.47 V, where the off NMOS switch conducts out of the mux node, and out moves by 8.1 mV at tt and 25 mV at ff_hot. Above VDD the off PMOS switch does the same.
+     - serious
+     - Each channel is a T switch. The middle node between two transmission gates is shunted to vss while the channel is off, so the injected current flows into the shunt.
+     - The overdrive bench and its own row, at most 0.4 mV at every corner (CI).
+   * - S2
+     - Once grovix_core is drawn, its extracted netlist is flat and renumbered, so the saturation bench could not find grovix_ota, and ota_ac probed folding nodes that only a label keeps.
+     - serious
+     - bench/sat.py finds every extracted finger of the OTA's signal path by its terminal nets. The folding nodes are labelled in the layout's top cell as xota_foldl and xota_foldr.
+     - sat and ota_ac at every corner on the extracted core (CI). The saturation row is also judged on the schematic core in ``signoff/grovix_schematic.toml``.
+   * - M1
+     - Two selects high at once for 200 ns short two pads through about 3.6 kOhm.
+     - minor
+     - The selects are static. The datasheet will state that they must never overlap, with this figure.
+     - A datasheet note, on the open list with the datasheet.
+   * - M2
+     - With en low, vcp is pulled to vdd while out can sit at 0 V, so XMpcr sees 3.6 V from gate to drain at VDD 3.6 V.
+     - minor
+     - The voltage listing covers every device's largest gate-source, gate-drain and drain-source voltage in both en states.
+     - ``make listing`` at ff_hot, outside CI. With en low and out at 0 V, xmpcr sees 3.60 V from gate to drain.
+   * - M3
+     - With en low the output follows input moves through the input pair's gate capacitance and then droops by 1 mV to 2 mV per us.
+     - minor
+     - The datasheet will state the disabled output as undriven, with these figures.
+     - A datasheet note, on the open list with the datasheet.
+
+Review of the changed plan
+--------------------------
+
+The plan for the T switch, the overdrive row, the layout and the schematic configuration was reviewed in the same way before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - Calling the overdrive figure the output's error, as the offset and wake benches use the word, would fail a channel with 0.5 mV of ordinary offset and a perfect T switch at every corner.
+     - serious
+     - The overdrive bench prints the shift of out, with pad 1 at -0.5 V and at VDD+0.5 V, each against out with pad 1 at 1.0 V, in one deck. The row holds the larger magnitude. out minus source is printed beside it with no row.
+     - overdrive at every corner (CI).
+   * - V2
+     - With plain inverters the switches start to conduct before the shunt opens on a select edge, so the pad and the mux node briefly discharge into vss, and the middle node starts a channel change at 0 V.
+     - minor
+     - The shunt gate is a NOR of sel and both NMOS switch gates, and the switch enable a NOR of the inverted select and the shunt gate, so the shunt opens before either switch closes and closes only after both have opened. The pad side closes before the mux side, so the middle node charges from the pad.
+     - scan prints the largest dip of out at a channel change, dip_mv (CI, no row).
+   * - V3
+     - At VDD+0.5 V on an off pad, the pad-side devices of the T switch hold about 4.07 V, above the kit's 3.3 V rating.
+     - minor
+     - The voltage listing includes both overdrive operating points, and the datasheet will state pad overdrive as an absolute-maximum condition.
+     - ``make listing`` at ff_hot: 4.08 V on xprot1.xclampn and xch1.xpadn, 4.07 V on xprot1.xclampp and xch1.xpadp.
+   * - V4
+     - Once the channel's configuration takes grovix_core from its layout, the schematic core is no longer simulated in CI, while the specification holds saturation on both and offset on the schematic.
+     - minor
+     - ``signoff/grovix_schematic.toml`` lists grovix_core without its layout and judges saturation at every corner and offset under mismatch.
+     - ``signoff run signoff/grovix_schematic.toml`` in CI.

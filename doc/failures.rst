@@ -27,10 +27,35 @@ Bench faults
 - The leak bench failed with "no assignment found" because a vector made after one operating point is not visible after the next one, which opens a new plot. Values that must survive are kept in ``set`` variables.
 - The wake post script first exited with an error whenever one of its checks missed. signoff then voided the run, so the planted enable fault showed as a crash and not as a caught failure. The script now prints every figure it measured and withholds only the start-up time, and it exits with an error only when the record can't be read.
 
+Overdrive of an off pad
+-----------------------
+
+The first cut used one transmission gate a channel. With channel 0 at 1.0 V and off pad 1 driven through its 1 kOhm past a rail, the secondary clamps held p1 only at about -0.47 V (ff_hot), where the off NMOS switch conducted out of the mux node. The output moved as follows (overdrive bench on the first cut, larger of the two rails):
+
+======== ========== ============================
+corner   shift      pad current at -0.5 V
+======== ========== ============================
+tt       8.36 mV    -8.3 uA
+ss_cold  1.51 mV    -0.75 uA
+ss_hot   10.47 mV   -9.7 uA
+ff_hot   25.01 mV   -23.8 uA
+======== ========== ============================
+
+Each channel is now a T switch whose middle node is shunted to vss while the channel is off (2/0.6 um NMOS, which holds that node within about 17 mV of vss at ff_hot). The shift fell below 1 uV at every corner. Getting the T switch right took four more steps:
+
+- With plain inverters driving the shunt and the switches, the shunt gate rose 0.04 ns before the NMOS switch gate had fallen on a deselect (tt), so pad and mux node briefly discharged into vss. The shunt gate is now a NOR of sel and both NMOS switch gates, and the switch enable a NOR of the inverted select and the shunt gate.
+- A weak pull-up on the switch enable left the mux node floating for about 3 ns between two channels, and out dipped by 20 mV (tt). The enable got a low switching point, and the pad side now closes before the mux side, so the middle node charges from the pad.
+- With 10 um NMOS switches, two of them in series reached 2.24 kOhm at ss_hot with a 1.6 V input, over the 2 kOhm budget. They are 14 um wide now, 1.70 kOhm at ss_hot.
+- With the shunt gate's PMOS stack at L of 2 um, the operating point needed source stepping at tt and ff_hot in every bench. At 1.5 um every run converged directly. L of 0.5 um failed at ss_hot. We found no structural cause and treat it as solver sensitivity.
+
+The dip of out at a channel change remains, 9 mV to 12 mV for about 1 ns in the scan bench, mostly charge from the opening channel's NMOS onto the mux node. It has no row and will be stated in the datasheet.
+
+A wake run at the crossing fs_cold_3v0 once found no operating point with en low, with an earlier T switch whose enable PMOS were 1/2 um. With the present sizes it starts and settles there.
+
 Drawing and extracting grovix_core
 ----------------------------------
 
 - lvs refused the first schematic of grovix_core because it still held the cparasitic wire loads, which are ideal elements with nothing drawn for them. The drawn cell now gets its wire capacitance from extraction, so grovix_core and grovix_ota lost those loads.
-- ota_ac printed no folding-node voltage on the extracted core, and every row of the bench went unmeasured ('RHS v(xlowv.xcore.xota.foldl) invalid'). The extraction is flat, and the nets keep the schematic's names with the instance joined by an underscore. The bench probes ``xcore.xota_foldl`` and ``xcore.xota_foldr``, which are labelled on Metal2 in the top cell.
+- ota_ac printed no folding-node voltage on the extracted core, and every row of the bench went unmeasured (RHS v(xlowv.xcore.xota.foldl) invalid). The core sat inside a subcircuit of the bench, where signoff does not rename the probes of a flat extraction. The cores are now top-level instances of the deck, so v(xcorelowv.xota.foldl) reaches the folding node on the schematic and on the extraction alike. The folding nodes are also labelled on Metal2 in the top cell, so the probes hold under a layout fault.
 - bench/sat.py looked for a subcircuit grovix_ota, which the flat extraction no longer has. It now takes the signal-path devices from the schematic of grovix_ota and finds every extracted finger by its terminal nets, through the pins of the xota instance in grovix_core. It also included spice/grovix_core.spice after the extracted cell. ngspice kept the first definition and only warned, so the margin was right by luck. Levels that the netlist already defines are now left out.
 - The layout rules bench was first refused by signoff, which voids a command bench that never reads $SIGNOFF_NETLIST. The bench now also checks that the netlist defines the measured top cell and that every port of it has a label in the GDS.
