@@ -1,7 +1,7 @@
 Crossings and mismatch
 ======================
 
-CI judges every row of Grovix at four locked corners: tt, ss_cold, ss_hot and ff_hot. The specification's ranges of process, supply and temperature also allow combinations that none of them covers, such as fast transistors at the low supply or a fast PMOS against a slow NMOS. Before the corners count as closed, we ran each block's shortest benches once at these crossings, and ran the benches that depend on matching with 30 mismatch samples at the corners where they are tightest.
+CI judges every row of Grovix at the four locked corners tt, ss_cold, ss_hot and ff_hot, and at the crossing fs_cold_3v0 that is described below. The specification's ranges of process, supply and temperature also allow combinations that none of them covers, such as fast transistors at the low supply or a fast PMOS against a slow NMOS. Before the corners count as closed, we ran each block's shortest benches once at these crossings, and ran the benches that depend on matching with 30 mismatch samples at the corners where they are tightest.
 
 None of these runs is part of CI. They use their own configuration, ``bench/extra.toml``, which includes ``signoff/grovix.toml`` with its benches, locked corners and rows, and adds the crossing corners, the voltage listing bench and one row of its own. The figures are judged by the same rows as in CI, and no limit is changed.
 
@@ -35,7 +35,7 @@ Note that the leakage row sets its own temperature of 85 C. At a cold crossing t
 
 No block stopped working at a crossing, and every row was met. Every scan found all eight channels, and every wake run started and settled. As at the locked corners, the phase margin is least at the cold crossings, and the gain and unity-gain frequency are least at the hot ones. The passives hardly matter, since tt_wcs and tt_bcs differ by less than 0.2 degrees of phase margin.
 
-An earlier run of the same crossings, with an earlier sizing of the T switch's select logic, failed at fs_cold_3v0. The wake bench found no operating point with en low there, and ngspice stopped with "timestep too small". The wake bench is the one to watch at that crossing when the switch changes again.
+Two earlier runs of the same crossings failed at fs_cold_3v0, both in the wake bench with en low. With an earlier sizing of the T switch's select logic, ngspice found no operating point there and stopped with "timestep too small". With the final switch, the operating point failed again, ngspice fell back to a transient operating point that ignored the bench's ``.ic v(out)=0``, and out started at 55.5 mV, which missed the wake_undriven row (at most 50 mV). Most OTA nodes hang between off devices when en is low, and at -40 C their leakage is too small for the solver. The wake bench now puts 1 TOhm from every node to ground, which lets the operating point converge and adds about 4 nA to the off current at tt. The crossing fs_cold_3v0 is kept as a corner of ``signoff/grovix.toml``, so CI judges every row there, and the table above comes from the run after this repair.
 
 Mismatch
 --------
@@ -63,4 +63,4 @@ The tables above are generated from the runs by ``doc/crossings_tables.py``, whi
     signoff sim bench/extra.toml sat --corner ss_hot --samples 30 --schematic -j 2 --out build/mismatch/sat
     python3 doc/crossings_tables.py mismatch build/mismatch
 
-The crossings take about 10 minutes and the mismatch runs about 2 minutes on two cores.
+The crossings took about 17 minutes on two cores, beside other runs, and the mismatch runs about 4 minutes.

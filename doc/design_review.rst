@@ -73,12 +73,12 @@ The first cut, with every row met on the schematic at the four corners, was read
      - Channel 0 selected at 1.0 V and off pad 1 driven through its 1 kOhm to -0.5 V. The secondary clamps hold p1 only at about -0.47 V, where the off NMOS switch conducts out of the mux node, and out moves by 8.1 mV at tt and 25 mV at ff_hot. Above VDD the off PMOS switch does the same.
      - serious
      - Each channel is a T switch. The middle node between two transmission gates is shunted to vss while the channel is off, so the injected current flows into the shunt.
-     - The overdrive bench and its own row, at most 0.4 mV at every corner (CI).
+     - The overdrive bench and its own row, at most 0.4 mV at every corner (CI). The shift is 0.00044 mV at worst (ss_hot), against 8.4 mV (tt) and 25 mV (ff_hot) for the first cut.
    * - S2
      - Once grovix_core is drawn, its extracted netlist is flat and renumbered, so the saturation bench could not find grovix_ota, and ota_ac probed folding nodes that only a label keeps.
      - serious
      - bench/sat.py finds every extracted finger of the OTA's signal path by its terminal nets. The folding nodes are labelled in the layout's top cell as xota_foldl and xota_foldr.
-     - sat and ota_ac at every corner on the extracted core (CI). The saturation row is also judged on the schematic core in ``signoff/grovix_schematic.toml``.
+     - sat and ota_ac at every corner on the extracted core (CI): least margin 68.4 mV (fs_cold_3v0), folding nodes printed at each input. The saturation row is also judged on the schematic core in ``signoff/grovix_schematic.toml``, and the layout fault is caught by lvs.
    * - M1
      - Two selects high at once for 200 ns short two pads through about 3.6 kOhm.
      - minor
@@ -113,12 +113,12 @@ The plan for the T switch, the overdrive row, the layout and the schematic confi
      - Calling the overdrive figure the output's error, as the offset and wake benches use the word, would fail a channel with 0.5 mV of ordinary offset and a perfect T switch at every corner.
      - serious
      - The overdrive bench prints the shift of out, with pad 1 at -0.5 V and at VDD+0.5 V, each against out with pad 1 at 1.0 V, in one deck. The row holds the larger magnitude. out minus source is printed beside it with no row.
-     - overdrive at every corner (CI).
+     - overdrive at every corner (CI), which prints out minus source beside the shift (-0.08 mV at worst) with no row.
    * - V2
      - With plain inverters the switches start to conduct before the shunt opens on a select edge, so the pad and the mux node briefly discharge into vss, and the middle node starts a channel change at 0 V.
      - minor
      - The shunt gate is a NOR of sel and both NMOS switch gates, and the switch enable a NOR of the inverted select and the shunt gate, so the shunt opens before either switch closes and closes only after both have opened. The pad side closes before the mux side, so the middle node charges from the pad.
-     - scan prints the largest dip of out at a channel change, dip_mv (CI, no row).
+     - scan prints the largest dip of out at a channel change, dip_mv (CI, no row): 8.9 mV to 12.2 mV, about 1 ns long. It is charge from the opening channel onto the mux node, and the datasheet will state it.
    * - V3
      - At VDD+0.5 V on an off pad, the pad-side devices of the T switch hold about 4.07 V, above the kit's 3.3 V rating.
      - minor

@@ -1,6 +1,8 @@
 # Grovix
 
-Grovix is an eight-channel analog input multiplexer with a unity-gain buffer, placed in front of a microcontroller's on-chip ADC. It is built on IHP SG13G2 with the thick-oxide sg13_hv devices only, for VDD from 3.0 V to 3.6 V and -40 C to 85 C. Each pad passes a secondary protection stage, an 8:1 transmission-gate multiplexer picks one channel, and a PMOS-input folded-cascode OTA in unity feedback drives the 5 pF sampling capacitor of the ADC.
+Grovix is an eight-channel analog input multiplexer with a unity-gain buffer, placed in front of a microcontroller's on-chip ADC. It is built on IHP SG13G2 with the thick-oxide sg13_hv devices only, for VDD from 3.0 V to 3.6 V and -40 C to 85 C. Each pad passes a secondary protection stage, an 8:1 multiplexer of T switches picks one channel, and a PMOS-input folded-cascode OTA in unity feedback drives the 5 pF sampling capacitor of the ADC. The OTA and its bias generator form grovix_core, which is drawn with the kit's PCells and judged on its extracted netlist.
+
+Each channel's T switch is two transmission gates in series whose middle node is shunted to vss while the channel is off. A pad driven past a rail then pushes its current into the shunt and not into the mux node, so the selected channel stays put. The select logic opens the shunt before either gate closes and closes it only after both have opened.
 
 The OTA's NMOS sink is the point of the design. A classic cascode sink needs Vth plus two overdrives and drops into triode near the bottom of the range. We bias the NMOS cascodes from a long, narrow diode of about one fifth the W/L of the bottom devices at equal current density, so the sink needs two overdrives and a margin, and a saturation row holds that margin at every corner.
 
@@ -30,34 +32,54 @@ With en low, the ibias current still flows, through a power-down switch to vss.
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/grovix.toml` on the schematic netlists (no layout is drawn yet), with the corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C) and ff_hot (ff, 3.6 V, 85 C). The verdict of that run was SIGNOFF OPEN: every row below is met, and the model row is open because the model is not built.
+The extracted column comes from one run of `signoff run signoff/grovix.toml`, in which grovix_core is its extracted layout (capacitance only) and the protection and mux are schematics. The schematic column comes from one run of `make schematic`, which simulates the same benches with the schematic core. Both runs cover the corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C) and the crossing fs_cold_3v0 (fs, 3.0 V, -40 C). The verdict of the extracted run was SIGNOFF OPEN: every row below is met, and the model row is open because the model is not built. Where gives the corner of the extracted worst case.
 
-| figure | specification | worst, schematic | where |
-|---|---|---|---|
-| open-loop gain, worst of inputs 0.5 V, 1.0 V, VDD-1.4 V | 62 dB or more | 67.7 dB | ss_hot, 0.5 V |
-| unity-gain frequency into 5 pF | 8 MHz or more | 14.2 MHz | ss_hot |
-| phase margin | 60 deg or more | 65.3 deg | ss_cold |
-| follower gain error, 100 mV windows | 0.2 % or less | 0.033 % | ss_hot |
-| offset, mean plus and minus 3 sigma, 30 samples | within 7 mV | -2.62 mV (mean -0.32 mV, sigma 0.77 mV) | tt |
-| settling of a 1 V step to 1 mV | 400 ns or less (300 ns stretch) | 156 ns | ss_hot |
-| supply current | 600 uA or less | 242 uA | tt |
-| off-channel pad leakage at 85 C (stretch) | 100 pA or less | 43.1 pA | ff_hot |
-| saturation margin of the OTA's signal path | 0 mV or more | 70.3 mV | tt, bottom NMOS at 0.5 V |
-| channels passed by the scan | 8 | 8 | every corner |
-| start-up from en | 2000 ns or less | 353 ns | ff_hot |
-| supply current with en low | 1 uA or less | 0.011 uA | tt |
-| output with en low | 50 mV or less | 0.42 mV | ff_hot |
-| Verilog-A model against transistors | 15 % or less | not built | |
+| figure | specification | worst, schematic core | worst, extracted core | where |
+|---|---|---|---|---|
+| open-loop gain, worst of inputs 0.5 V, 1.0 V, VDD-1.4 V | 62 dB or more | 67.7 dB | 67.7 dB | ss_hot, 0.5 V |
+| unity-gain frequency into 5 pF | 8 MHz or more | 14.3 MHz | 14.3 MHz | ss_hot |
+| phase margin | 60 deg or more | 64.7 deg | 64.1 deg | ss_cold |
+| follower gain error, 100 mV windows | 0.2 % or less | 0.033 % | 0.033 % | ss_hot |
+| offset, mean plus and minus 3 sigma, 30 samples | within 7 mV | -2.50 mV to 2.07 mV | -2.72 mV to 2.65 mV | tt |
+| settling of a 1 V step to 1 mV | 400 ns or less (300 ns stretch) | 155 ns | 161 ns | ss_hot |
+| supply current | 600 uA or less | 242 uA | 242 uA | tt |
+| off-channel pad leakage at 85 C (stretch) | 100 pA or less | 33.5 pA | 33.5 pA | ff_hot |
+| saturation margin of the OTA's signal path | 0 mV or more | 68.4 mV | 68.4 mV | fs_cold_3v0 |
+| channels passed by the scan | 8 | 8 | 8 | every corner |
+| start-up from en | 2000 ns or less | 347 ns | 329 ns | ff_hot |
+| supply current with en low | 1 uA or less | 0.009 uA | 0.015 uA | tt |
+| output with en low | 50 mV or less | 0.42 mV | 0.33 mV | ff_hot |
+| output after the wake step | 10 mV or less | 0.077 mV | 0.077 mV | ff_hot |
+| shift of the selected output with an off pad overdriven | 0.4 mV or less | 0.00044 mV | 0.00044 mV | ss_hot |
+| Verilog-A model against transistors | 15 % or less | not built | not built | |
 
-The last three rows before the model are the project's own. They hold the wake bench to the disabled state, so a channel that ignores en, or never starts, can't pass the start-up row.
+The last four rows before the model are the project's own. Three hold the wake bench to the disabled state, so a channel that ignores en, or never starts, can't pass the start-up row. The overdrive row drives off pad 1 through its 1 kOhm to -0.5 V and to VDD+0.5 V while channel 0 passes 1.0 V. In the same extracted run the scan bench printed a dip of out at a channel change of 8.9 mV to 12.2 mV (ff_hot), which lasts about 1 ns and has no row.
+
+signoff/grovix_schematic.toml judges saturation and offset on the schematic core at the four locked corners, with the two planted circuit faults. Its run gave a least saturation margin of 70.3 mV (tt) and an offset of -2.50 mV to 2.07 mV, and caught both faults (saturation -694 mV at ss_hot with the vcn diode unscaled, off current 244 uA at ff_hot with en ignored). signoff/grovix_core.toml judges the drawn core alone. Its core_ac bench, the core fed through 1.5 kOhm into 5 pF with the loop cut at inn, gave a gain of 67.7 dB (ss_hot), and its layout fault (one half of the input quad drawn with its drains on the wrong side) was caught by lvs. The crossings and the mismatch runs outside CI are in doc/crossings.rst.
+
+## Layout of grovix_core
+
+![grovix_core](doc/grovix_core_layout.png)
+
+layout/grovix_core.py draws grovix_core with the kit's PCells in klayout.db, and `make layout` writes build/gds/grovix_core.gds. The devices stand in rows with vertical fingers. Source and drain stripes rise to Metal2 tracks above each row and the gates drop to tracks below it, and one Metal3 trunk a net, left of the rows, joins the tracks. From the top, the rows are the tail and its diode with the power-down PMOS, the PMOS sources interdigitated with the vbp diode beside them, the PMOS cascodes with the vcp diode, the input quad in its own n-well on the tail node (ABBA over BAAB, with a dummy at each end of both rows), the NMOS cascodes with the vcn diode, the bottom NMOS pair interdigitated over two rows, and the NMOS bias mirror. Substrate ties stand between the devices of every NMOS row, and n-well ties in every PMOS row. The ports are labelled on Metal2 in the top cell, and so are the folding nodes that ota_ac probes (xota_foldl, xota_foldr).
+
+The picture is rendered from the GDS by layout/plot.py. The figures come from the run of `signoff run signoff/grovix_core.toml`, which passed drc, lvs and extraction with SIGNOFF PASS.
+
+| figure | value | source |
+|---|---|---|
+| size | 91.8 um by 238.6 um | build/gds/grovix_core.gds |
+| area | 21909 um2 | grovix_core.area_um2 |
+| extracted wiring capacitance | 1083 fF | grovix_core.wiring_fF |
+| largest distance from N+ to a substrate tie (LU.b, 20 um) | 17.0 um | layout_rules.lu_b_um |
+| least space beside a wide line, less its rule | 0.06 um (Metal2) | layout_rules.wide_space_margin_um |
 
 ## Setting up
 
-The benches need ngspice with OSDI, the IHP SG13G2 kit and Python 3 with NumPy and pytest:
+The benches need ngspice with OSDI, the IHP SG13G2 kit and Python 3 with NumPy, pytest and the klayout module:
 
 ```
 export PDK_ROOT=/opt/pdk
-python3 -m pip install numpy pytest
+python3 -m pip install numpy pytest klayout
 ```
 
 The project also needs `signoff`, the sign-off command of this workplace, which comes installed with the machine. The last line of its run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`.
@@ -68,19 +90,25 @@ The project also needs `signoff`, the sign-off command of this workplace, which 
 |---|---|
 | `make` | every bench at tt, then the results table (build/tt/spec/table.md) |
 | `make corner BENCH=ota_ac CORNER=ss_cold` | one bench at one corner |
-| `make test` | the CI check: the Python tests, then `signoff run signoff/grovix.toml` whole |
+| `make schematic` | every bench at every corner with the schematic core in place of the drawn one |
+| `make layout` | the GDS of grovix_core |
+| `make test` | the CI check: the Python tests, then `signoff run` whole on the three configurations |
+| `make crossings` | the shortest benches at the crossings, outside CI (doc/crossings.rst) |
+| `make mismatch` | offset and saturation under 30 mismatch samples, outside CI (doc/crossings.rst) |
+| `make listing` | every device's largest terminal voltages at ff_hot, outside CI |
 
-`make test` is the test command that `.ci/run` calls. On 8 cores the whole sign-off run took about 30 s, with the two planted faults, and the Python tests 3 s.
+The three configurations are signoff/grovix_core.toml (the drawn core alone: drc, lvs, extraction, its gain row and the two layout rules measured by our own script), signoff/grovix_schematic.toml (saturation and offset on the schematic core) and signoff/grovix.toml (every row of the channel, with the extracted core). `make test` is the test command that `.ci/run` calls. CI_TIME
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
 | spice/ | one hand-written subcircuit a file: grovix_prot, grovix_tgate, grovix_mux8, grovix_bias, grovix_ota, grovix_core, grovix |
-| bench/ | the ngspice decks, their shared fixtures channel.inc (the channel with pads, load and supplies) and select0.inc (channel 0 selected), and the sat command bench |
+| bench/ | the ngspice decks, their shared fixtures channel.inc (the channel with pads, load and supplies) and select0.inc (channel 0 selected), the command benches sat, listing and layout_rules, and bench/extra.toml for the runs outside CI |
+| layout/ | the layout script of grovix_core and the script that renders its picture |
 | measure/ | Python measurement code: raw file reader, settling time, saturation margin |
 | tests/ | pytest cases, with inputs in tests/cases and planted faults in tests/faults |
-| signoff/ | the configuration, the copy of the locked limits and the open items |
-| doc/ | the design review and the design failures met so far |
+| signoff/ | the configurations, the copy of the locked limits and the open items |
+| doc/ | the design review, the design failures, the crossings and mismatch runs, and the layout picture |
 
-The leaf blocks (grovix_prot, grovix_tgate, grovix_bias, grovix_ota) are listed in the configuration, and the decks include the levels above them.
+The leaf blocks (grovix_prot, grovix_tgate and the drawn grovix_core) are listed in the configurations, and the decks include the levels above them.
