@@ -59,3 +59,4 @@ Drawing and extracting grovix_core
 - ota_ac printed no folding-node voltage on the extracted core, and every row of the bench went unmeasured (RHS v(xlowv.xcore.xota.foldl) invalid). The core sat inside a subcircuit of the bench, where signoff does not rename the probes of a flat extraction. The cores are now top-level instances of the deck, so v(xcorelowv.xota.foldl) reaches the folding node on the schematic and on the extraction alike. The folding nodes are also labelled on Metal2 in the top cell, so the probes hold under a layout fault.
 - bench/sat.py looked for a subcircuit grovix_ota, which the flat extraction no longer has. It now takes the signal-path devices from the schematic of grovix_ota and finds every extracted finger by its terminal nets, through the pins of the xota instance in grovix_core. It also included spice/grovix_core.spice after the extracted cell. ngspice kept the first definition and only warned, so the margin was right by luck. Levels that the netlist already defines are now left out.
 - The layout rules bench was first refused by signoff, which voids a command bench that never reads $SIGNOFF_NETLIST. The bench now also checks that the netlist defines the measured top cell and that every port of it has a label in the GDS.
+- Once signoff/grovix.toml took grovix_core from its layout, both planted circuit faults went uncaught there ("no item of spec:saturation went from pass to fail"), because they patch the core's schematic and the run simulates the extraction. They are now planted in signoff/grovix_schematic.toml, which simulates the schematic core and has the wake bench with an off-current row for the enable fault. A slip in the core's schematic is also caught by lvs in signoff/grovix_core.toml.
