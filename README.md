@@ -2,9 +2,9 @@
 
 Grovix is an eight-channel analog input multiplexer with a unity-gain buffer, placed in front of a microcontroller's on-chip ADC. It is built on IHP SG13G2 with the thick-oxide sg13_hv devices only, for VDD from 3.0 V to 3.6 V and -40 C to 85 C. Each pad passes a secondary protection stage, an 8:1 multiplexer of T switches picks one channel, and a PMOS-input folded-cascode OTA in unity feedback drives the 5 pF sampling capacitor of the ADC. The OTA and its bias generator form grovix_core, which is drawn with the kit's PCells and judged on its extracted netlist.
 
-Each channel's T switch is two transmission gates in series whose middle node is shunted to vss while the channel is off. A pad driven past a rail then pushes its current into the shunt and not into the mux node, so the selected channel stays put. The select logic opens the shunt before either gate closes and closes it only after both have opened.
-
 The OTA's NMOS sink is the point of the design. A classic cascode sink needs Vth plus two overdrives and drops into triode near the bottom of the range. We bias the NMOS cascodes from a long, narrow diode of about one fifth the W/L of the bottom devices at equal current density, so the sink needs two overdrives and a margin, and a saturation row holds that margin at every corner.
+
+Each channel's T switch is two transmission gates in series whose middle node is shunted to vss while the channel is off. A pad driven past a rail then pushes its current into the shunt and not into the mux node, so the selected channel stays put. The select logic opens the shunt before either gate closes and closes it only after both have opened.
 
 ```
               1 kOhm                                 sel0..sel7
