@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.raw import RawError, read_plot
 from measure.saturation import MODELS, NetlistError, logical_lines
-from sat import LEVELS, BenchError, run_deck, setting, write_spiceinit
+from sat import LEVELS, BenchError, run_deck, run_settings, write_spiceinit
 
 # thick-oxide rating of sg13_hv_nmos and sg13_hv_pmos
 RATING = 3.3
@@ -269,10 +269,7 @@ def main(arguments=None):
 
     root = Path.cwd()
     try:
-        header = Path(setting("SIGNOFF_HEADER")).resolve()
-        netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
-        folder = Path(setting("SIGNOFF_DIR")).resolve()
-        vdd = float(setting("SIGNOFF_VDD"))
+        header, netlist, folder, vdd = run_settings()
         temp = os.environ.get("SIGNOFF_TEMP", "unknown")
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
 

@@ -39,6 +39,12 @@ def setting(name):
     return value
 
 
+def run_settings():
+    """Header, netlist, run folder and supply that signoff hands a command bench."""
+    return (Path(setting("SIGNOFF_HEADER")).resolve(), Path(setting("SIGNOFF_NETLIST")).resolve(),
+            Path(setting("SIGNOFF_DIR")).resolve(), float(setting("SIGNOFF_VDD")))
+
+
 def write_spiceinit(folder):
     # Take the kit folder from PDK_ROOT alone, because a shell may still
     # carry PDK for another kit.
@@ -170,10 +176,7 @@ def main(arguments=None):
 
     root = Path.cwd()
     try:
-        header = Path(setting("SIGNOFF_HEADER")).resolve()
-        netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
-        folder = Path(setting("SIGNOFF_DIR")).resolve()
-        vdd = float(setting("SIGNOFF_VDD"))
+        header, netlist, folder, vdd = run_settings()
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
 
         switch_nets = [net.strip() for net in options.switch_nets.split(",") if net.strip()]

@@ -12,9 +12,9 @@ Ven en 0 pwl(0 0 2u 0 2.002u {vdd})
 
 * With en low most OTA nodes hang between off devices. At fs, 3.0 V, -40 C the
 * operating point then found no solution, and the transient op that ngspice fell
-* back to ignored .ic. A 1 TOhm shunt on every node lets it converge, and adds
-* about 4 nA to the off current (tt).
-.option rshunt=1e12
+* back to ignored .ic. A 100 TOhm shunt on every node lets it converge (1 POhm
+* did not), and draws only tens of fA a node, far below the leakage at 27 C.
+.option rshunt=1e14
 
 .control
 set filetype=binary

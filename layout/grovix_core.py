@@ -63,8 +63,8 @@ class Mos:
 
 
 class Tie:
-    def __init__(self, kind, net, height=None):
-        self.kind, self.net, self.height = kind, net, height
+    def __init__(self, kind, net):
+        self.kind, self.net = kind, net
         self.width = 1.0
 
 
@@ -218,6 +218,7 @@ class Drawing:
         for item in items:
             if isinstance(item, Tie):
                 self.tie(item, x, base, height, sd_places, reach)
+                self.activ.append((well, (x, base, x + item.width, base + height)))
             else:
                 self.mos(item, x, base, sd_places, gate_places, reach)
                 self.activ.append((well, (x, base, x + item.width, base + item.finger)))
@@ -231,8 +232,6 @@ class Drawing:
     def tie(self, item, x, base, height, places, reach):
         name = "ntap1" if item.kind == "n" else "ptap1"
         self.pcell(name, {"w": "1u", "l": f"{height:g}u"}, x, base)
-        self.activ.append(("tie-" + item.kind + (item.net if item.kind == "n" else ""),
-                           (x, base, x + 1.0, base + height)))
         centre, _ = places[item.net]
         self.shape(METAL1, (x + 0.35, base + height - 0.2, x + 0.65, centre + 0.145))
         self.via1(x + 0.5, centre)
@@ -270,20 +269,14 @@ class Drawing:
         reach[(item.g, centre)] = max(reach.get((item.g, centre), 0), tap + 0.2)
 
     def wells(self):
+        # one n-well rectangle for each run of PMOS rows, named by its body net
         groups = {}
         for well, box in self.activ:
-            groups.setdefault(well, []).append(box)
-        for well, boxes in groups.items():
-            if well is None or well.startswith("tie-p") or well.startswith("tie-n"):
-                continue
-            ties = groups.get("tie-n" + well, [])
-            every = boxes + ties
-            # one rectangle a row group: the wells are stacked rows
-            x0 = min(box[0] for box in every) - 0.7
-            y0 = min(box[1] for box in every) - 0.7
-            x1 = max(box[2] for box in every) + 0.7
-            y1 = max(box[3] for box in every) + 0.7
-            self.shape(NWELL, (x0, y0, x1, y1))
+            if well is not None:
+                groups.setdefault(well, []).append(box)
+        for boxes in groups.values():
+            self.shape(NWELL, (min(box[0] for box in boxes) - 0.7, min(box[1] for box in boxes) - 0.7,
+                               max(box[2] for box in boxes) + 0.7, max(box[3] for box in boxes) + 0.7))
 
         every = [box for _, box in self.activ]
         self.shape(THICKGATEOX, (min(box[0] for box in every) - 0.4, min(box[1] for box in every) - 1.0,

@@ -13,10 +13,10 @@ from measure.settling import SettlingError, crossing_time, settling_time
 BAND = 1e-3
 OFF_WINDOW = 500e-9
 
-# The enable edge is taken to begin where en has made 10 % of its swing.
-# The 50 % point would put the gate-charge spike of the edge into the off
-# window.
-EN_START_SHARE = 0.1
+# The off window ends where en has made 0.1 % of its swing. The gate charge
+# of the en edge flows back into vdd from the very start of the ramp (about
+# 40 uA on a 2 ns edge), and even the 10 % point let it into the mean.
+EN_START_SHARE = 0.001
 
 
 def settle(folder, raw_name, source_name, figures, notes):

@@ -220,6 +220,19 @@ def test_wake_mean_is_time_weighted(tmp_path, monkeypatch, capsys):
     assert figures["idd_off_ua"] == pytest.approx(0.8, abs=0.01)
 
 
+def test_wake_edge_charge_stays_out_of_the_off_current(tmp_path, monkeypatch, capsys):
+    # the whole en ramp returns 40 uA into vdd, against 0.2 uA drawn while off
+    waves = wake_waves()
+    ramp = (waves["time"] > 1e-6) & (waves["time"] < 1.05e-6)
+    waves["i(vdd)"] = np.where(ramp, 40e-6, waves["i(vdd)"])
+    write_raw(tmp_path / "wake.raw", waves)
+
+    code, figures, _ = run(["wake"], tmp_path, monkeypatch, capsys)
+
+    assert code == 0
+    assert figures["idd_off_ua"] == pytest.approx(0.2, rel=0.02)
+
+
 def test_wake_needs_an_off_window(tmp_path, monkeypatch, capsys):
     waves = wake_waves()
     keep = waves["time"] >= 0.7e-6
