@@ -10,11 +10,13 @@ Vsrc src0 0 1.0
 Ven en 0 pwl(0 0 2u 0 2.002u {vdd})
 .ic v(out)=0
 
-* With en low most OTA nodes hang between off devices. At fs, 3.0 V, -40 C the
-* operating point then found no solution, and the transient op that ngspice fell
-* back to ignored .ic. A 100 TOhm shunt on every node lets it converge (1 POhm
-* did not), and draws only tens of fA a node, far below the leakage at 27 C.
-.option rshunt=1e14
+* With en low most OTA nodes hang between off devices. At fs and sf, 3.0 V, -40 C
+* the operating point then found no solution, and the transient op that ngspice
+* fell back to ignored .ic. A 1 TOhm shunt on every node lets it converge at every
+* corner tried. 100 TOhm failed at sf, and at fs it fell back again with out at 47 mV.
+* The shunt sets where the floating nodes start, which moves the start-up time by
+* about 7 % at tt.
+.option rshunt=1e12
 
 .control
 set filetype=binary

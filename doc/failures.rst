@@ -41,7 +41,7 @@ ss_hot   10.47 mV   -9.7 uA
 ff_hot   25.01 mV   -23.8 uA
 ======== ========== ============================
 
-Each channel is now a T switch whose middle node is shunted to vss while the channel is off (2/0.6 um NMOS, which holds that node within about 17 mV of vss at ff_hot). The shift fell below 1 uV at every corner. Getting the T switch right took four more steps:
+Each channel is now a T switch whose middle node is shunted to vss while the channel is off (2/0.6 um NMOS, which holds that node within about 17 mV of vss at ff_hot). The shift fell below 1 uV at every corner (see the last section for how it is measured). Getting the T switch right took four more steps:
 
 - With plain inverters driving the shunt and the switches, the shunt gate rose 0.04 ns before the NMOS switch gate had fallen on a deselect (tt), so pad and mux node briefly discharged into vss. The shunt gate is now a NOR of sel and both NMOS switch gates, and the switch enable a NOR of the inverted select and the shunt gate.
 - A weak pull-up on the switch enable left the mux node floating for about 3 ns between two channels, and out dipped by 20 mV (tt). The enable got a low switching point, and the pad side now closes before the mux side, so the middle node charges from the pad.
@@ -60,3 +60,12 @@ Drawing and extracting grovix_core
 - bench/sat.py looked for a subcircuit grovix_ota, which the flat extraction no longer has. It now takes the signal-path devices from the schematic of grovix_ota and finds every extracted finger by its terminal nets, through the pins of the xota instance in grovix_core. It also included spice/grovix_core.spice after the extracted cell. ngspice kept the first definition and only warned, so the margin was right by luck. Levels that the netlist already defines are now left out.
 - The layout rules bench was first refused by signoff, which voids a command bench that never reads $SIGNOFF_NETLIST. The bench now also checks that the netlist defines the measured top cell and that every port of it has a label in the GDS.
 - Once signoff/grovix.toml took grovix_core from its layout, both planted circuit faults went uncaught there ("no item of spec:saturation went from pass to fail"), because they patch the core's schematic and the run simulates the extraction. They are now planted in signoff/grovix_schematic.toml, which simulates the schematic core and has the wake bench with an off-current row for the enable fault. A slip in the core's schematic is also caught by lvs in signoff/grovix_core.toml.
+
+Bench figures found wrong on review
+-----------------------------------
+
+- The overdrive bench copied the reference output into a control variable, which ngspice writes with six significant digits, so about 1 uV at out. The shift it printed (0.00044 mV at worst) was that rounding and not the shift. The bench now subtracts the operating-point plots directly, at full precision. The true shift is far below 1 uV, under the simulator's default voltage tolerance, so the printed value is a bound rather than a measurement.
+- The wake post script ended its off-current window where en had made 10 % of its swing. The gate charge of the en edge flows back into vdd from the very start of the ramp, about 40 uA, and it entered the 500 ns mean, so the off current read 14.9 nA at tt against a true 2.7 nA. The window now ends at 0.1 % of the swing, and a pytest case with a charged edge holds it there.
+- At the crossing fs_cold_3v0 the wake bench's operating point with en low failed, ngspice fell back to a transient operating point that ignored ``.ic v(out)=0``, and out started at 55.5 mV, which missed the 50 mV row. Most OTA nodes hang between off devices when en is low, and at -40 C their leakage is too small for the solver. The wake deck now sets rshunt, and fs_cold_3v0 is a corner of the channel's configuration.
+- The repair uses rshunt=1e12. A lighter 1e14 was tried on review, since 1e12 sets where the floating nodes start and moves the start-up time by about 7 % at tt (321 ns against 345 ns without it). With 1e14 the wake bench found no operating point at sf_cold_3v0 on the extracted core, and at fs_cold_3v0 on the schematic core it fell back to a transient operating point again with out at 47 mV, just under the row. 1e12 converged at every corner and crossing, so it stays. The design-level fix, a power-down clamp on each node that floats with en low, is not made yet.
+- At fs_cold_3v0 the off current is a few fA (3e-6 uA), which signoff took for a figure missing its unit prefix, so the row read "not measured". The wake benches list their off figures in as_printed.
