@@ -15,7 +15,7 @@ Ven en 0 pwl(0 0 2u 0 2.002u {vdd})
 * fell back to ignored .ic. A 1 TOhm shunt on every node lets it converge at every
 * corner tried. 100 TOhm failed at sf, and at fs it fell back again with out at 47 mV.
 * The shunt sets where the floating nodes start, which moves the start-up time by
-* about 7 % at tt.
+* about 7 % at tt, and it adds about 2 nA to the off current, nearly all of it at -40 C.
 .option rshunt=1e12
 
 .control

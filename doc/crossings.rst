@@ -33,9 +33,9 @@ Note that the leakage row sets its own temperature of 85 C. At a cold crossing t
 
 .. include:: crossings_table.rst
 
-No block stopped working at a crossing, and every row was met. Every scan found all eight channels, and every wake run started and settled. As at the locked corners, the phase margin is least at the cold crossings, and the gain and unity-gain frequency are least at the hot ones. The passives hardly matter, since tt_wcs and tt_bcs differ by less than 0.2 degrees of phase margin.
+No block stopped working at a crossing, and every row was met. Every scan found all eight channels, and every wake run started and settled. As at the locked corners, the phase margin is least at the cold crossings, and the gain and unity-gain frequency are least at the hot ones. The passives hardly matter, since tt_wcs and tt_bcs differ by less than 0.2 degrees of phase margin. The overdrive shifts are all below 1 uV, under the simulator's default voltage tolerance, so they bound the shift rather than measure it.
 
-Two earlier runs of the same crossings failed at fs_cold_3v0, both in the wake bench with en low. With an earlier sizing of the T switch's select logic, ngspice found no operating point there and stopped with "timestep too small". With the final switch, the operating point failed again, ngspice fell back to a transient operating point that ignored the bench's ``.ic v(out)=0``, and out started at 55.5 mV, which missed the wake_undriven row (at most 50 mV). Most OTA nodes hang between off devices when en is low, and at -40 C their leakage is too small for the solver. The wake bench now puts 1 TOhm from every node to ground, which lets the operating point converge. It also sets where the floating nodes start, which moves the start-up time by about 7 % at tt. The crossing fs_cold_3v0 is kept as a corner of ``signoff/grovix.toml``, so CI judges every row there, and the table above comes from the run after this repair.
+Two earlier runs of the same crossings failed at fs_cold_3v0, both in the wake bench with en low. With an earlier sizing of the T switch's select logic, ngspice found no operating point there and stopped with "timestep too small". With the final switch, the operating point failed again, ngspice fell back to a transient operating point that ignored the bench's ``.ic v(out)=0``, and out started at 55.5 mV, which missed the wake_undriven row (at most 50 mV). Most OTA nodes hang between off devices when en is low, and at -40 C their leakage is too small for the solver. The wake bench now puts 1 TOhm from every node to ground, which lets the operating point converge. It also sets where the floating nodes start, which moves the start-up time by about 7 % at tt, and adds about 2 nA to the off current. The crossing fs_cold_3v0 is kept as a corner of ``signoff/grovix.toml``, so CI judges every row there, and the table above comes from the run after this repair.
 
 Mismatch
 --------

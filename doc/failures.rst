@@ -67,5 +67,5 @@ Bench figures found wrong on review
 - The overdrive bench copied the reference output into a control variable, which ngspice writes with six significant digits, so about 1 uV at out. The shift it printed (0.00044 mV at worst) was that rounding and not the shift. The bench now subtracts the operating-point plots directly, at full precision. The true shift is far below 1 uV, under the simulator's default voltage tolerance, so the printed value is a bound rather than a measurement.
 - The wake post script ended its off-current window where en had made 10 % of its swing. The gate charge of the en edge flows back into vdd from the very start of the ramp, about 40 uA, and it entered the 500 ns mean, so the off current read 14.9 nA at tt against a true 2.7 nA. The window now ends at 0.1 % of the swing, and a pytest case with a charged edge holds it there.
 - At the crossing fs_cold_3v0 the wake bench's operating point with en low failed, ngspice fell back to a transient operating point that ignored ``.ic v(out)=0``, and out started at 55.5 mV, which missed the 50 mV row. Most OTA nodes hang between off devices when en is low, and at -40 C their leakage is too small for the solver. The wake deck now sets rshunt, and fs_cold_3v0 is a corner of the channel's configuration.
-- The repair uses rshunt=1e12. A lighter 1e14 was tried on review, since 1e12 sets where the floating nodes start and moves the start-up time by about 7 % at tt (321 ns against 345 ns without it). With 1e14 the wake bench found no operating point at sf_cold_3v0 on the extracted core, and at fs_cold_3v0 on the schematic core it fell back to a transient operating point again with out at 47 mV, just under the row. 1e12 converged at every corner and crossing, so it stays. The design-level fix, a power-down clamp on each node that floats with en low, is not made yet.
+- The repair uses rshunt=1e12. A lighter 1e14 was tried on review, since 1e12 sets where the floating nodes start and moves the start-up time by about 7 % at tt (321 ns against 345 ns without it). With 1e14 the wake bench found no operating point at sf_cold_3v0 on the extracted core, and at fs_cold_3v0 on the schematic core it fell back to a transient operating point again with out at 47 mV, just under the row. 1e12 converged at every corner and crossing, so it stays. It adds about 2 nA to the off current (1.97 nA at ss_cold, where the devices themselves leak a few fA), well under the 1 uA row. The design-level fix, a power-down clamp on each node that floats with en low, is not made yet.
 - At fs_cold_3v0 the off current is a few fA (3e-6 uA), which signoff took for a figure missing its unit prefix, so the row read "not measured". The wake benches list their off figures in as_printed.
