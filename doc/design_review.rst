@@ -73,7 +73,7 @@ The first cut, with every row met on the schematic at the four corners, was read
      - Channel 0 selected at 1.0 V and off pad 1 driven through its 1 kOhm to -0.5 V. The secondary clamps hold p1 only at about -0.47 V, where the off NMOS switch conducts out of the mux node, and out moves by 8.1 mV at tt and 25 mV at ff_hot. Above VDD the off PMOS switch does the same.
      - serious
      - Each channel is a T switch. The middle node between two transmission gates is shunted to vss while the channel is off, so the injected current flows into the shunt.
-     - The overdrive bench and its own row, at most 0.4 mV at every corner (CI). The shift is 0.00044 mV at worst (ss_hot), against 8.4 mV (tt) and 25 mV (ff_hot) for the first cut.
+     - The overdrive bench and its own row, at most 0.4 mV at every corner (CI). The shift stays below 1 uV at every corner (2.8e-5 mV printed at ff_hot, under the simulator's voltage tolerance), against 8.4 mV (tt) and 25 mV (ff_hot) for the first cut.
    * - S2
      - Once grovix_core is drawn, its extracted netlist is flat and renumbered, so the saturation bench could not find grovix_ota, and ota_ac probed folding nodes that only a label keeps.
      - serious

@@ -32,7 +32,7 @@ With en low, the ibias current still flows, through a power-down switch to vss.
 
 ## Results
 
-The extracted column comes from one run of `signoff run signoff/grovix.toml`, in which grovix_core is its extracted layout (capacitance only) and the protection and mux are schematics. The schematic column comes from one run of `make schematic`, which simulates the same benches with the schematic core. Both runs cover the corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C) and the crossing fs_cold_3v0 (fs, 3.0 V, -40 C). The verdict of the extracted run was SIGNOFF OPEN: every row below is met, and the model row is open because the model is not built. Where gives the corner of the extracted worst case.
+The extracted column comes from the run of `signoff run signoff/grovix.toml` that `.ci/run` made on a clean clone, in which grovix_core is its extracted layout (capacitance only) and the protection and mux are schematics. The schematic column comes from one run of `make schematic` on the same circuits and benches, which simulates them with the schematic core. Both runs cover the corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C) and the crossing fs_cold_3v0 (fs, 3.0 V, -40 C). The verdict of the extracted run was SIGNOFF OPEN: every row below is met, and the model row is open because the model is not built. Where gives the corner of the extracted worst case.
 
 | figure | specification | worst, schematic core | worst, extracted core | where |
 |---|---|---|---|---|
@@ -47,13 +47,13 @@ The extracted column comes from one run of `signoff run signoff/grovix.toml`, in
 | saturation margin of the OTA's signal path | 0 mV or more | 68.4 mV | 68.4 mV | fs_cold_3v0 |
 | channels passed by the scan | 8 | 8 | 8 | every corner |
 | start-up from en | 2000 ns or less | 347 ns | 329 ns | ff_hot |
-| supply current with en low | 1 uA or less | 0.009 uA | 0.015 uA | tt |
-| output with en low | 50 mV or less | 0.42 mV | 0.33 mV | ff_hot |
+| supply current with en low | 1 uA or less | 0.007 uA | 0.006 uA | ff_hot |
+| output with en low | 50 mV or less | 0.41 mV | 0.14 mV | ff_hot |
 | output after the wake step | 10 mV or less | 0.077 mV | 0.077 mV | ff_hot |
-| shift of the selected output with an off pad overdriven | 0.4 mV or less | 0.00044 mV | 0.00044 mV | ss_hot |
+| shift of the selected output with an off pad overdriven | 0.4 mV or less | below 0.001 mV | below 0.001 mV | ff_hot |
 | Verilog-A model against transistors | 15 % or less | not built | not built | |
 
-The last four rows before the model are the project's own. Three hold the wake bench to the disabled state, so a channel that ignores en, or never starts, can't pass the start-up row. The overdrive row drives off pad 1 through its 1 kOhm to -0.5 V and to VDD+0.5 V while channel 0 passes 1.0 V. In the same extracted run the scan bench printed a dip of out at a channel change of 8.9 mV to 12.2 mV (ff_hot), which lasts about 1 ns and has no row.
+The last four rows before the model are the project's own. Three hold the wake bench to the disabled state, so a channel that ignores en, or never starts, can't pass the start-up row. The overdrive row drives off pad 1 through its 1 kOhm to -0.5 V and to VDD+0.5 V while channel 0 passes 1.0 V. The shift printed is 2.8e-5 mV at worst, below the simulator's default voltage tolerance of 1 uV, so the table gives it as a bound. The off current includes about 2 nA drawn by the 1 TOhm shunt that the wake bench needs to converge at -40 C (doc/failures.rst). In the same extracted run the scan bench printed a dip of out at a channel change of 8.9 mV to 12.2 mV (ff_hot), which lasts about 1 ns and has no row.
 
 signoff/grovix_schematic.toml judges saturation and offset on the schematic core at the four locked corners, with the two planted circuit faults. Its run gave a least saturation margin of 70.3 mV (tt) and an offset of -2.50 mV to 2.07 mV, and caught both faults (saturation -694 mV at ss_hot with the vcn diode unscaled, off current 244 uA at ff_hot with en ignored). signoff/grovix_core.toml judges the drawn core alone. Its core_ac bench, the core fed through 1.5 kOhm into 5 pF with the loop cut at inn, gave a gain of 67.7 dB (ss_hot), and its layout fault (one half of the input quad drawn with its drains on the wrong side) was caught by lvs. The crossings and the mismatch runs outside CI are in doc/crossings.rst.
 
@@ -97,7 +97,7 @@ The project also needs `signoff`, the sign-off command of this workplace, which 
 | `make mismatch` | offset and saturation under 30 mismatch samples, outside CI (doc/crossings.rst) |
 | `make listing` | every device's largest terminal voltages at ff_hot, outside CI |
 
-The three configurations are signoff/grovix_core.toml (the drawn core alone: drc, lvs, extraction, its gain row and the two layout rules measured by our own script), signoff/grovix_schematic.toml (saturation and offset on the schematic core) and signoff/grovix.toml (every row of the channel, with the extracted core). `make test` is the test command that `.ci/run` calls. On 8 cores, `.ci/run` on a clean clone with an empty HOME took 211 s, with the venv set up, the Python tests (8 s), the GDS built from its script, the three sign-off runs and the three planted faults.
+The three configurations are signoff/grovix_core.toml (the drawn core alone: drc, lvs, extraction, its gain row and the two layout rules measured by our own script), signoff/grovix_schematic.toml (saturation and offset on the schematic core) and signoff/grovix.toml (every row of the channel, with the extracted core). `make test` is the test command that `.ci/run` calls. On 8 cores, `.ci/run` on a clean clone with an empty HOME and ../shared beside it took 185 s, with the venv set up, the Python tests (8 s), the GDS built from its script, the three sign-off runs and the three planted faults.
 
 ## Layout of the repository
 
