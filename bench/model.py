@@ -1,0 +1,292 @@
+#!/usr/bin/env python3
+"""Fit the Verilog-A OTA to grovix_core and compare the channel's 1 V settle with the transistors."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure.model_fit import (FitError, bisect, loop_figures, replace_subcircuit, second_pole,
+                               step_figures, sweep_figures, transconductance)
+from measure.raw import RawError, read_plot
+from measure.saturation import NetlistError
+from measure.settling import SettlingError, crossing_time, settling_time
+from sat import LEVELS, BenchError, run_deck, run_settings, write_spiceinit
+
+MODEL = Path("model/grovix_ota.va")
+CELL = "grovix_core"
+LOAD = 5e-12
+SOURCE = "1.5k"
+BAND = 1e-3
+
+# core step, the settle bench's levels and edge, then back down
+LOW = 0.55
+HIGH = 1.55
+RISE_AT = 1e-6
+FALL_AT = 3e-6
+EDGE = 2e-9
+STEP_END = 5e-6
+
+# open-loop sweep around the offset reference
+REFERENCE = 1.0
+SWEEP_SPAN = 20e-3
+SWEEP_STEP = 0.05e-3
+
+# Folding node excursion search, input referred. Below three times isource/gm the
+# node's own clamp would cut the slew current.
+EXCURSION_LEAST = 3
+EXCURSION_HIGH = 5.0
+EXCURSION_STEPS = 14
+
+
+def supplies():
+    return ["Vsup vdd 0 {vdd}", "Ven en 0 {vdd}", "Vibsup ibsup 0 {vdd}", "Iib ibsup ibias 10u"]
+
+
+def core_ac():
+    """Loop gain of the core in unity feedback at 1.0 V, cut at inn (Tian)."""
+    return [
+        ".subckt core_cut src inn out vdd",
+        f"Rsrc src inp {SOURCE}",
+        "Ven en 0 {vdd}", "Vibsup ibsup 0 {vdd}", "Iib ibsup ibias 10u",
+        f"Xcore inp inn out ibias en vdd 0 {CELL}",
+        f"Cload out 0 {LOAD:g}",
+        ".ends core_cut",
+        "Vsup vdd 0 {vdd}",
+        f"Vmid mid 0 {REFERENCE:g}",
+        "Xvolt mid innv outv vdd core_cut", "Vpv innv outv dc 0 ac 1",
+        "Xcurr mid inni outi vdd core_cut", "Vpi inni outi dc 0", "Ipi 0 outi dc 0 ac 1",
+        ".control",
+        "ac dec 40 1 1G",
+        "* T = 1/(2(i1 v2 - v1 i2) + v1 + i2) - 1, i the current from out to inn",
+        "let loop = 1/(2*(-i(vpv)*v(inni) + v(innv)*i(vpi)) + v(innv) - i(vpi)) - 1",
+        "write core_ac.raw loop",
+        ".endc",
+    ]
+
+
+def core_sweep():
+    """Open-loop dc sweep of the differential input with inn at the reference."""
+    return supplies() + [
+        f"Vinn inn 0 {REFERENCE:g}",
+        "Vdiff inp inn 0",
+        f"Xcore inp inn out ibias en vdd 0 {CELL}",
+        f"Cload out 0 {LOAD:g}",
+        ".control",
+        "save v(inp) v(inn) v(out)",
+        f"dc Vdiff {-SWEEP_SPAN:g} {SWEEP_SPAN:g} {SWEEP_STEP:g}",
+        "write core_sweep.raw",
+        ".endc",
+    ]
+
+
+def core_step(name):
+    """The core as a follower through the source resistance, stepped up and back down."""
+    edges = (f"pwl(0 {LOW:g} {RISE_AT:g} {LOW:g} {RISE_AT + EDGE:g} {HIGH:g} "
+             f"{FALL_AT:g} {HIGH:g} {FALL_AT + EDGE:g} {LOW:g})")
+    return supplies() + [
+        f"Vsrc src 0 {edges}",
+        f"Rsrc src inp {SOURCE}",
+        f"Xcore inp out out ibias en vdd 0 {CELL}",
+        f"Cload out 0 {LOAD:g}",
+        ".control",
+        "set filetype=binary",
+        f"tran 0.1n {STEP_END:g} 0 0.5n",
+        f"write {name}.raw v(src) v(out)",
+        ".endc",
+    ]
+
+
+def settle_stimulus(root):
+    """The channel, source step and transient of the settle bench, so both runs see exactly its stimulus."""
+    lines = []
+    for name in ("channel.inc", "select0.inc"):
+        path = root / "bench" / name
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise BenchError(f"cannot read {path}: {error.strerror}") from None
+        lines += [line for line in text.splitlines() if not re.match(r"^\s*\.include\b", line, re.IGNORECASE)]
+
+    deck = root / "bench" / "settle.sp"
+    try:
+        text = deck.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {deck}: {error.strerror}") from None
+    wanted = {"source": r"^\s*vsrc\s+src0\s", "enable": r"^\s*ven\s", "transient": r"^\s*tran\s"}
+    found = {}
+    for key, pattern in wanted.items():
+        hits = [line.strip() for line in text.splitlines() if re.match(pattern, line, re.IGNORECASE)]
+        if len(hits) != 1:
+            raise BenchError(f"{deck} has {len(hits)} {key} lines, not one")
+        found[key] = hits[0]
+    return lines + [found["source"], found["enable"]], found["transient"]
+
+
+def channel_settle(root, name):
+    network, transient = settle_stimulus(root)
+    return network + [
+        ".control",
+        "set filetype=binary",
+        transient,
+        f"write {name}.raw v(src0) v(out)",
+        ".endc",
+    ]
+
+
+def model_card(parameters):
+    values = " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
+    return [f".model {CELL}_fit grovix_ota {values}",
+            f".subckt {CELL} inp inn out ibias en vdd vss",
+            f"Nota inp inn out ibias en vdd vss {CELL}_fit",
+            f".ends {CELL}"]
+
+
+class Bench:
+    def __init__(self, root, header, netlist, folder, vdd):
+        self.root, self.header, self.folder, self.vdd = root, header, folder, vdd
+        try:
+            self.transistors = netlist.read_text()
+        except OSError as error:
+            raise BenchError(f"cannot read {netlist}: {error.strerror}") from None
+        self.levels = []
+        for level in LEVELS:
+            file = root / level
+            if not file.is_file():
+                raise BenchError(f"{file} is missing")
+            if re.search(rf"^\s*\.subckt\s+{re.escape(file.stem)}\s", self.transistors,
+                         re.IGNORECASE | re.MULTILINE):
+                continue
+            self.levels.append(file)
+
+    def run(self, name, body, parameters=None):
+        """Write and run one deck, on the transistors or, given parameters, on the model."""
+        cells = self.transistors
+        if parameters is not None:
+            cells = replace_subcircuit(cells, CELL, "\n".join(model_card(parameters)))
+        (self.folder / f"{name}.cells.spice").write_text(cells)
+        lines = [f"* Grovix model bench: {name}", f'.include "{self.header}"',
+                 f'.include "{name}.cells.spice"']
+        lines += [f'.include "{level}"' for level in self.levels]
+        lines += ["", *body, ".end"]
+        (self.folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+        run_deck(self.folder, name)
+        return self.folder / f"{name}.raw"
+
+
+def compile_model(root, folder):
+    source = root / MODEL
+    if not source.is_file():
+        raise BenchError(f"{source} is missing")
+    target = folder / "grovix_ota.osdi"
+    target.unlink(missing_ok=True)
+    try:
+        done = subprocess.run(["openvaf", str(source), "-o", str(target)], cwd=folder,
+                              capture_output=True, text=True, timeout=300)
+    except FileNotFoundError:
+        raise BenchError("openvaf is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError("openvaf ran longer than 5 minutes") from None
+    if done.returncode != 0 or not target.is_file():
+        raise BenchError(f"openvaf failed on {source}: {(done.stdout + done.stderr).strip()[-400:]}")
+    return target
+
+
+def transient(raw, source):
+    plot = read_plot(raw, "time")
+    vectors = [plot[name] for name in ("time", source, "v(out)")]
+    if any(vector.dtype.kind == "c" for vector in vectors):
+        raise RawError(f"{raw} holds complex data, expected a transient")
+    return vectors
+
+
+def settle_time(raw):
+    time, source, out = transient(raw, "v(src0)")
+    reference = crossing_time(time, source, (source[0] + source[-1]) / 2, "rise")
+    return settling_time(time, out, BAND, reference)
+
+
+def fit(bench, figures):
+    """Every model parameter from the core's own runs at this corner."""
+    plot = read_plot(bench.run("core_ac", core_ac()), "frequency")
+    loop = loop_figures(plot["frequency"], plot["loop"])
+    tau2 = second_pole(loop.unity_hz, loop.margin_deg)
+    gm = transconductance(loop.unity_hz, tau2, LOAD)
+
+    plot = read_plot(bench.run("core_sweep", core_sweep()), "v(out)")
+    sweep = sweep_figures(plot["v(inp)"] - plot["v(inn)"], plot["v(out)"], REFERENCE)
+
+    time, _, out = transient(bench.run("core_step", core_step("core_step")), "v(src)")
+    rise = step_figures(time, out, RISE_AT, FALL_AT, LOW, HIGH)
+    fall = step_figures(time, out, FALL_AT, STEP_END, HIGH, LOW)
+
+    # The falling slew is the tail's own limit, so the input pair is given the same current.
+    parameters = {
+        "a0": loop.gain, "gm": gm, "tau2": tau2,
+        "itail": fall.slew * LOAD, "isource": rise.slew * LOAD, "isink": fall.slew * LOAD,
+        "vos": sweep.offset, "vref": REFERENCE,
+        "vlow": sweep.lowest, "vhigh": bench.vdd - sweep.highest,
+    }
+
+    # folding node excursion, from the overshoot after the rising slew
+    def overshoot(excursion):
+        name = "model_step"
+        time, _, out = transient(bench.run(name, core_step(name), dict(parameters, vfold=excursion)), "v(src)")
+        return step_figures(time, out, RISE_AT, FALL_AT, LOW, HIGH).overshoot
+
+    least = EXCURSION_LEAST * parameters["isource"] / gm
+    parameters["vfold"], fitted = bisect(overshoot, rise.overshoot, least, EXCURSION_HIGH, EXCURSION_STEPS)
+
+    figures.update({
+        "gain_db": 20 * math.log10(loop.gain), "ugb_mhz": loop.unity_hz / 1e6,
+        "pm_deg": loop.margin_deg, "gm_us": gm * 1e6, "tau2_ns": tau2 * 1e9,
+        "slew_up_v_us": rise.slew / 1e6, "slew_down_v_us": fall.slew / 1e6,
+        "overshoot_mv": rise.overshoot * 1e3, "model_overshoot_mv": fitted * 1e3,
+        "vfold_v": parameters["vfold"], "vos_mv": sweep.offset * 1e3,
+        "out_low_v": sweep.lowest, "out_high_v": sweep.highest,
+    })
+    return parameters
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 bench/model.py",
+                                     description="Fit the Verilog-A OTA and compare the 1 V settle.")
+    parser.parse_args(arguments)
+
+    root = Path.cwd()
+    figures = {}
+    try:
+        header, netlist, folder, vdd = run_settings()
+        folder.mkdir(parents=True, exist_ok=True)
+        osdi = compile_model(root, folder)
+        write_spiceinit(folder)
+        with (folder / ".spiceinit").open("a") as stream:
+            stream.write(f"osdi '{osdi}'\n")
+
+        bench = Bench(root, header, netlist, folder, vdd)
+        parameters = fit(bench, figures)
+
+        transistors = settle_time(bench.run("settle_transistors", channel_settle(root, "settle_transistors")))
+        model = settle_time(bench.run("settle_model", channel_settle(root, "settle_model"), parameters))
+    except (BenchError, FitError, NetlistError, RawError, SettlingError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    figures["settle_transistors_ns"] = transistors * 1e9
+    figures["settle_model_ns"] = model * 1e9
+    figures["settle_err_pct"] = abs(model - transistors) / transistors * 100
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    card = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
+    print(f"model: {os.environ.get('SIGNOFF_CORNER', 'unnamed')} fit {card}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
