@@ -1,6 +1,6 @@
 CONFIG := signoff/grovix.toml
 CONFIGS := signoff/grovix_core.toml signoff/grovix_schematic.toml signoff/grovix.toml
-BENCHES := ota_ac follower offset settle idd leak scan wake sat small_step overdrive
+BENCHES := ota_ac follower offset settle idd leak scan wake sat small_step overdrive model
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 GDS := build/gds/grovix_core.gds
@@ -49,7 +49,7 @@ EXTRA_JOBS ?= 2
 CROSSINGS := ff_cold_3v6,ff_hot_3v0,sf_cold_3v0,sf_hot_3v0,fs_cold_3v0,fs_hot_3v0,ss_hot_3v6,tt_wcs,tt_bcs
 CROSSING_BENCHES := ota_ac sat follower settle leak overdrive scan wake
 
-.PHONY: crossings mismatch listing
+.PHONY: crossings mismatch listing plots
 
 crossings: layout
 	signoff sim $(EXTRA) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(EXTRA_JOBS) --out build/crossings; \
@@ -64,3 +64,25 @@ mismatch:
 listing:
 	signoff sim $(EXTRA) listing --corner ff_hot --schematic --out build/listing
 	@cat build/listing/spec/listing/ff_hot/listing.md
+
+# Datasheet plots, each from its own run. The corners are those of the worst
+# figures in the last sign-off run: phase margin at ss_cold, the model's
+# settling error at ff_hot, and the bottom of the input range at ss_hot.
+PLOT_PYTHON ?= build/plotenv/bin/python
+LOOP_CORNER ?= ss_cold
+STEP_CORNER ?= ff_hot
+
+$(PLOT_PYTHON):
+	python3 -m venv build/plotenv
+	build/plotenv/bin/pip install --quiet --disable-pip-version-check numpy matplotlib klayout
+
+plots: layout $(PLOT_PYTHON)
+	signoff sim $(CONFIG) ota_ac --corner $(LOOP_CORNER) --out build/plots/loop
+	signoff sim $(CONFIG) model --corner $(STEP_CORNER) --out build/plots/step
+	signoff sim signoff/grovix_schematic.toml offset --corner tt --samples 30 -j $(EXTRA_JOBS) --out build/plots/offset
+	signoff sim $(EXTRA) sink_compare --corner ss_hot --schematic --out build/plots/sink
+	$(PLOT_PYTHON) doc/plot_loop.py build/plots/loop --corner $(LOOP_CORNER)
+	$(PLOT_PYTHON) doc/plot_step.py build/plots/step --corner $(STEP_CORNER)
+	$(PLOT_PYTHON) doc/plot_offset.py build/plots/offset
+	$(PLOT_PYTHON) doc/plot_sink.py build/plots/sink/spec/sink_compare/ss_hot/sink_gain.csv doc/sink_gain.png
+	$(PLOT_PYTHON) layout/plot.py $(GDS) doc/grovix_core_layout.png

@@ -105,6 +105,9 @@ let phlow = 180/pi*cph(tlow)
 let phmid = 180/pi*cph(tmid)
 let phtop = 180/pi*cph(ttop)
 
+* loop gains for the datasheet plot
+write ota_ac.raw dblow phlow dbmid phmid dbtop phtop
+
 meas ac ugblow when dblow=0 fall=1
 meas ac ugbmid when dbmid=0 fall=1
 meas ac ugbtop when dbtop=0 fall=1
