@@ -49,7 +49,7 @@ EXTRA_JOBS ?= 2
 CROSSINGS := ff_cold_3v6,ff_hot_3v0,sf_cold_3v0,sf_hot_3v0,fs_cold_3v0,fs_hot_3v0,ss_hot_3v6,tt_wcs,tt_bcs
 CROSSING_BENCHES := ota_ac sat follower settle leak overdrive scan wake
 
-.PHONY: crossings mismatch listing plots
+.PHONY: crossings mismatch listing plots notes
 
 crossings: layout
 	signoff sim $(EXTRA) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(EXTRA_JOBS) --out build/crossings; \
@@ -64,6 +64,10 @@ mismatch:
 listing:
 	signoff sim $(EXTRA) listing --corner ff_hot --schematic --out build/listing
 	@cat build/listing/spec/listing/ff_hot/listing.md
+
+# the datasheet's notes on overlapping selects and the output with en low
+notes: layout
+	signoff sim $(EXTRA) overlap undriven --corner tt,ss_cold,ss_hot,ff_hot -j $(EXTRA_JOBS) --out build/notes
 
 # Datasheet plots, each from its own run. The corners are those of the worst
 # figures in the last sign-off run: phase margin at ss_cold, the model's
