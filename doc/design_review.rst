@@ -82,8 +82,8 @@ The first cut, with every row met on the schematic at the four corners, was read
    * - M1
      - Two selects high at once for 200 ns short two pads through about 3.6 kOhm.
      - minor
-     - The selects are static. The datasheet will state that they must never overlap, with this figure.
-     - A datasheet note, on the open list with the datasheet.
+     - The selects are static. The datasheet states that they must never overlap, with the figures of the overlap testbench.
+     - ``make notes`` at the four locked corners, outside CI, extracted core. Holding sel1 beside sel0 for 200 ns with the sources at 0.55 V and 1.55 V raised pad in0 by 225 mV to 272 mV (to 0.82 V at ff_hot), and out recovered to within 0.1 mV about 100 ns after sel1 fell.
    * - M2
      - With en low, vcp is pulled to vdd while out can sit at 0 V, so XMpcr sees 3.6 V from gate to drain at VDD 3.6 V.
      - minor
@@ -92,8 +92,8 @@ The first cut, with every row met on the schematic at the four corners, was read
    * - M3
      - With en low the output follows input moves through the input pair's gate capacitance and then droops by 1 mV to 2 mV per us.
      - minor
-     - The datasheet will state the disabled output as undriven, with these figures.
-     - A datasheet note, on the open list with the datasheet.
+     - The datasheet states the disabled output as undriven, with the figures of the undriven testbench.
+     - ``make notes`` at the four locked corners, outside CI, extracted core. Out fell by 21 mV to 24 mV once en fell, a 0.45 V input drop moved it by 19 mV to 21 mV more, and it then drifted by 1.2 mV/us to 2.2 mV/us as the floating tail ran down.
 
 Review of the changed plan
 --------------------------

@@ -69,3 +69,12 @@ Bench figures found wrong on review
 - At the crossing fs_cold_3v0 the wake bench's operating point with en low failed, ngspice fell back to a transient operating point that ignored ``.ic v(out)=0``, and out started at 55.5 mV, which missed the 50 mV row. Most OTA nodes hang between off devices when en is low, and at -40 C their leakage is too small for the solver. The wake deck now sets rshunt, and fs_cold_3v0 is a corner of the channel's configuration.
 - The repair uses rshunt=1e12. A lighter 1e14 was tried on review, since 1e12 sets where the floating nodes start and moves the start-up time by about 7 % at tt (321 ns against 345 ns without it). With 1e14 the wake bench found no operating point at sf_cold_3v0 on the extracted core, and at fs_cold_3v0 on the schematic core it fell back to a transient operating point again with out at 47 mV, just under the row. 1e12 converged at every corner and crossing, so it stays. It adds about 2 nA to the off current (1.97 nA at ss_cold, where the devices themselves leak a few fA), well under the 1 uA row. The design-level fix, a power-down clamp on each node that floats with en low, is not made yet.
 - At fs_cold_3v0 the off current is a few fA (3e-6 uA), which signoff took for a figure missing its unit prefix, so the row read "not measured". The wake benches list their off figures in as_printed.
+
+Overshoot of the model
+----------------------
+
+The transistors overshoot by 79 mV to 89 mV after the rising 1 V step, and then settle quickly, with only about 3 mV of undershoot. The first model put the second pole after the slew limit, as a lag on the output current. With the same slew rate its overshoot at tt was 16 mV for a 4 ns pole and 24 mV for 10 ns, and the longer pole made it ring for longer, so its settling time moved the wrong way (182 ns against 154 ns in the core's own step). Moving the pole ahead of the limit gave 29 mV at 8 ns with even more ringing. These runs were made in a scratch folder with the tt extraction, and are not kept.
+
+A look at the schematic core's nodes during the step showed the cause. While the output slews up, the input pair pushes the whole tail into the right folding node, the output-side NMOS cascode cuts off, and that node charges from 0.24 V to about 2.2 V. When the output reaches the input, the node must discharge before the cascode conducts again, and the PMOS source keeps charging the output for that time. The overshoot is a large-signal memory, not a small-signal pole, because the phase margin is still 64 deg to 69 deg.
+
+The model now holds the folding node as a state whose cascode passes at most the slew current, so a slewing input charges it past its linear swing up to a soft clamp. The small-signal second pole comes from the phase margin, and the clamp is fitted to the transistors' overshoot. In the runs of ``make signoff`` at commit 4734b70 the model bench gave 156.8 ns against 155.2 ns in the channel at tt, and was within 1.2 % at every corner on both the extracted and the schematic core.

@@ -32,7 +32,7 @@ With en low, the ibias current still flows, through a power-down switch to vss.
 
 ## Results
 
-The extracted column comes from the run of `signoff run signoff/grovix.toml` that `.ci/run` made on a clean clone, in which grovix_core is its extracted layout (capacitance only) and the protection and mux are schematics. The schematic column comes from one run of `make schematic` on the same circuits and benches, which simulates them with the schematic core. Both runs cover the corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C) and the crossing fs_cold_3v0 (fs, 3.0 V, -40 C). The verdict of the extracted run was SIGNOFF OPEN: every row below is met, and the model row is open because the model is not built. Where gives the corner of the extracted worst case.
+The extracted column comes from the run of `signoff run signoff/grovix.toml` in `make signoff` at commit 4734b70, in which grovix_core is its extracted layout (capacitance only) and the protection and mux are schematics. The schematic column comes from one earlier run of `make schematic` at commit 36ee83b on the same circuits and benches, which simulates them with the schematic core, except the model row, which comes from signoff/grovix_schematic.toml in the same `make signoff`. The runs cover the corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C) and the crossing fs_cold_3v0 (fs, 3.0 V, -40 C). All three configurations ended SIGNOFF PASS. Where gives the corner of the extracted worst case. doc/datasheet.rst has min, typical and max of every row, the plots and the application notes.
 
 | figure | specification | worst, schematic core | worst, extracted core | where |
 |---|---|---|---|---|
@@ -46,16 +46,19 @@ The extracted column comes from the run of `signoff run signoff/grovix.toml` tha
 | off-channel pad leakage at 85 C (stretch) | 100 pA or less | 33.5 pA | 33.5 pA | ff_hot |
 | saturation margin of the OTA's signal path | 0 mV or more | 68.4 mV | 68.4 mV | fs_cold_3v0 |
 | channels passed by the scan | 8 | 8 | 8 | every corner |
+| Verilog-A model's 1 mV settling time against the transistors' | 15 % or less | 1.22 % | 1.14 % | ff_hot |
 | start-up from en | 2000 ns or less | 347 ns | 329 ns | ff_hot |
 | supply current with en low | 1 uA or less | 0.007 uA | 0.006 uA | ff_hot |
 | output with en low | 50 mV or less | 0.41 mV | 0.14 mV | ff_hot |
 | output after the wake step | 10 mV or less | 0.077 mV | 0.077 mV | ff_hot |
 | shift of the selected output with an off pad overdriven | 0.4 mV or less | below 0.001 mV | below 0.001 mV | ff_hot |
-| Verilog-A model against transistors | 15 % or less | not built | not built | |
+| rising slew of the core, fitted for the model | 4 V/us or more | 9.51 V/us | 9.48 V/us | ss_hot |
 
-The last four rows before the model are the project's own. Three hold the wake bench to the disabled state, so a channel that ignores en, or never starts, can't pass the start-up row. The overdrive row drives off pad 1 through its 1 kOhm to -0.5 V and to VDD+0.5 V while channel 0 passes 1.0 V. The shift printed is 2.8e-5 mV at worst, below the simulator's default voltage tolerance of 1 uV, so the table gives it as a bound. The off current includes about 2 nA drawn by the 1 TOhm shunt that the wake bench needs to converge at -40 C (doc/failures.rst). In the same extracted run the scan bench printed a dip of out at a channel change of 8.9 mV to 12.2 mV (ff_hot), which lasts about 1 ns and has no row.
+The last five rows are the project's own. Three hold the wake bench to the disabled state, so a channel that ignores en, or never starts, can't pass the start-up row. The overdrive row drives off pad 1 through its 1 kOhm to -0.5 V and to VDD+0.5 V while channel 0 passes 1.0 V. The shift printed is 2.8e-5 mV at worst, below the simulator's default voltage tolerance of 1 uV, so the table gives it as a bound. The off current includes about 2 nA drawn by the 1 TOhm shunt that the wake bench needs to converge at -40 C (doc/failures.rst). The slew row holds the rising slew that the model bench fits. At 4 V/us a 1 V step has finished slewing after 250 ns, which leaves time for its overshoot to settle within the 300 ns stretch row. In the same extracted run the scan bench printed a dip of out at a channel change of 8.9 mV to 12.2 mV (ff_hot), which lasts about 1 ns and has no row.
 
-signoff/grovix_schematic.toml judges saturation and offset on the schematic core at the four locked corners, with the two planted circuit faults. Its run gave a least saturation margin of 70.3 mV (tt) and an offset of -2.50 mV to 2.07 mV, and caught both faults (saturation -694 mV at ss_hot with the vcn diode unscaled, off current 244 uA at ff_hot with en ignored). signoff/grovix_core.toml judges the drawn core alone. Its core_ac bench, the core fed through 1.5 kOhm into 5 pF with the loop cut at inn, gave a gain of 67.7 dB (ss_hot), and its layout fault (one half of the input quad drawn with its drains on the wrong side) was caught by lvs. The crossings and the mismatch runs outside CI are in doc/crossings.rst.
+The model, model/grovix_ota.va, is fitted at each corner by the model bench (bench/model.py) from runs of the core alone: gain, unity-gain frequency and phase margin from its loop gain, offset and output range from an open-loop sweep, and slew rates and overshoot from a step. It then runs the settle bench's stimulus on the channel with the transistors and with the model in place of grovix_core. The datasheet gives its equations and fitted parameters.
+
+signoff/grovix_schematic.toml judges saturation, offset and the model on the schematic core at the four locked corners, with the three planted circuit faults. Its run gave a least saturation margin of 70.3 mV (tt), an offset of -2.50 mV to 2.07 mV and a model error of at most 1.22 %, and caught all three faults: saturation -694 mV at ss_hot with the vcn diode unscaled, off current 244 uA at ff_hot with en ignored, and a fitted slew of 1.68 V/us at ss_hot with the vbp diode drawn five times too wide. signoff/grovix_core.toml judges the drawn core alone. Its core_ac bench, the core fed through 1.5 kOhm into 5 pF with the loop cut at inn, gave a gain of 67.7 dB (ss_hot), and its layout fault (one half of the input quad drawn with its drains on the wrong side) was caught by lvs. The crossings and the mismatch runs outside CI are in doc/crossings.rst.
 
 ## Layout of grovix_core
 
@@ -75,7 +78,7 @@ The picture is rendered from the GDS by layout/plot.py. The figures come from th
 
 ## Setting up
 
-The benches need ngspice with OSDI, the IHP SG13G2 kit and Python 3 with NumPy, pytest and the klayout module:
+The benches need ngspice with OSDI, the IHP SG13G2 kit, OpenVAF (openvaf, which compiles the Verilog-A model) and Python 3 with NumPy, pytest and the klayout module. The datasheet plots also need matplotlib, which `make plots` installs into a venv of its own (build/plotenv):
 
 ```
 export PDK_ROOT=/opt/pdk
@@ -96,19 +99,22 @@ The project also needs `signoff`, the sign-off command of this workplace, which 
 | `make crossings` | the shortest benches at the crossings, outside CI (doc/crossings.rst) |
 | `make mismatch` | offset and saturation under 30 mismatch samples, outside CI (doc/crossings.rst) |
 | `make listing` | every device's largest terminal voltages at ff_hot, outside CI |
+| `make notes` | the overlap and undriven testbenches of the datasheet's notes, outside CI |
+| `make plots` | the runs behind the datasheet plots, then the plots in doc/ |
 
-The three configurations are signoff/grovix_core.toml (the drawn core alone: drc, lvs, extraction, its gain row and the two layout rules measured by our own script), signoff/grovix_schematic.toml (saturation and offset on the schematic core) and signoff/grovix.toml (every row of the channel, with the extracted core). `make test` is the test command that `.ci/run` calls. On 8 cores, `.ci/run` on a clean clone with an empty HOME and ../shared beside it took 185 s, with the venv set up, the Python tests (8 s), the GDS built from its script, the three sign-off runs and the three planted faults.
+The three configurations are signoff/grovix_core.toml (the drawn core alone: drc, lvs, extraction, its gain row and the two layout rules measured by our own script), signoff/grovix_schematic.toml (saturation, offset and the model on the schematic core, with the circuit faults) and signoff/grovix.toml (every row of the channel, with the extracted core). `make test` is the test command that `.ci/run` calls. On 8 cores, `.ci/run` on a clean clone with an empty HOME and ../shared beside it took 185 s, with the venv set up, the Python tests (8 s), the GDS built from its script, the three sign-off runs and the three planted faults.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
 | spice/ | one hand-written subcircuit a file: grovix_prot, grovix_tgate, grovix_mux8, grovix_bias, grovix_ota, grovix_core, grovix |
-| bench/ | the ngspice decks, their shared fixtures channel.inc (the channel with pads, load and supplies) and select0.inc (channel 0 selected), the command benches sat, listing and layout_rules, and bench/extra.toml for the runs outside CI |
+| bench/ | the ngspice decks, their shared fixtures channel.inc (the channel with pads, load and supplies) and select0.inc (channel 0 selected), the command benches sat, model, listing, layout_rules and sink_compare, and bench/extra.toml for the runs outside CI |
 | layout/ | the layout script of grovix_core and the script that renders its picture |
-| measure/ | Python measurement code: raw file reader, settling time, saturation margin |
+| model/ | the Verilog-A model of grovix_core; its fit is in bench/model.py and measure/model_fit.py |
+| measure/ | Python measurement code: raw file reader, settling time, saturation margin, loop gain and the model's fit |
 | tests/ | pytest cases, with inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the configurations, the copy of the locked limits and the open items |
-| doc/ | the design review, the design failures, the crossings and mismatch runs, and the layout picture |
+| doc/ | the datasheet with its plots and the scripts that make them and its tables, the design review, the design failures, and the crossings and mismatch runs |
 
 The leaf blocks (grovix_prot, grovix_tgate and the drawn grovix_core) are listed in the configurations, and the decks include the levels above them.
