@@ -16,7 +16,7 @@ from measure.model_fit import (FitError, bisect, loop_figures, replace_subcircui
                                step_figures, sweep_figures, transconductance)
 from measure.raw import RawError, read_plot
 from measure.saturation import NetlistError
-from measure.settling import SettlingError, crossing_time, settling_time
+from measure.settling import SettlingError, settling_time, step_reference
 from sat import LEVELS, BenchError, run_deck, run_settings, write_spiceinit
 
 MODEL = Path("model/grovix_ota.va")
@@ -208,8 +208,7 @@ def transient(raw, source):
 
 def settle_time(raw):
     time, source, out = transient(raw, "v(src0)")
-    reference = crossing_time(time, source, (source[0] + source[-1]) / 2, "rise")
-    return settling_time(time, out, BAND, reference)
+    return settling_time(time, out, BAND, step_reference(time, source))
 
 
 def fit(bench, figures):

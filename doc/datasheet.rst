@@ -140,7 +140,7 @@ Application notes
 Channel selection
 ~~~~~~~~~~~~~~~~~
 
-The selects are static and must never be high two at a time, because the T switches have no break-before-make across channels. In the overlap testbench, channel 0's source is at 0.55 V and channel 1's at 1.55 V, and sel1 is held high beside sel0 for 200 ns. About 220 uA to 270 uA then flows from one source to the other through the two closed channels, pad in0 rises by 225 mV to 272 mV (to 0.82 V at ff_hot), pad in1 falls by 238 mV to 292 mV, and out follows the shared mux node to about 1.1 V. Once sel1 falls, out is back within 0.1 mV of 0.55 V about 100 ns later. The figures are from ``make notes`` at commit 89a01e1 on the extracted core at tt, ss_cold, ss_hot and ff_hot.
+The selects are static and must never be high two at a time, because the T switches have no break-before-make across channels. In the overlap testbench, channel 0's source is at 0.55 V and channel 1's at 1.55 V, and sel1 is held high beside sel0 for 200 ns. About 220 uA to 270 uA then flows from one source to the other through the two closed channels, pad in0 rises by 225 mV to 272 mV (to 0.82 V at ff_hot), pad in1 falls by 238 mV to 292 mV, and out follows the shared mux node to about 1.05 V, with a peak of 1.1 V as the loop overshoots. Once sel1 falls, out is back within 0.1 mV of 0.55 V about 100 ns later. The figures are from ``make notes`` at commit 89a01e1 on the extracted core at tt, ss_cold, ss_hot and ff_hot.
 
 Disabled output
 ~~~~~~~~~~~~~~~

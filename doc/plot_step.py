@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.raw import RawError, read_plot  # noqa: E402
-from measure.settling import SettlingError, crossing_time, settling_time  # noqa: E402
+from measure.settling import SettlingError, settling_time, step_reference  # noqa: E402
 
 OUTPUT = ROOT / "doc" / "step_model.png"
 BENCH = "model"
@@ -34,7 +34,7 @@ def step_data(folder):
             time, source, out = (np.asarray(plot[vector]) for vector in ("time", "v(src0)", "v(out)"))
             if any(np.iscomplexobj(vector) for vector in (time, source, out)):
                 raise PlotError(f"{path} holds complex data, expected a transient")
-            reference = crossing_time(time, source, (source[0] + source[-1]) / 2, "rise")
+            reference = step_reference(time, source)
             settled = settling_time(time, out, BAND, reference)
         except (RawError, SettlingError) as error:
             raise PlotError(f"{path}: {error}") from None

@@ -38,6 +38,12 @@ def settling_time(time, signal, band, reference):
     return exit_time - reference
 
 
+def step_reference(time, source):
+    """Instant at which a rising source step passes halfway between its first and last values."""
+    source = np.asarray(source, dtype=float)
+    return crossing_time(time, source, (source[0] + source[-1]) / 2, "rise")
+
+
 def crossing_time(time, signal, level, edge="rise"):
     """First time the signal crosses a level on the given edge (rise, fall or either)."""
     if edge not in ("rise", "fall", "either"):

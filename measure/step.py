@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.raw import RawError, read_plot
-from measure.settling import SettlingError, crossing_time, settling_time
+from measure.settling import SettlingError, crossing_time, settling_time, step_reference
 
 BAND = 1e-3
 OFF_WINDOW = 500e-9
@@ -24,7 +24,7 @@ def settle(folder, raw_name, source_name, figures, notes):
     time, source, out = _vectors(plot, "time", source_name, "v(out)")
 
     figures["final_err_mv"] = _final_error(source, out)
-    reference = crossing_time(time, source, (source[0] + source[-1]) / 2, "rise")
+    reference = step_reference(time, source)
     _settling(time, out, reference, figures, notes)
 
 
@@ -32,7 +32,7 @@ def wake(folder, raw_name, source_name, supply, figures, notes):
     plot = read_plot(folder / raw_name, "time")
     time, enable, source, out, current = _vectors(plot, "time", "v(en)", source_name, "v(out)", supply)
 
-    reference = crossing_time(time, enable, (enable[0] + enable[-1]) / 2, "rise")
+    reference = step_reference(time, enable)
     start = crossing_time(time, enable, enable[0] + EN_START_SHARE * (enable[-1] - enable[0]), "rise")
     if start - OFF_WINDOW < time[0]:
         raise SettlingError(f"en rises {start * 1e9:.6g} ns into the record, "

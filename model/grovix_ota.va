@@ -30,6 +30,8 @@ module grovix_ota(inp, inn, out, ibias, en, vdd, vss);
     parameter real ven = 0.5 from (0:1);            // en threshold, share of vdd
 
     localparam real gleak = 1e-12;
+    localparam real stiffness = 100;                // folding node clamp slope, in units of gm
+    localparam real enknee = 0.05;                  // width of the en threshold, V
 
     real vid, input_current, output_current, enable, excursion, top;
 
@@ -56,7 +58,7 @@ module grovix_ota(inp, inn, out, ibias, en, vdd, vss);
     endfunction
 
     analog begin
-        enable = 0.5 * (1 + tanh((V(en, vss) - ven * V(vdd, vss)) / 0.05));
+        enable = 0.5 * (1 + tanh((V(en, vss) - ven * V(vdd, vss)) / enknee));
 
         // input pair, limited by the tail
         vid = V(inp, inn) + vos;
@@ -68,7 +70,7 @@ module grovix_ota(inp, inn, out, ibias, en, vdd, vss);
         output_current = limit(gm * V(fold), isource, isink);
         I(fold) <+ ddt(gm * tau2 * V(fold)) + output_current - input_current;
         excursion = softplus(V(fold) - vfold, vknee) - softplus(-vfold - V(fold), vknee);
-        I(fold) <+ gm * excursion * 100;
+        I(fold) <+ stiffness * gm * excursion;
 
         // output node
         I(vss, out) <+ output_current;

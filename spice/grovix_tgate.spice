@@ -36,8 +36,8 @@ xpadnp padn padp vdd vdd sg13_hv_pmos w=2u l=0.5u ; one NMOS switch gate, rated 
 * left at 0 V, so that charge comes from the pad and not from the mux node.
 xmuxpn1 muxp on muxpn vss sg13_hv_nmos w=2u l=0.6u ; series pair, twice the inverter width
 xmuxpn2 muxpn padn vss vss sg13_hv_nmos w=2u l=0.6u ; series pair, twice the inverter width
-xmuxpp1 muxp on vdd vdd sg13_hv_pmos w=2u l=0.5u ; rated length
-xmuxpp2 muxp padn vdd vdd sg13_hv_pmos w=2u l=0.5u ; rated length
+xmuxpp1 muxp on vdd vdd sg13_hv_pmos w=2u l=0.5u ; parallel pair, inverter width, rated length
+xmuxpp2 muxp padn vdd vdd sg13_hv_pmos w=2u l=0.5u ; parallel pair, inverter width, rated length
 xmuxnn muxn muxp vss vss sg13_hv_nmos w=1u l=0.6u ; one NMOS switch gate, rated length
 xmuxnp muxn muxp vdd vdd sg13_hv_pmos w=2u l=0.5u ; one NMOS switch gate, rated length
 

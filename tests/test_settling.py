@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.raw import read_plot
-from measure.settling import SettlingError, crossing_time, settling_time
+from measure.settling import SettlingError, crossing_time, settling_time, step_reference
 
 TAU = 1e-6
 SETTLED = TAU * math.log(1000)
@@ -104,3 +104,18 @@ def test_crossings():
         crossing_time(time, signal, 4.0, "rise")
     with pytest.raises(SettlingError, match="never crosses"):
         crossing_time(time, -signal, 2.0, "rise")
+
+
+def test_step_reference_is_the_mid_crossing():
+    time = np.linspace(0, 4e-6, 4001)
+    source = np.interp(time, [0, 1e-6, 1.002e-6, 4e-6], [0.55, 0.55, 1.55, 1.55])
+
+    assert step_reference(time, source) == pytest.approx(1.001e-6, abs=1e-12)
+
+
+def test_step_reference_of_a_falling_source():
+    time = np.linspace(0, 4e-6, 4001)
+    source = np.interp(time, [0, 1e-6, 1.002e-6, 4e-6], [1.55, 1.55, 0.55, 0.55])
+
+    with pytest.raises(SettlingError, match="rise"):
+        step_reference(time, source)
