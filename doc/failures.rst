@@ -78,3 +78,5 @@ The transistors overshoot by 79 mV to 89 mV after the rising 1 V step, and then 
 A look at the schematic core's nodes during the step showed the cause. While the output slews up, the input pair pushes the whole tail into the right folding node, the output-side NMOS cascode cuts off, and that node charges from 0.24 V to about 2.2 V. When the output reaches the input, the node must discharge before the cascode conducts again, and the PMOS source keeps charging the output for that time. The overshoot is a large-signal memory, not a small-signal pole, because the phase margin is still 64 deg to 69 deg.
 
 The model now holds the folding node as a state whose cascode passes at most the slew current, so a slewing input charges it past its linear swing up to a soft clamp. The small-signal second pole comes from the phase margin, and the clamp is fitted to the transistors' overshoot. In the runs of ``make signoff`` at commit 4734b70 the model bench gave 156.8 ns against 155.2 ns in the channel at tt, and was within 1.2 % at every corner on both the extracted and the schematic core.
+
+Two faults of the model bench itself were met on its first runs at tt. The step window check compared the record's last time with the stop time exactly, and ngspice's last point fell short of 5 us by rounding, so every run stopped with "the record misses part of 3e-06 s to 5e-06 s". The check now allows one part in a million of the window. The search for vfold then started at 20 mV, where the folding node's clamp cut the slew current and the model's step never reached 80 % of its height. The search now starts at three times isource/gm, where the clamp leaves the slew current alone.

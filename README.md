@@ -102,7 +102,7 @@ The project also needs `signoff`, the sign-off command of this workplace, which 
 | `make notes` | the overlap and undriven testbenches of the datasheet's notes, outside CI |
 | `make plots` | the runs behind the datasheet plots, then the plots in doc/ |
 
-The three configurations are signoff/grovix_core.toml (the drawn core alone: drc, lvs, extraction, its gain row and the two layout rules measured by our own script), signoff/grovix_schematic.toml (saturation, offset and the model on the schematic core, with the circuit faults) and signoff/grovix.toml (every row of the channel, with the extracted core). `make test` is the test command that `.ci/run` calls. On 8 cores, `.ci/run` on a clean clone of commit 55b74e7 with an empty HOME and ../shared beside it took 381 s, with the venv set up, the Python tests (250 cases, 11 s), the GDS built from its script, the three sign-off runs (each SIGNOFF PASS, with the same figures as the runs of `make signoff` at commit 4734b70 that the datasheet quotes) and the four planted faults.
+The three configurations are signoff/grovix_core.toml (the drawn core alone: drc, lvs, extraction, its gain row and the two layout rules measured by our own script), signoff/grovix_schematic.toml (saturation, offset and the model on the schematic core, with the circuit faults) and signoff/grovix.toml (every row of the channel, with the extracted core). `make test` is the test command that `.ci/run` calls. On 8 cores, `.ci/run` on a clean clone of commit a872a49 with an empty HOME and ../shared beside it took 407 s, with the venv set up, the Python tests (252 cases, 10 s), the GDS built from its script, the three sign-off runs (each SIGNOFF PASS, with the same figures as the runs of `make signoff` at commit 4734b70 that the datasheet quotes) and the four planted faults.
 
 ## Layout of the repository
 
