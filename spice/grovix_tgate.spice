@@ -51,6 +51,6 @@ xmuxn b muxn mid vss sg13_hv_nmos w=14u l=0.6u ng=2 ; series on-resistance under
 xmuxp b muxp mid vdd sg13_hv_pmos w=5u l=0.5u ng=2 ; top of range, small on the mux node
 
 * shunt
-xshunt mid shunt vss vss sg13_hv_nmos w=2u l=0.6u ; holds mid within 20 mV of vss against an overdriven pad
+xshunt mid shunt vss vss sg13_hv_nmos w=20u l=0.6u ng=4 ; holds mid near vss while 2.5 mA is drawn out of an off pad
 
 .ends grovix_tgate
