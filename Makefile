@@ -1,6 +1,6 @@
 CONFIG := signoff/grovix.toml
 CONFIGS := signoff/grovix_core.toml signoff/grovix_schematic.toml signoff/grovix.toml
-BENCHES := ota_ac follower offset settle idd leak scan wake sat small_step overdrive model
+BENCHES := ota_ac follower offset settle idd leak scan wake sat small_step overdrive inject tgate_hold model
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 GDS := build/gds/grovix_core.gds
@@ -47,7 +47,7 @@ clean:
 EXTRA := bench/extra.toml
 EXTRA_JOBS ?= 2
 CROSSINGS := ff_cold_3v6,ff_hot_3v0,sf_cold_3v0,sf_hot_3v0,fs_cold_3v0,fs_hot_3v0,ss_hot_3v6,tt_wcs,tt_bcs
-CROSSING_BENCHES := ota_ac sat follower settle leak overdrive scan wake
+CROSSING_BENCHES := ota_ac sat follower settle leak overdrive inject tgate_hold scan wake
 
 .PHONY: crossings mismatch listing plots notes
 
@@ -65,9 +65,12 @@ listing:
 	signoff sim $(EXTRA) listing --corner ff_hot --schematic --out build/listing
 	@cat build/listing/spec/listing/ff_hot/listing.md
 
-# the datasheet's notes on overlapping selects and the output with en low
+# the datasheet's notes: overlapping selects, the output with en low, injection
+# with the pad ring's diodes, no channel selected and an open ibias
+NOTES := overlap undriven inject_ring no_select ibias_open
+
 notes: layout
-	signoff sim $(EXTRA) overlap undriven --corner tt,ss_cold,ss_hot,ff_hot -j $(EXTRA_JOBS) --out build/notes
+	signoff sim $(EXTRA) $(NOTES) --corner tt,ss_cold,ss_hot,ff_hot,fs_cold_3v0 -j $(EXTRA_JOBS) --out build/notes
 
 # Datasheet plots, each from its own run. The corners are those of the worst
 # figures in the last sign-off run: phase margin at ss_cold, the model's

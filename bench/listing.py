@@ -23,7 +23,7 @@ RATING = 3.3
 # Kit cells that carry no gate. Any other cell that is neither a MOS device
 # nor one of ours stops the bench, so a missing subcircuit can't drop its
 # devices from the listing unseen.
-PASSIVES = ("rppd", "rsil", "rhigh", "cparasitic", "cap_cmim")
+PASSIVES = ("rppd", "rsil", "rhigh", "cparasitic", "cap_cmim", "pnpmpa")
 
 TOP = "grovix"
 PATH = "xdut"
@@ -32,9 +32,11 @@ HEADROOM = 1.4
 SWEEP_STEP = 0.01
 OVERDRIVE = 0.5
 OVERDRIVE_STEP = 0.05
+INJECTION = 2.5e-3
+INJECTION_STEP = 0.25e-3
 MINUTES = 10
 
-STATES = ("enabled", "disabled", "overdrive")
+STATES = ("enabled", "disabled", "overdrive", "injection")
 QUANTITIES = ("vgs", "vgd", "vds")
 
 
@@ -145,9 +147,12 @@ def flatten(subcircuits, name, path, nets, found=None):
 # bench
 
 def network(case, vdd):
-    lines = ["Vsup vdd 0 {vdd}", f"Vsrc src0 0 {case.fixed['src0']:g}", "Rsrc0 src0 in0 1k",
-             f"Vpad1 src1 0 {case.fixed['src1']:g}", "Rsrc1 src1 in1 1k",
-             f"Vrest rest 0 {case.fixed['rest']:g}"]
+    lines = ["Vsup vdd 0 {vdd}", f"Vsrc src0 0 {case.fixed['src0']:g}", "Rsrc0 src0 in0 1k"]
+    if case.sweep == "Iinj":
+        lines.append("Iinj 0 in1 0")
+    else:
+        lines += [f"Vpad1 src1 0 {case.fixed['src1']:g}", "Rsrc1 src1 in1 1k"]
+    lines.append(f"Vrest rest 0 {case.fixed['rest']:g}")
     lines += [f"Rsrc{index} rest in{index} 1k" for index in range(2, 8)]
     lines += [f"Cpad{index} in{index} 0 1p" for index in range(8)]
     lines += ["Vsel0 sel0 0 {vdd}"] + [f"Vsel{index} sel{index} 0 0" for index in range(1, 8)]
@@ -174,11 +179,20 @@ def cases(vdd):
         # end has a converged neighbour, and only the two ends are listed.
         Case("overdrive", "overdrive", "{vdd}", False, {"src0": 1.0, "src1": 1.0, "rest": 1.0},
              sweep="Vpad1", start=-OVERDRIVE, stop=high, step=OVERDRIVE_STEP, ends_only=True),
+
+        # the same for a current source at pad 1, out of the pad and into it
+        Case("injection", "injection", "{vdd}", False, {"src0": 1.0, "rest": 1.0},
+             sweep="Iinj", start=-INJECTION, stop=INJECTION, step=INJECTION_STEP, ends_only=True),
     ]
 
 
 def sweep_node(case):
-    return {"Vsrc": "src0", "Vpad1": "src1"}[case.sweep]
+    return {"Vsrc": "src0", "Vpad1": "src1", "Iinj": "in1"}[case.sweep]
+
+
+def scale(case):
+    """The vector that holds the swept value."""
+    return "i(i-sweep)" if case.sweep == "Iinj" else f"v({sweep_node(case)})"
 
 
 def write_deck(folder, header, netlist, root, levels, case, vdd, nets):
@@ -203,12 +217,12 @@ def simulate(folder, case):
 
 def largest(folder, case, transistors):
     """Largest |Vgs|, |Vgd| and |Vds| of each device over the kept points of one case."""
-    plot = read_plot(folder / f"{case.name}.raw", f"v({sweep_node(case)})")
-    swept = plot[f"v({sweep_node(case)})"]
+    plot = read_plot(folder / f"{case.name}.raw", scale(case))
+    swept = plot[scale(case)]
     count = round((case.stop - case.start) / case.step) + 1
     if plot.points != count or abs(swept[0] - case.start) > 1e-6 or abs(swept[-1] - case.stop) > 1e-6:
-        raise BenchError(f"{case.name}.raw holds {plot.points} points from {swept[0]:.4g} V to "
-                         f"{swept[-1]:.4g} V, expected {count} from {case.start:g} V to {case.stop:g} V")
+        raise BenchError(f"{case.name}.raw holds {plot.points} points from {swept[0]:.4g} to "
+                         f"{swept[-1]:.4g}, expected {count} from {case.start:g} to {case.stop:g}")
     keep = [0, -1] if case.ends_only else slice(None)
 
     def voltage(net):
@@ -245,7 +259,9 @@ def write_table(folder, transistors, worst, corner, vdd, temp):
              "the off pads at either end of that range |",
              "| disabled | en low, out held at 0 V, channel 0 swept over the same range, off pads at 1.0 V |",
              f"| overdrive | en high, channel 0 at 1.0 V, off pad 1 driven through 1 kOhm to "
-             f"-{OVERDRIVE:g} V and to VDD+{OVERDRIVE:g} V |", ""]
+             f"-{OVERDRIVE:g} V and to VDD+{OVERDRIVE:g} V |",
+             f"| injection | en high, channel 0 at 1.0 V, {INJECTION * 1e3:g} mA drawn out of off pad 1 "
+             "and pushed into it by a current source |", ""]
     heading = ["device", "model"] + [f"{state} {quantity}" for state in STATES for quantity in QUANTITIES]
     lines += ["| " + " | ".join(heading) + " |", "|" + "---|" * len(heading)]
     for device in transistors:

@@ -109,19 +109,22 @@ LEVELS = {
     "enabled_high": {"in0": 0.2, "in1": 0.2, "xdut.mux": -0.2, "out": 3.3, "vdd": 3.3},
     "disabled": {"in0": 0.0, "in1": 0.0, "xdut.mux": 0.0, "out": 0.0, "vdd": 3.2},
     "overdrive": {"in0": 1.0, "in1": spiked, "xdut.mux": 1.0, "out": 1.0, "vdd": 3.3},
+    "injection": {"in0": 1.0, "in1": -0.8, "xdut.mux": 0.0, "out": 1.0, "vdd": 3.3},
 }
 EXPECTED = ["xmux.xm1,sg13_hv_nmos,enabled,2.0000,1.5000,0.5000",
             "xmux.xm1,sg13_hv_nmos,disabled,0.0000,0.0000,0.0000",
             "xmux.xm1,sg13_hv_nmos,overdrive,2.8000,2.8000,0.0000",
+            "xmux.xm1,sg13_hv_nmos,injection,0.8000,1.8000,1.0000",
             "xcore.xm2,sg13_hv_pmos,enabled,3.5000,3.5000,2.8000",
             "xcore.xm2,sg13_hv_pmos,disabled,3.2000,0.0000,3.2000",
-            "xcore.xm2,sg13_hv_pmos,overdrive,2.3000,0.0000,2.3000"]
+            "xcore.xm2,sg13_hv_pmos,overdrive,2.3000,0.0000,2.3000",
+            "xcore.xm2,sg13_hv_pmos,injection,3.3000,1.0000,2.3000"]
 
 
 def simulate(folder, case):
     count = round((case.stop - case.start) / case.step) + 1
     sweep = np.linspace(case.start, case.stop, count)
-    waves = {"v(v-sweep)": sweep, f"v({listing.sweep_node(case)})": sweep}
+    waves = {"v(v-sweep)": sweep, listing.scale(case): sweep}
     for net, level in LEVELS[case.name].items():
         waves[f"v({net})"] = level(sweep) if callable(level) else np.full(count, level)
     write_raw(folder / f"{case.name}.raw", waves, plotname="DC transfer characteristic")
