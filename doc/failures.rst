@@ -80,3 +80,12 @@ A look at the schematic core's nodes during the step showed the cause. While the
 The model now holds the folding node as a state whose cascode passes at most the slew current, so a slewing input charges it past its linear swing up to a soft clamp. The small-signal second pole comes from the phase margin, and the clamp is fitted to the transistors' overshoot. In the runs of ``make signoff`` at commit 4734b70 the model bench gave 156.8 ns against 155.2 ns in the channel at tt, and was within 1.2 % at every corner on both the extracted and the schematic core.
 
 Two faults of the model bench itself were met on its first runs at tt. The step window check compared the record's last time with the stop time exactly, and ngspice's last point fell short of 5 us by rounding, so every run stopped with "the record misses part of 3e-06 s to 5e-06 s". The check now allows one part in a million of the window. The search for vfold then started at 20 mV, where the folding node's clamp cut the slew current and the model's step never reached 80 % of its height. The search now starts at three times isource/gm, where the clamp leaves the slew current alone.
+
+Injection into an off pad
+-------------------------
+
+The inject bench on the protection and T switch of commit 56ebeb6 (a 10/1 um grounded-gate NMOS, a 4/1 um gate-tied PMOS and a 2/0.6 um shunt) moved out by 298 mV to 420 mV at the four locked corners with 2.5 mA drawn out of pad 1. The protection node sat 1.22 V to 1.32 V below vss, and with 2.5 mA pushed in it rose 1.93 V to 2.03 V above vdd, so both clamp_node and injection_shift were missed by far.
+
+- The MOS clamps alone could not meet both clamp_node and the leakage row. In a scratch copy on the schematic, a 40/1 um grounded-gate NMOS left the node 1.06 V below vss at ss_cold, and an 80/1 um one held it at 0.95 V but leaked 136 pA at ff_hot, 85 C, against the 100 pA row. The fix is an active clamp: a small sense NMOS sees the node fall below vss and an inverter turns on a 10/0.6 um NMOS, which sits at Vgs = 0 in normal operation.
+- For current pushed into the pad, the hv MOS drain junctions conduct too little forward current to hold the node near vdd. The emitter-base junction of the kit's vertical PNP (pnpMPA, emitter on the node, base on vdd, collector on the substrate) holds it 0.79 V to 0.96 V above vdd at 2.5 mA.
+- With the active clamp in place, the first-cut 2/0.6 um shunt already meets injection_shift (0.047 mV at ff_hot), so the planted fault that restores it was not caught by that row. The shunt must also hold when the clamp sits at the clamp_node limit, 1.0 V below vss, where the 2 um shunt lets the middle node fall to -0.47 V and moves the mux node by 15 mV (tt) to 68 mV (ff_hot). The tgate_hold bench and its injection_hold row judge exactly that case, and the fault is planted against it. The shunt is 20/0.6 um.
