@@ -1,9 +1,10 @@
 CONFIG := signoff/grovix.toml
-CONFIGS := signoff/grovix_core.toml signoff/grovix_schematic.toml signoff/grovix.toml
+CONFIGS := signoff/grovix_core.toml signoff/grovix_prot.toml signoff/grovix_tgate.toml signoff/grovix_schematic.toml signoff/grovix.toml
 BENCHES := ota_ac follower offset settle idd leak scan wake sat small_step overdrive model
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-GDS := build/gds/grovix_core.gds
+CORE_GDS := build/gds/grovix_core.gds
+GDS := $(CORE_GDS) build/gds/grovix_prot.gds build/gds/grovix_tgate.gds
 
 .PHONY: tt corner schematic layout pytest signoff test clean
 
@@ -23,8 +24,14 @@ corner: layout
 
 layout: $(GDS)
 
-$(GDS): layout/grovix_core.py
+$(CORE_GDS): layout/grovix_core.py
 	$(PYTHON) layout/grovix_core.py $@
+
+build/gds/grovix_prot.gds: layout/grovix_prot.py layout/common.py
+	$(PYTHON) layout/grovix_prot.py $@
+
+build/gds/grovix_tgate.gds: layout/grovix_tgate.py layout/common.py
+	$(PYTHON) layout/grovix_tgate.py $@
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -89,4 +96,4 @@ plots: layout $(PLOT_PYTHON)
 	$(PLOT_PYTHON) doc/plot_step.py build/plots/step --corner $(STEP_CORNER)
 	$(PLOT_PYTHON) doc/plot_offset.py build/plots/offset
 	$(PLOT_PYTHON) doc/plot_sink.py build/plots/sink/spec/sink_compare/ss_hot/sink_gain.csv doc/sink_gain.png
-	$(PLOT_PYTHON) layout/plot.py $(GDS) doc/grovix_core_layout.png
+	$(PLOT_PYTHON) layout/plot.py $(CORE_GDS) doc/grovix_core_layout.png

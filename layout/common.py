@@ -1,0 +1,189 @@
+"""Drawing helpers shared by the channel cells grovix_prot and grovix_tgate."""
+
+import os
+import sys
+from pathlib import Path
+
+KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+os.environ.setdefault("KLAYOUT_PATH", str(KLAYOUT))
+sys.path[:0] = [str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python"), str(KLAYOUT / "python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL3 = (30, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+NWELL = (31, 0)
+THICKGATEOX = (44, 0)
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+
+# channel frame
+# Both cells are HEIGHT tall, with vss on Metal1 and Metal2 along the bottom edge and vdd
+# along the top edge. Rows of channels are stacked with every other row mirrored, so
+# that rails abut rails of the same net. The wells, taps and oxide keep inside the frame.
+HEIGHT = 28.0
+VSS_RAIL = 1.2
+VDD_RAIL = 1.3
+EDGE = 0.62             # Activ to the left and right edges, where the PMOS wells end
+TRACK_WIDTH = 0.2
+TRACK_PITCH = 0.5
+TRUNK_WIDTH = 0.3
+TRUNK_PITCH = 0.6
+GRID = 0.005
+UNIT_GAP = 0.8          # Activ to Activ between devices that share no stripe
+
+# the channel wire from the protection's p into the switch's a, on Metal2
+CHANNEL_Y = VSS_RAIL + 0.3 + TRACK_WIDTH / 2
+
+
+def um(text):
+    return float(text.rstrip("u"))
+
+
+class Mos:
+    """A transistor with its source-drain stripes named left to right."""
+
+    def __init__(self, kind, w, l, gate, stripes):
+        self.kind, self.w, self.l, self.gate = kind, w, l, gate
+        self.stripes = stripes.split()
+        self.ng = len(self.stripes) - 1
+
+    @property
+    def finger(self):
+        return um(self.w) / self.ng
+
+    @property
+    def pitch(self):
+        return um(self.l) + 0.38
+
+    @property
+    def width(self):
+        return self.ng * self.pitch + 0.30
+
+    def stripe_xs(self, x):
+        return [x + 0.15 + index * self.pitch for index in range(self.ng + 1)]
+
+    def contacts(self, x):
+        return [x + 0.34 + index * self.pitch + um(self.l) / 2 for index in range(self.ng)]
+
+    def tap(self, x):
+        return self.contacts(x)[self.ng // 2]
+
+
+def nmos(w, l, gate, stripes):
+    return Mos("n", w, l, gate, stripes)
+
+
+def pmos(w, l, gate, stripes):
+    return Mos("p", w, l, gate, stripes)
+
+
+def place(devices, left):
+    """x of each device; neighbours with the same net on their facing stripes and equal
+    fingers share that stripe."""
+    places, x, previous = [], left, None
+    for device in devices:
+        if previous is not None:
+            shared = (previous.stripes[-1] == device.stripes[0] and previous.finger == device.finger)
+            x += previous.width + (-0.30 if shared else UNIT_GAP)
+        places.append(x)
+        previous = device
+    return places
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.cells = {}
+
+    def shape(self, layer, box):
+        box = [round(value / GRID) * GRID for value in box]
+        self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(*box))
+
+    def pcell(self, name, params, x, y, rotation=0):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        self.top.insert(db.DCellInstArray(self.cells[key].cell_index(), db.DTrans(rotation, False, x, y)))
+
+    # Via pads match the 0.2 um Metal2 tracks, to avoid notches at their edges.
+    def via1(self, x, y):
+        x, y = round(x / GRID) * GRID, round(y / GRID) * GRID
+        self.shape(VIA1, (x - 0.095, y - 0.095, x + 0.095, y + 0.095))
+        self.shape(METAL1, (x - 0.11, y - 0.145, x + 0.11, y + 0.145))
+        self.shape(METAL2, (x - 0.145, y - 0.1, x + 0.145, y + 0.1))
+
+    def via2(self, x, y):
+        x, y = round(x / GRID) * GRID, round(y / GRID) * GRID
+        self.shape(VIA2, (x - 0.095, y - 0.095, x + 0.095, y + 0.095))
+        self.shape(METAL2, (x - 0.145, y - 0.1, x + 0.145, y + 0.1))
+        self.shape(METAL3, (x - 0.15, y - 0.145, x + 0.15, y + 0.145))
+
+    def label(self, net, layer, box):
+        self.shape(layer, box)
+        self.shape(PIN[layer], box)
+        x, y = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+        self.top.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(net, db.DTrans(x, y)))
+
+    def mos(self, device, x, base, side):
+        """Draw a device with its Activ from base up, and its gate strap on side -1 (below)
+        or +1 (above). Returns the y of the strap."""
+        name = "nmosHV" if device.kind == "n" else "pmosHV"
+        self.pcell(name, {"w": device.w, "l": device.l, "ng": str(device.ng)}, x, base)
+        length = um(device.l)
+        edge = base if side < 0 else base + device.finger
+
+        def band(near, far):
+            return sorted((edge + side * near, edge + side * far))
+
+        first = x + 0.34
+        last = first + (device.ng - 1) * device.pitch + length
+        low, high = band(0.16, 0.56)
+        self.shape(GATPOLY, (first, low, last, high))
+        contacts = device.contacts(x)
+        low, high = band(0.28, 0.44)
+        for contact in contacts:
+            self.shape(CONT, (contact - 0.08, low, contact + 0.08, high))
+        # at least 0.36 um long, for the Metal1 area rule on one-finger devices
+        low, high = band(0.23, 0.49)
+        reach = max(0.13, 0.18 - (contacts[-1] - contacts[0]) / 2)
+        self.shape(METAL1, (contacts[0] - reach, low, contacts[-1] + reach, high))
+        return edge + side * 0.36
+
+    def rails(self, width, ptap=None, ntap=None):
+        """vss along the bottom edge with a substrate tie under it, vdd along the top edge
+        with an n-well tie under it; each tie spans (x0, x1), by default the width. The
+        caller draws the NWell."""
+        ptap = ptap or (EDGE, width - EDGE)
+        ntap = ntap or (EDGE, width - EDGE)
+        self.pcell("ptap1", {"w": f"{ptap[1] - ptap[0]:.3f}u", "l": "0.6u"}, ptap[0], 0.3)
+        self.shape(METAL1, (0, 0, width, VSS_RAIL))
+
+        # NWell must enclose the tie by 0.62 um inside the oxide (NW.e1), so the tie
+        # keeps that far below the top edge.
+        self.pcell("ntap1", {"w": f"{ntap[1] - ntap[0]:.3f}u", "l": "0.6u"}, ntap[0], HEIGHT - 1.22)
+        self.shape(METAL1, (ntap[0], HEIGHT - VDD_RAIL, ntap[1], HEIGHT))
+
+        self.label("vss", METAL2, (0, 0, width, VSS_RAIL))
+        self.label("vdd", METAL2, (0, HEIGHT - VDD_RAIL, width, HEIGHT))
+        for low, high, y in ((0, width, VSS_RAIL / 2), (ntap[0], ntap[1], HEIGHT - VDD_RAIL / 2)):
+            count = int((high - low - 1.0) / 0.8)
+            for index in range(count + 1):
+                self.via1(low + 0.5 + index * (high - low - 1.0) / count, y)
+
+    def write(self, path):
+        out = Path(path)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(out))
+        box = self.top.dbbox()
+        print(f"{out}: {box.width():.2f} um x {box.height():.2f} um")
