@@ -1,6 +1,6 @@
 CONFIG := signoff/grovix.toml
 CONFIGS := signoff/grovix_core.toml signoff/grovix_schematic.toml signoff/grovix.toml
-BENCHES := ota_ac follower offset settle idd leak scan wake sat small_step overdrive model
+BENCHES := ota_ac follower offset settle idd leak scan wake en_edge sat small_step overdrive model
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 GDS := build/gds/grovix_core.gds

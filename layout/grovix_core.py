@@ -27,7 +27,9 @@ THICKGATEOX = (44, 0)
 PORTS = ["inp", "inn", "out", "ibias", "en", "vdd", "vss"]
 
 # Inner nets that the benches probe, labelled so that they keep their names
-PROBED = {"foldl": "xota_foldl", "foldr": "xota_foldr"}
+PROBED = {"tail": "xota_tail", "foldl": "xota_foldl", "foldr": "xota_foldr", "mirror": "xota_mirror",
+          "srcl": "xota_srcl", "srcr": "xota_srcr",
+          "vbt": "vbt", "vbp": "vbp", "vcp": "vcp", "vcn": "vcn", "enb": "enb"}
 
 POWER = {"vdd", "vss", "tail"}
 
@@ -128,6 +130,9 @@ def rows():
             dummy("p", "25u", "1u", "vdd"),
             pmos("2u", "4u", 1, "vcp", "vcp", "vdd", "vcp diode"),
             ntap(),
+            pmos("2u", "0.5u", 1, "srcl", "en", "vdd"),
+            pmos("2u", "0.5u", 1, "srcr", "en", "vdd"),
+            ntap(),
         ]),
         ("tail", quad("ABBA")),
         ("tail", quad("BAAB")),
@@ -139,6 +144,11 @@ def rows():
             nmos("200u", "1u", 8, "out", "vcn", "foldr"),
             dummy("n", "25u", "1u", "vss"),
             nmos("4.8u", "3u", 1, "vcn", "vcn", "vss", "vcn diode"),
+            ptap(),
+            nmos("2u", "0.6u", 1, "tail", "enb", "vss"),
+            nmos("2u", "0.6u", 1, "foldl", "enb", "vss"),
+            nmos("2u", "0.6u", 1, "foldr", "enb", "vss"),
+            nmos("2u", "0.6u", 1, "mirror", "enb", "vss"),
             ptap(),
         ]),
         (None, bottom("LRLRLR")),

@@ -1,7 +1,7 @@
 * grovix_bias: bias lines for grovix_ota, all cut by en low
-.subckt grovix_bias ibias en vbt vbp vcp vcn vdd vss
+.subckt grovix_bias ibias en enb vbt vbp vcp vcn vdd vss
 
-* enable inverter
+* enable inverter, also drives the OTA's power-down switches
 * rail-driven gates: L at the kit's 3.3 V rating or longer
 XMinvn enb en vss vss sg13_hv_nmos w=1u l=0.6u
 XMinvp enb en vdd vdd sg13_hv_pmos w=2u l=0.5u

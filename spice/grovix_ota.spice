@@ -1,5 +1,5 @@
 * grovix_ota: PMOS-input folded cascode with a wide-swing NMOS sink
-.subckt grovix_ota inp inn out vbt vbp vcp vcn vdd vss
+.subckt grovix_ota inp inn out vbt vbp vcp vcn en enb vdd vss
 
 * tail
 * 100 uA, ten times the vbt diode; vdsat 0.23 V to 0.30 V keeps the top of the input range
@@ -31,4 +31,16 @@ XMsrcr srcr vbp vdd vdd sg13_hv_pmos w=40u l=4u ng=4
 * W/L 100 keeps vdsat at 0.15 V to 0.20 V
 XMpcl mirror vcp srcl vdd sg13_hv_pmos w=100u l=1u ng=4
 XMpcr out vcp srcr vdd sg13_hv_pmos w=100u l=1u ng=4
+
+* power-down switches
+* small, rail-driven: L at the kit's 3.3 V rating or longer
+* tail pulled down, not up, since a pull-up would feed the input pair into the held folding nodes
+XMofftail tail enb vss vss sg13_hv_nmos w=2u l=0.6u
+* folding and mirror nodes to vss
+XMofffoldl foldl enb vss vss sg13_hv_nmos w=2u l=0.6u
+XMofffoldr foldr enb vss vss sg13_hv_nmos w=2u l=0.6u
+XMoffmirror mirror enb vss vss sg13_hv_nmos w=2u l=0.6u
+* PMOS source nodes to vdd, which the rising vbp and vcp lines would kick 0.3 V to 0.5 V above it
+XMoffsrcl srcl en vdd vdd sg13_hv_pmos w=2u l=0.5u
+XMoffsrcr srcr en vdd vdd sg13_hv_pmos w=2u l=0.5u
 .ends grovix_ota
