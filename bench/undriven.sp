@@ -6,8 +6,7 @@ Vsrc src0 0 pwl(0 1.0 2u 1.0 2.002u 0.55)
 * idle channels at 1.0 V, channel 0 selected
 .include bench/select0.inc
 
-* Start enabled and let out settle on the source. With en low at the operating
-* point the OTA nodes float, and ngspice can fall back to a transient op.
+* Start enabled and let out settle on the source.
 Ven en 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 
 .control
@@ -30,10 +29,10 @@ meas tran out_stepped find v(out) at=2.1u
 let step_drop = (out_held - out_stepped)*1000
 echo "step_drop_mv = $&step_drop"
 
-* With en low out follows the OTA's floating tail node by about 6 % through the
-* input pair's gate capacitance, and the tail runs down through that pair. The
-* droop slows with time, so we print the mean from 2.5 us to 5 us and the rate
-* over the last 1 us, both positive when out falls.
+* When en falls the tail is pulled to vss, and out drops by about 6 % of the
+* tail's fall through the gate and well capacitance of the input pair. After that
+* every node of the OTA is held, so we print the mean droop from 2.5 us to 5 us
+* and the rate over the last 1 us, both positive when out falls.
 meas tran out_early find v(out) at=2.5u
 meas tran out_late find v(out) at=4u
 meas tran out_end find v(out) at=5u
