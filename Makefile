@@ -1,6 +1,6 @@
 CONFIG := signoff/grovix.toml
 CONFIGS := signoff/grovix_core.toml signoff/grovix_prot.toml signoff/grovix_tgate.toml signoff/grovix_schematic.toml signoff/grovix.toml
-BENCHES := ota_ac follower offset settle idd leak scan wake sat small_step overdrive inject tgate_hold model
+BENCHES := ota_ac follower offset settle idd leak scan wake en_edge sat small_step overdrive inject tgate_hold model
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CORE_GDS := build/gds/grovix_core.gds
