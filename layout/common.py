@@ -11,7 +11,6 @@ sys.path[:0] = [str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "pyth
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 
-ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
@@ -20,14 +19,16 @@ METAL3 = (30, 0)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
 NWELL = (31, 0)
+NBULAY = (32, 0)
 THICKGATEOX = (44, 0)
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
 # channel frame
-# Both cells are HEIGHT tall, with vss on Metal1 and Metal2 along the bottom edge and vdd
-# along the top edge. Rows of channels are stacked with every other row mirrored, so
-# that rails abut rails of the same net. The wells, taps and oxide keep inside the frame.
+# Both cells are HEIGHT tall, with vss along the bottom edge and vdd along the top edge,
+# on Metal2 and on Metal1 over their ties. Rows of channels are stacked with every other
+# row mirrored, so that rails abut rails of the same net. Wells, ties and oxide stay
+# inside the frame.
 HEIGHT = 28.0
 VSS_RAIL = 1.2
 VDD_RAIL = 1.3
@@ -173,6 +174,10 @@ class Drawing:
         # keeps that far below the top edge.
         self.pcell("ntap1", {"w": f"{ntap[1] - ntap[0]:.3f}u", "l": "0.6u"}, ntap[0], HEIGHT - 1.22)
         self.shape(METAL1, (ntap[0], HEIGHT - VDD_RAIL, ntap[1], HEIGHT))
+
+        # The buried layer under the tie runs out to the edges of its well, so that it
+        # joins the next cell's and the mirrored row's without a notch (NBL.b).
+        self.shape(NBULAY, (ntap[0] - 0.62, HEIGHT - 1.46, ntap[1] + 0.62, HEIGHT))
 
         self.label("vss", METAL2, (0, 0, width, VSS_RAIL))
         self.label("vdd", METAL2, (0, HEIGHT - VDD_RAIL, width, HEIGHT))
