@@ -1,10 +1,14 @@
 CONFIG := signoff/grovix.toml
-CONFIGS := signoff/grovix_core.toml signoff/grovix_prot.toml signoff/grovix_tgate.toml signoff/grovix_schematic.toml signoff/grovix.toml
+CONFIGS := signoff/grovix_core.toml signoff/grovix_prot.toml signoff/grovix_tgate.toml signoff/grovix_macro.toml \
+	signoff/grovix_schematic.toml signoff/grovix.toml
 BENCHES := ota_ac follower offset settle idd leak scan wake sat small_step overdrive inject tgate_hold model
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CORE_GDS := build/gds/grovix_core.gds
-GDS := $(CORE_GDS) build/gds/grovix_prot.gds build/gds/grovix_tgate.gds
+LEAF_GDS := $(CORE_GDS) build/gds/grovix_prot.gds build/gds/grovix_tgate.gds
+MACRO_GDS := build/gds/grovix.gds
+MACRO_LEF := build/lef/grovix.lef
+MACRO_PORTS := in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en ibias out vdd vss
 
 .PHONY: tt corner schematic layout pytest signoff test clean
 
@@ -22,7 +26,7 @@ schematic: layout
 corner: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-layout: $(GDS)
+layout: $(LEAF_GDS) $(MACRO_GDS) $(MACRO_LEF)
 
 $(CORE_GDS): layout/grovix_core.py
 	$(PYTHON) layout/grovix_core.py $@
@@ -32,6 +36,13 @@ build/gds/grovix_prot.gds: layout/grovix_prot.py layout/common.py
 
 build/gds/grovix_tgate.gds: layout/grovix_tgate.py layout/common.py
 	$(PYTHON) layout/grovix_tgate.py $@
+
+$(MACRO_GDS): layout/grovix.py $(LEAF_GDS)
+	$(PYTHON) layout/grovix.py $@
+
+$(MACRO_LEF): layout/lef.py $(MACRO_GDS)
+	@mkdir -p $(@D)
+	$(PYTHON) layout/lef.py $(MACRO_GDS) $@ --ports "$(MACRO_PORTS)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -100,3 +111,4 @@ plots: layout $(PLOT_PYTHON)
 	$(PLOT_PYTHON) doc/plot_offset.py build/plots/offset
 	$(PLOT_PYTHON) doc/plot_sink.py build/plots/sink/spec/sink_compare/ss_hot/sink_gain.csv doc/sink_gain.png
 	$(PLOT_PYTHON) layout/plot.py $(CORE_GDS) doc/grovix_core_layout.png
+	$(PLOT_PYTHON) layout/plot.py $(MACRO_GDS) doc/grovix_layout.png

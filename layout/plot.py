@@ -1,4 +1,4 @@
-"""Render the drawn grovix_core to a small PNG for the documents."""
+"""Render a drawn block to a small PNG for the documents."""
 
 import os
 import sys
@@ -10,7 +10,7 @@ import klayout.lay as lay
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
 # what a reader needs to see: devices, wells and the three metals
-SHOWN = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (10, 25)}
+SHOWN = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (10, 25), (30, 25)}
 
 
 def main():

@@ -13,8 +13,4 @@ xch5 p5 mux sel5 vdd vss grovix_tgate
 xch6 p6 mux sel6 vdd vss grovix_tgate
 xch7 p7 mux sel7 vdd vss grovix_tgate
 
-* mux wire load
-* 40 fF stands for about 150 um of Metal2 along the switch row and on to the OTA input.
-xwire mux vss cparasitic c=40f
-
 .ends grovix_mux8
