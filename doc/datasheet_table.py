@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Render the datasheet's table of figures from the sign-off runs of the three configurations."""
+"""Render the datasheet's table of figures from the sign-off runs of the configurations."""
 
 import argparse
 import csv
@@ -20,8 +20,11 @@ TYPICAL = "tt"
 
 # configuration, what its netlist is, in table order
 CONFIGURATIONS = {
-    "grovix": "extracted core",
+    "grovix": "extracted leaves",
+    "grovix_macro": "extracted macro",
     "grovix_core": "extracted core",
+    "grovix_prot": "extracted protection",
+    "grovix_tgate": "extracted T switch",
     "grovix_schematic": "schematic",
 }
 # Rows whose figure comes from the model bench, which fits the model to the

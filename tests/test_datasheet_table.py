@@ -62,7 +62,7 @@ def test_cells_refuse_an_unknown_corner():
 
 
 def test_source_of_a_model_row():
-    assert source("grovix", {"figure": "model.settle_err_pct"}) == "model against extracted core"
+    assert source("grovix", {"figure": "model.settle_err_pct"}) == "model against extracted leaves"
     assert source("grovix_schematic", {"figure": "sat.margin_mv"}) == "schematic"
 
 
