@@ -89,3 +89,12 @@ The inject bench on the protection and T switch of commit 56ebeb6 (a 10/1 um gro
 - The MOS clamps alone could not meet both clamp_node and the leakage row. In a scratch copy on the schematic, a 40/1 um grounded-gate NMOS left the node 1.06 V below vss at ss_cold, and an 80/1 um one held it at 0.95 V but leaked 136 pA at ff_hot, 85 C, against the 100 pA row. The fix is an active clamp: a small sense NMOS sees the node fall below vss and an inverter turns on a 10/0.6 um NMOS, which sits at Vgs = 0 in normal operation.
 - For current pushed into the pad, the hv MOS drain junctions conduct too little forward current to hold the node near vdd. The emitter-base junction of the kit's vertical PNP (pnpMPA, emitter on the node, base on vdd, collector on the substrate) holds it 0.79 V to 0.96 V above vdd at 2.5 mA.
 - With the active clamp in place, the first-cut 2/0.6 um shunt already meets injection_shift (0.047 mV at ff_hot), so the planted fault that restores it was not caught by that row. The shunt must also hold when the clamp sits at the clamp_node limit, 1.0 V below vss, where the 2 um shunt lets the middle node fall to -0.47 V and moves the mux node by 15 mV (tt) to 68 mV (ff_hot). The tgate_hold bench and its injection_hold row judge exactly that case, and the fault is planted against it. The shunt is 20/0.6 um.
+
+Drawing the protection, the T switch and the macro
+--------------------------------------------------
+
+- The first drc run of the T switch found Via1 off the 5 nm grid, because the rail via pitch was computed, a Metal2 notch where 0.22 um via pads sat on 0.2 um tracks, and a short track stub under the Metal2 minimum area. Every shape is now snapped to the grid, the pads are 0.2 um, and tracks are at least 0.8 um long.
+- With one gate zone for both rows of the T switch, the PMOS and NMOS gate drops met on Metal1 in every order. Each row now has its own gate zone.
+- In the protection, one-contact gate straps failed the Metal1 minimum area (they are now at least 0.36 um long), and lvs found sense and gate shorted where the sense wire crossed the gate track on Metal2. The gate wire was moved and the resistor's p end leaves on Metal1.
+- Rows of channels are stacked with every other row mirrored. In a scratch array of three rows the buried n-layer that each n-well tie draws left notches at the mirrored vdd edge and at the seam between protection and T switch (NBL.b). The tie's buried layer now runs out to its well edges, and the macro fills the 0.76 um gap between the two rows' pieces across a vdd rail.
+- Where two vdd rails abut in the macro, each row got its own Via2 array, and the two arrays came too close (V2.b). Wires of one lane are now merged before their vias are drawn.
