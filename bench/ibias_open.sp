@@ -5,11 +5,13 @@ Vsrc src0 0 1.0
 .include bench/select0.inc
 Ven en 0 {vdd}
 
-* the reference source stays in the netlist at 0 A, which is an open pin
+* The reference source stays in the netlist at 0 A, which is an open pin. With no
+* reference the operating point fails at -40 C, so the run starts from every node at
+* 0 V with the supply up.
 .control
 alter iib dc = 0
 set filetype=binary
-tran 10n 20u 0 10n
+tran 10n 20u 0 10n uic
 write ibias_open.raw v(ibias) v(out) i(vsup)
 
 meas tran out_end find v(out) at=20u
