@@ -14,7 +14,7 @@ Grovix is an eight-channel analog input multiplexer with a unity-gain buffer, pl
    ibias 10 uA --[grovix_bias]-- vbt vbp vcp vcn --> grovix_ota           en --> grovix_bias
                  +------------- grovix_core ----------------+
 
-grovix_core (the bias generator and the OTA) is drawn and its figures come from its extracted layout. The protection and the multiplexer are not drawn yet, so they are simulated from their schematics with estimated wire loads.
+Every block is drawn. The macro grovix places the eight protections and T switches in a column beside grovix_core and wires them with straight Metal2 and Metal3 lanes. Its figures come from the extracted macro, so the mux wire is the real one.
 
 Ports
 -----
@@ -25,12 +25,12 @@ port          kind                  function
 vdd, vss      supply                3.0 V to 3.6 V, ground
 in0 .. in7    analog input          pads, usable range 0.5 V to VDD-1.4 V
 sel0 .. sel7  static logic input    one-hot channel select, high closes the channel
-en            static logic input    high enables the bias and the OTA, low cuts every bias current from vdd
+en            static logic input    high enables the bias and the OTA, low cuts every bias current and holds every inner node
 ibias         analog input          10 uA reference current pushed into the pin
 out           analog output         buffered channel, drives 5 pF
 ============= ===================== =====================================================================
 
-With en low, the ibias current still flows to vss through a power-down switch, and out is undriven.
+With en low, the ibias current still flows to vss through a power-down switch, and out is high-impedance.
 
 Operating conditions
 --------------------
@@ -50,28 +50,38 @@ selects                                one high at a time     static, see Channe
 Absolute maximum ratings
 ------------------------
 
-An off pad may be driven through its 1 kOhm source from -0.5 V to VDD+0.5 V. This is an absolute-maximum condition and not operation. The secondary clamps then hold the pad's inner node, and the voltage listing at ff_hot shows 4.08 V across the NMOS clamp of that pad and up to 4.08 V across the pad-side devices of its off switch, above the kit's 3.3 V rating for these lengths. The selected channel keeps working through it (see Off-pad overdrive).
+An off pad may be driven through its 1 kOhm source from -0.5 V to VDD+0.5 V, or take 2.5 mA either way. These are absolute-maximum conditions and not operation, and the selected channel keeps working through them (see Off-pad overdrive and Injection). The secondary clamps then hold the pad's inner node, and the devices of that pad's protection and the pad-side devices of its off switch see more than the kit's 3.3 V rating for these lengths:
+
+======================================= ======================= ==========================================
+condition at ff_hot (VDD 3.6 V)         largest device voltage  devices above 3.6 V
+======================================= ======================= ==========================================
+pad driven to -0.5 V and to VDD+0.5 V   4.08 V                  the clamps, xsense, xactive, xpadn, xpadp
+2.5 mA drawn out of and into the pad    4.39 V                  the clamps, xsense, xactive, xpadn, xpadp
+======================================= ======================= ==========================================
+
+The largest values of both conditions come from the point above vdd, where the protection node sits 0.79 V over the supply at ff_hot.
 
 At VDD = 3.6 V every device whose gate swings rail to rail sees 3.6 V from gate to source or drain, in either en state. These devices use L of 0.6 um (NMOS) and 0.5 um (PMOS), the lengths at which the kit rates VGS to 3.3 V, so the top of the supply range is 0.3 V above that rating. With en low and out at 0 V, the output-side PMOS cascode of the OTA (xmpcr) also sees 3.60 V from gate to drain, because vcp is pulled to vdd.
 
-The listing comes from ``make listing`` at commit 4734b70 on the schematic (build/listing/spec/listing/ff_hot, as listing.md and listing.csv). It gives every MOS device's largest gate-source, gate-drain and drain-source voltage with en high over the input range, with en low and out held at 0 V, and at both overdrive points.
+The listing comes from ``make listing`` at commit 6c4682c on the schematic (build/listing/spec/listing/ff_hot, as listing.md and listing.csv). It gives every MOS device's largest gate-source, gate-drain and drain-source voltage with en high over the input range, with en low and out held at 0 V, at both overdrive points and at both injection points. The vertical PNP of each protection is not in the listing.
 
 Performance
 -----------
 
-The table below holds every row of the three sign-off configurations, as judged in the runs of ``make signoff`` at commit 4734b70, which ended SIGNOFF PASS for all three. Min and max are taken over the corners of the row, typ is the tt value, and "worst at" is the corner nearest to or furthest past the limit. The source column says which netlist made each figure:
+The table below holds every row of the six sign-off configurations, as judged in the runs of ``make signoff`` at commit 2d40feb, which ended SIGNOFF PASS for all six. Min and max are taken over the corners of the row, typ is the tt value, and "worst at" is the corner nearest to or furthest past the limit. The source column says which netlist made each figure:
 
-- extracted core: grovix_core from its layout with capacitance-only extraction, the protection and multiplexer from their schematics (signoff/grovix.toml and signoff/grovix_core.toml);
+- extracted macro and leaves: testbenches of the whole channel simulate the extracted macro, and those of one block (ota_ac, sat, model, tgate_hold) its own extracted leaf (signoff/grovix.toml);
+- extracted macro, core, protection or T switch: that drawn cell alone (signoff/grovix_macro.toml, grovix_core.toml, grovix_prot.toml, grovix_tgate.toml);
 - schematic: every block from its schematic (signoff/grovix_schematic.toml);
 - model against ...: the model bench, which fits the Verilog-A model to that core at each corner.
 
-The corners are tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C), and in signoff/grovix.toml also fs_cold_3v0 (fs, 3.0 V, -40 C). The passives follow the process (wcs at ss, bcs at ff). Offset rows give mean minus and plus three sigma of 30 fixed-seed mismatch samples at tt, and the leakage row is taken at 85 C at each corner. The overdrive shift is far below the simulator's 1 uV voltage tolerance, so its figures are a bound of under 1 uV and not a measurement.
+The corners are tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C), and in signoff/grovix.toml also fs_cold_3v0 (fs, 3.0 V, -40 C). The passives follow the process (wcs at ss, bcs at ff). Offset rows give mean minus and plus three sigma of 30 fixed-seed mismatch samples at tt, and the leakage row is taken at 85 C at each corner. The overdrive and injection shifts are far below the simulator's 1 uV voltage tolerance, so their figures are a bound of under 1 uV and not a measurement. The own rows of this stage are injection_shift, clamp_node, injection_hold and en_edge_excursion in the channel's configuration, and one row on each drawn cell alone.
 
 .. include:: datasheet_table.rst
 
 The plots below come from ``make plots`` at commit 4734b70, and each PNG names its run in its metadata (Description).
 
-The supply current is 242 uA at tt with en high, and a few nA with en low (wake_off_current, of which about 2 nA is drawn by the 1 TOhm shunt that the wake testbench needs to converge at -40 C). The channel-change dip, the drop of out for about 1 ns when the selects change, was 8.9 mV to 12.2 mV (worst at ff_hot) in the scan testbench of the same run. It has no row.
+The supply current is 242 uA at tt with en high, and 0.1 nA (tt) to 46 nA (ff_hot) with en low (wake_off_current). The channel-change dip, the drop of out for about 1 ns when the selects change, was 11.7 mV to 14.4 mV (worst at ff_hot) in the scan testbench of the same run. It has no row.
 
 Loop gain
 ~~~~~~~~~
@@ -92,7 +102,7 @@ Offset
 
 .. image:: offset_histogram.png
 
-The 30 mismatch samples of the whole channel's offset at 1.0 V, tt, schematic core (offset in signoff/grovix_schematic.toml, ``make plots``). The mean is -0.21 mV and sigma 0.76 mV, so mean minus and plus three sigma are -2.50 mV and 2.07 mV against the 7 mV limit. The extracted core gives -2.72 mV and 2.65 mV (table above). The runs outside CI at ss_cold and ff_hot are in the crossings and mismatch note.
+The 30 mismatch samples of the whole channel's offset at 1.0 V, tt, schematic core (offset in signoff/grovix_schematic.toml, ``make plots`` at commit 4734b70). The mean is -0.21 mV and sigma 0.76 mV, so mean minus and plus three sigma are -2.50 mV and 2.07 mV against the 7 mV limit. The power-down switches added since then take mismatch draws of their own, so the samples of the table above are different ones: -2.91 mV and 2.95 mV on the schematic, -1.83 mV and 2.25 mV on the extracted macro. The plot has not been rendered again. The runs outside CI at ss_cold and ff_hot are in the crossings and mismatch note.
 
 Settling
 ~~~~~~~~
@@ -130,9 +140,34 @@ The model tracks the rising step within 1.2 % at every corner. It is less good o
 Layout
 ------
 
-.. image:: grovix_core_layout.png
+.. image:: grovix_layout.png
 
-grovix_core measures 91.8 um by 238.6 um, 21909 um2 (grovix_core.area_um2 of the signoff/grovix_core.toml run at commit 4734b70), with 1083 fF of extracted wiring capacitance. It passed DRC and LVS in that run. The input quad is common-centroid with dummies, the bottom NMOS pair and the PMOS sources are interdigitated, and guard rings hold every N+ area within 17.0 um of a substrate tie (LU.b, at most 20 um). The protection and the multiplexer are not drawn, so the area of the whole channel is not known yet.
+The macro grovix measures 151.8 um by 240.5 um, 36505 um2 against the 40000 um2 budget, with 2194 fF of extracted wiring capacitance (grovix.area_um2 and grovix.wiring_fF of the signoff/grovix_macro.toml run at commit 2d40feb, which passed DRC, LVS and the LEF check). The eight channels stand in a column on the left, each a protection and a T switch side by side, with every other row mirrored so that rails of the same net abut. Six vertical Metal3 lanes between the column and grovix_core carry vdd, vss, the mux node, out, en and ibias. The mux net carries 163 fF of wire, of which about 74 fF is inside the eight T switches and 54 fF inside the core.
+
+================ ========================== ======== ===========================
+cell             size                       area     extracted wiring
+================ ========================== ======== ===========================
+grovix           151.8 um by 240.5 um       36505 um2 2194 fF
+grovix_core      91.8 um by 240.5 um        22084 um2 1145 fF
+grovix_prot      27.0 um by 28.0 um         756 um2  30.3 fF
+grovix_tgate     25.7 um by 28.0 um         718 um2  94.5 fF
+================ ========================== ======== ===========================
+
+The figures come from the runs of ``make signoff`` at commit 2d40feb. In grovix_core the input quad is common-centroid with dummies, the bottom NMOS pair and the PMOS sources are interdigitated, and guard rings hold every N+ area within 17.0 um of a substrate tie (LU.b, at most 20 um). In each protection the NMOS clamps stand in a ring of substrate ties, the PMOS clamp and the clamp's pull-up and inverter PMOS in an n-well ring of their own, and the vertical PNP keeps its own base and collector rings, so that carriers injected by a clamp are collected before they reach the mux.
+
+The pins of the macro are labelled on metal in its top cell:
+
+============== ======== ===================================
+pins           layer    place
+============== ======== ===================================
+in0 .. in7     Metal2   left edge, one a channel row
+sel0 .. sel7   Metal3   left edge, one a channel row
+out, en        Metal3   top edge
+ibias          Metal3   bottom edge
+vdd, vss       Metal3   along their lanes
+============== ======== ===================================
+
+``make layout`` builds the GDS of every drawn cell and the macro's LEF abstract (build/lef/grovix.lef) from the macro's GDS, with every pin on its own metal and every other piece of metal under OBS. Neither is committed.
 
 Application notes
 -----------------
@@ -140,19 +175,47 @@ Application notes
 Channel selection
 ~~~~~~~~~~~~~~~~~
 
-The selects are static and must never be high two at a time, because the T switches have no break-before-make across channels. In the overlap testbench, channel 0's source is at 0.55 V and channel 1's at 1.55 V, and sel1 is held high beside sel0 for 200 ns. About 220 uA to 270 uA then flows from one source to the other through the two closed channels, pad in0 rises by 225 mV to 272 mV (to 0.82 V at ff_hot), pad in1 falls by 238 mV to 292 mV, and out follows the shared mux node to about 1.05 V, with a peak of 1.1 V as the loop overshoots. Once sel1 falls, out is back within 0.1 mV of 0.55 V about 100 ns later. The figures are from ``make notes`` at commit 89a01e1 on the extracted core at tt, ss_cold, ss_hot and ff_hot.
+The selects are static and must never be high two at a time, because the T switches have no break-before-make across channels. In the overlap testbench, channel 0's source is at 0.55 V and channel 1's at 1.55 V, and sel1 is held high beside sel0 for 200 ns. About 220 uA to 270 uA then flows from one source to the other through the two closed channels, pad in0 rises by 225 mV to 273 mV (to 0.82 V at ff_hot and fs_cold_3v0), pad in1 falls by 241 mV to 291 mV, and out follows the shared mux node to about 1.05 V, with a peak of 1.12 V as the loop overshoots. Once sel1 falls, out is back within 0.1 mV of 0.55 V about 100 ns later.
+
+With en high and no channel selected, the mux node is held by nothing but leakage. In the no_select testbench all pads are at 1.0 V and sel0 falls at 1 us. The charge of the opening switch pulls the mux node, and out with it, from 1.0 V to 0.53 V (ff_hot) to 0.72 V (ss_hot), where it then drifts by up to 0.49 mV/us (ff_hot) and under 0.05 mV/us at the other corners. The output of an unselected channel is therefore no defined level.
+
+The figures of this section and the next two are from ``make notes`` at commit 6c4682c on the extracted macro at tt, ss_cold, ss_hot, ff_hot and fs_cold_3v0.
+
+Reference current
+~~~~~~~~~~~~~~~~~
+
+ibias must be driven with 10 uA whenever en is high. In the ibias_open testbench the reference source is 0 A, en is high, and the run starts with every node at 0 V and the supply up. After 20 us out sits at 0.06 V to 0.11 V (ff_hot), and vdd draws 0.1 nA (fs_cold_3v0) to 52 nA (ff_hot), so the buffer is simply off. This run is from commit 2d40feb, since its operating point fails at -40 C with no reference and the testbench was changed to start from 0 V.
 
 Disabled output
 ~~~~~~~~~~~~~~~
 
-With en low the bias currents are cut and out is undriven. It is held only by the 5 pF load, and it follows the floating nodes inside the OTA and input moves through the input pair's gate capacitance, so an ADC must not sample it while en is low. In the undriven testbench, out starts at 1.0 V with en high, then en falls and the source drops to 0.55 V 1 us later. Out falls by 21 mV to 24 mV in the first microsecond after en falls, the 0.45 V input drop moves it by a further 19 mV to 21 mV within 100 ns, and it then keeps drifting down by 1.2 mV/us to 2.2 mV/us (mean over 2.5 us), as the floating tail node of the OTA runs down through the input pair. These figures are from ``make notes`` at commit 89a01e1 on the extracted core at the four locked corners. In the same runs the OTA's PMOS source nodes were seen kicked about 0.45 V above vdd when en falls, which forward-biases their drain-to-well junctions for some microseconds. That has not been judged for injection or latch-up. In the wake testbench of the sign-off run, out started at 0 V with the source at 1.0 V and stayed within 0.14 mV of 0 V (ff_hot) for the 2 us with en low. After en rose, the output settled to 1 mV of the source in at most 329.5 ns.
+With en low every bias current is cut and every inner node of grovix_core is held: the tail, the folding nodes and the mirror node are pulled to vss, and the PMOS source nodes and bias lines to vdd. Out is high-impedance, held only by the 5 pF load, so an ADC must not sample it while en is low. When en falls, the tail, which also carries the input pair's n-well, drops from about 1.9 V to vss, and about 6 % of that step couples into out through the input pair. In the undriven testbench, out starts at 1.0 V with en high, then en falls and the source drops to 0.55 V 1 us later. Out falls by 110 mV to 120 mV (ss_cold) when en falls and then holds within 0.011 mV/us. The 0.45 V input drop moves it by only 1.9 mV more, since the tail no longer floats.
+
+Through both en edges no inner node goes more than 0.122 V beyond a rail (en_edge_excursion, ss_cold, at most 0.3 V), where the PMOS source nodes went 0.32 V to 0.47 V above vdd before they were held. In the wake testbench of the sign-off run at commit 2d40feb, out started at 0 V with the source at 1.0 V and stayed within 0.21 mV of 0 V (ff_hot) for the 2 us with en low, with no helper resistance on any node. After en rose, the output settled to 1 mV of the source in at most 313 ns.
 
 Off-pad overdrive
 ~~~~~~~~~~~~~~~~~
 
 When an off pad is driven past a rail, its T switch's middle node is shunted to vss, so the injected current flows into the shunt and not into the mux node. With channel 0 passing 1.0 V and off pad 1 driven through its 1 kOhm to -0.5 V or to VDD+0.5 V, the selected output moved by less than 1 uV at every corner (overdrive, at most 0.4 mV). A pad driven past the rails is an absolute-maximum condition (see above).
 
+Injection
+~~~~~~~~~
+
+An off pad may take 2.5 mA either way, the figure that microcontroller datasheets rate an analog pin for. Current pushed into the pad flows through the emitter-base junction of the protection's vertical PNP to vdd, and current drawn out of the pad through an active clamp to vss: a small sense NMOS sees the protection node fall below vss and an inverter turns on a 10/0.6 um NMOS, which sits at Vgs = 0 in normal operation and so adds no leakage. The T switch's 20/0.6 um shunt then keeps the middle node within 25 mV of vss.
+
+In the inject testbench channel 0 passes 1.0 V, and a current source draws 2.5 mA out of off pad 1 and then pushes 2.5 mA into it. The table gives the corner range of the sign-off run at commit 2d40feb (secondary alone, the pad's primary modelled as 1 pF) and of ``make notes`` at commit 6c4682c with the kit's pad-ring diodes (diodevdd_2kv and diodevss_2kv) at the pad:
+
+============================================ ======================= =======================
+figure                                       secondary alone         with pad-ring diodes
+============================================ ======================= =======================
+shift of out (injection_shift, 0.25 mV)      under 1 uV              under 1 uV
+protection node below vss at -2.5 mA         0.70 V to 0.76 V        0.65 V to 0.75 V
+protection node above vdd at +2.5 mA         0.80 V to 0.96 V        0.70 V to 0.87 V
+============================================ ======================= =======================
+
+The clamp_node row holds the distance beyond the rail at 1.0 V, and the worst figure, 0.955 V at ss_cold, leaves little margin. Because the protection node may sit anywhere up to that limit, the T switch alone is also judged with its pad side 1.0 V below vss and 1.0 V above vdd (tgate_hold, injection_hold at 0.25 mV): the mux node, fed through 3.5 kOhm, moved by at most 0.36 uV (ff_hot). The largest device voltages at the injection points are in Absolute maximum ratings.
+
 ESD
 ~~~
 
-ESD is not simulated. The pad ring's primary ESD is modelled as 1 pF at each pad, and the secondary protection's clamps and 500 Ohm resistor are sized for the current that it lets through, but no discharge has been run.
+ESD is not simulated. The pad ring's primary ESD is modelled as 1 pF at each pad, and the secondary protection's clamps and 500 Ohm resistor are sized for the current that it lets through, but no discharge has been run. The kit's pad-ring diodes appear only in the injection note above.

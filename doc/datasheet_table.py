@@ -20,7 +20,7 @@ TYPICAL = "tt"
 
 # configuration, what its netlist is, in table order
 CONFIGURATIONS = {
-    "grovix": "extracted leaves",
+    "grovix": "extracted macro and leaves",
     "grovix_macro": "extracted macro",
     "grovix_core": "extracted core",
     "grovix_prot": "extracted protection",
@@ -91,14 +91,17 @@ def corner_of(where):
         return found["corner"], found["setting"]
     if re.fullmatch(r"[^,\s]+", where):
         return where, ""
+    if re.fullmatch(r"the [\w ]+", where):
+        return where, ""
     raise TableError(f"cannot read the place {where!r}")
 
 
 def cells(row, entries, corners):
     """Least, typical and largest value, and the corner of the worst."""
     places = [(corner_of(where), value) for where, value, _ in entries]
+    # A figure of the drawn shapes, such as an area, has one value and names its place.
     unknown = [corner for (corner, _), _ in places if corner not in corners]
-    if unknown:
+    if unknown and not (len(places) == 1 and unknown[0].startswith("the ")):
         raise TableError(f"row {row['name']} was judged at {', '.join(unknown)}, which is no corner")
     values = [value for _, value in places]
     typical = [value for (corner, _), value in places if corner == TYPICAL]

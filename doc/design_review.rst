@@ -129,3 +129,23 @@ The plan for the T switch, the overdrive row, the layout and the schematic confi
      - minor
      - ``signoff/grovix_schematic.toml`` lists grovix_core without its layout and judges saturation at every corner and offset under mismatch.
      - ``signoff run signoff/grovix_schematic.toml`` in CI.
+
+Review of the macro stage
+-------------------------
+
+The plan for the drawn macro, the hardened inputs and the defined power-down was reviewed before it was built. W1 and W3 belong to the modes of the next stage and are not built yet. Figures marked CI come from the runs of ``make signoff`` at commit 2d40feb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - W2
+     - At +2.5 mA into an off pad with the secondary alone, the 4/1 um gate-tied PMOS clamp let the protection node rise to 5.29 V (tt) and 5.51 V (ff_hot, 3.6 V), which put 5.3 V to 5.5 V across the pad-side NMOS switch and the grounded-gate clamp, while the output moved by under 1 uV. A row on the shift alone would have signed off a condition far beyond the devices' rating.
+     - serious
+     - A vertical PNP (pnpMPA, emitter on the protection node, base on vdd) takes current pushed into the pad, and an active NMOS clamp takes current drawn out of it. The T switch's shunt is 20/0.6 um, sized so that the switch holds the mux node with its pad side at the clamp row's limit.
+     - The inject bench with its rows clamp_node (1.0 V) and injection_shift (0.25 mV) at every corner (CI): the node stays 0.70 V to 0.76 V below vss and 0.80 V to 0.96 V above vdd (0.955 V at ss_cold), and out moves by under 1 uV. The tgate_hold bench and its row injection_hold hold the T switch at the clamp limit (0.36 uV at ff_hot), and the planted fault ``tests/faults/shunt_first_cut.patch`` is caught there. ``make listing`` lists the device voltages at both injection points, 4.39 V at most at ff_hot.

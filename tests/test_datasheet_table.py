@@ -61,8 +61,18 @@ def test_cells_refuse_an_unknown_corner():
         cells(GAIN, [("nokit_hot", 70.0, "dB")], CORNERS)
 
 
+def test_cells_of_a_layout_figure():
+    area = {"name": "macro_area", "max": 40000}
+    assert corner_of("the bounding box of grovix") == ("the bounding box of grovix", "")
+    assert cells(area, [("the bounding box of grovix", 36505.0, "um2")], CORNERS) == (
+        "3.65e+04", "", "3.65e+04", "the bounding box of grovix")
+    with pytest.raises(TableError, match="no corner"):
+        cells(area, [("the bounding box of grovix", 1.0, "um2"), ("the bounding box of grovix", 2.0, "um2")],
+              CORNERS)
+
+
 def test_source_of_a_model_row():
-    assert source("grovix", {"figure": "model.settle_err_pct"}) == "model against extracted leaves"
+    assert source("grovix", {"figure": "model.settle_err_pct"}) == "model against extracted macro and leaves"
     assert source("grovix_schematic", {"figure": "sat.margin_mv"}) == "schematic"
 
 
