@@ -98,3 +98,15 @@ Drawing the protection, the T switch and the macro
 - In the protection, one-contact gate straps failed the Metal1 minimum area (they are now at least 0.36 um long), and lvs found sense and gate shorted where the sense wire crossed the gate track on Metal2. The gate wire was moved and the resistor's p end leaves on Metal1.
 - Rows of channels are stacked with every other row mirrored. In a scratch array of three rows the buried n-layer that each n-well tie draws left notches at the mirrored vdd edge and at the seam between protection and T switch (NBL.b). The tie's buried layer now runs out to its well edges, and the macro fills the 0.76 um gap between the two rows' pieces across a vdd rail.
 - Where two vdd rails abut in the macro, each row got its own Via2 array, and the two arrays came too close (V2.b). Wires of one lane are now merged before their vias are drawn.
+
+Power-down
+----------
+
+- With en low the OTA's inner nodes floated, the PMOS source nodes were kicked 0.32 V to 0.47 V above vdd when en fell, and the wake bench needed a 1 TOhm shunt on every node to find an operating point (see above). Every inner node is now held: NMOS switches on enb pull the tail, the folding nodes and the mirror node to vss, and PMOS switches on en pull the PMOS source nodes to vdd. The tail is pulled down and not up, because a pull-up would feed the input pair into the held folding nodes. The wake bench lost its shunt and converges at every corner and crossing, and no node goes more than 0.122 V beyond a rail through the en edges.
+- The first en_edge deck probed v(xdut.xcore.xota.tail), which does not exist on the extracted core ("RHS ... invalid"), the same trap as in ota_ac. The core is now a top-level instance of the deck, and every probed net is labelled in the core's top cell.
+- Pulling the tail, which also carries the input pair's n-well, from about 1.9 V to vss couples about 6 % of that step into out, so out now falls by 110 mV to 120 mV when en falls, against 21 mV to 24 mV before. It then holds instead of drifting. No row covers it, and the datasheet states it.
+
+CI time
+-------
+
+After this stage `make test` took 28 min on 8 cores at commit 2d40feb, against 407 s before it. The whole-channel benches now have eight drawn protections, each with an active clamp, and their operating points fail both kinds of gmin stepping before source stepping converges: ota_ac, with six copies of the channel's front end, took 3 min to 7 min a corner. The sparse solver KLU saved only about 7 % on that bench and was not kept. The cause of the failed gmin stepping is not found yet, so CI stays over its 10 min.
