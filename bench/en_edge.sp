@@ -4,26 +4,7 @@ Grovix en_edge: en low for 2 us and high again, channel 0 at 1.0 V
 
 * The channel of bench/channel.inc with grovix opened up. signoff renames the
 * probes of a flat extraction only on a top-level instance, so the core sits here.
-Vsup vdd 0 {vdd}
-
-* 1 kOhm sources and primary ESD
-Rsrc0 src0 in0 1k
-Rsrc1 src1 in1 1k
-Rsrc2 src2 in2 1k
-Rsrc3 src3 in3 1k
-Rsrc4 src4 in4 1k
-Rsrc5 src5 in5 1k
-Rsrc6 src6 in6 1k
-Rsrc7 src7 in7 1k
-Cpad0 in0 0 1p
-Cpad1 in1 0 1p
-Cpad2 in2 0 1p
-Cpad3 in3 0 1p
-Cpad4 in4 0 1p
-Cpad5 in5 0 1p
-Cpad6 in6 0 1p
-Cpad7 in7 0 1p
-
+.include bench/pads.inc
 Xprot0 in0 p0 vdd 0 grovix_prot
 Xprot1 in1 p1 vdd 0 grovix_prot
 Xprot2 in2 p2 vdd 0 grovix_prot
@@ -33,12 +14,7 @@ Xprot5 in5 p5 vdd 0 grovix_prot
 Xprot6 in6 p6 vdd 0 grovix_prot
 Xprot7 in7 p7 vdd 0 grovix_prot
 Xmux p0 p1 p2 p3 p4 p5 p6 p7 mux sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd 0 grovix_mux8
-
-* buffer in unity feedback into the ADC's sampling capacitor
 Xcore mux out out ibias en vdd 0 grovix_core
-Cload out 0 5p
-Vibsup ibsup 0 {vdd}
-Iib ibsup ibias 10u
 
 Vsrc src0 0 1.0
 
@@ -56,6 +32,8 @@ save v(xcore.vbt) v(xcore.vbp) v(xcore.vcp) v(xcore.vcn) v(xcore.enb)
 tran 0.1n 5u 0 1n
 
 * each node's furthest reach beyond vdd or below vss, negative while it stays inside
+* Every probe is written out, since signoff renames the probes of an extraction in
+* the deck's text and would miss a name built in a loop.
 let top = v(vdd)
 let tail = max(vecmax(v(xcore.xota.tail) - top), vecmax(-v(xcore.xota.tail)))
 let foldl = max(vecmax(v(xcore.xota.foldl) - top), vecmax(-v(xcore.xota.foldl)))

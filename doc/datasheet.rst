@@ -184,7 +184,7 @@ The figures of this section and the next two are from ``make notes`` at commit 6
 Reference current
 ~~~~~~~~~~~~~~~~~
 
-ibias must be driven with 10 uA whenever en is high. In the ibias_open testbench the reference source is 0 A, en is high, and the run starts with every node at 0 V and the supply up. After 20 us out sits at 0.06 V to 0.11 V (ff_hot), and vdd draws 0.1 nA (fs_cold_3v0) to 52 nA (ff_hot), so the buffer is simply off. This run is from commit 2d40feb, since its operating point fails at -40 C with no reference and the testbench was changed to start from 0 V.
+ibias must be driven with 10 uA whenever en is high. In the ibias_open testbench the reference source is 0 A, en is high, and the run starts with every node at 0 V and the supply up. After 20 us out sits at 0.06 V to 0.11 V (ff_hot), where it still creeps up by about 1 mV/us, and vdd draws 0.1 nA (fs_cold_3v0) to 52 nA (ff_hot), so the buffer is simply off. This run is from commit 2d40feb, since its operating point fails at -40 C with no reference and the testbench was changed to start from 0 V.
 
 Disabled output
 ~~~~~~~~~~~~~~~

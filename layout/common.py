@@ -1,4 +1,4 @@
-"""Drawing helpers shared by the channel cells grovix_prot and grovix_tgate."""
+"""The kit's PCells for the layout scripts, and drawing helpers shared by grovix_prot and grovix_tgate."""
 
 import os
 import sys

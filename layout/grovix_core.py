@@ -1,15 +1,9 @@
 """Layout of grovix_core, the OTA with its bias generator, drawn with the kit's PCells."""
 
-import os
 import sys
 from pathlib import Path
 
-KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
-os.environ.setdefault("KLAYOUT_PATH", str(KLAYOUT))
-sys.path[:0] = [str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python"), str(KLAYOUT / "python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+from common import db  # the kit's PCells, loaded once for every layout script
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)

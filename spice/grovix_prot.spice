@@ -14,7 +14,7 @@ xclampp p vdd vdd vdd sg13_hv_pmos w=4u l=1u ng=2 ; narrow, GIDL at 85 C sets it
 * The hv MOS junctions of the kit conduct too little forward current to hold p near
 * vdd at 2.5 mA. The emitter-base junction of the vertical PNP does: emitter p, base
 * vdd (its n-well), collector vss (the substrate).
-xdiodep vss vdd p pnpMPA a=50p p=30u ; 0.8 V to 1.0 V above vdd at 2.5 mA, about 1 pA reverse at 85 C
+xdiodep vss vdd p pnpMPA a=50p p=30u ; 0.80 V to 0.96 V above vdd at 2.5 mA, a few pA reverse at 85 C
 
 * active clamp to vss for current drawn out of the pad
 * A grounded-gate NMOS wide enough to hold p within 1 V of vss at 2.5 mA leaks over
@@ -22,9 +22,9 @@ xdiodep vss vdd p pnpMPA a=50p p=30u ; 0.8 V to 1.0 V above vdd at 2.5 mA, about
 * against a weak pull-up, and the inverter turns on a wide NMOS from p to vss.
 * With p at or above vss the wide NMOS sits at Vgs = 0.
 xsense sense vss p vss sg13_hv_nmos w=1u l=1u ; turns on once p is a threshold below vss
-xpull sense vss vdd vdd sg13_hv_pmos w=1u l=8u ; weak pull-up, a few uA against the sense NMOS
+xpull sense vss vdd vdd sg13_hv_pmos w=1u l=8u ; weak pull-up, 7 uA to 17 uA against the sense NMOS
 xinvn gate sense vss vss sg13_hv_nmos w=1u l=0.6u ; inverter, rated length
 xinvp gate sense vdd vdd sg13_hv_pmos w=2u l=0.5u ; inverter, rated length
-xactive p gate vss vss sg13_hv_nmos w=10u l=0.6u ng=2 ; holds p within 0.8 V of vss at 2.5 mA
+xactive p gate vss vss sg13_hv_nmos w=10u l=0.6u ng=2 ; holds p within 0.77 V of vss at 2.5 mA
 
 .ends grovix_prot
