@@ -96,7 +96,7 @@ Drawing the protection, the T switch and the macro
 - The first drc run of the T switch found Via1 off the 5 nm grid, because the rail via pitch was computed, a Metal2 notch where 0.22 um via pads sat on 0.2 um tracks, and a short track stub under the Metal2 minimum area. Every shape is now snapped to the grid, the pads are 0.2 um, and tracks are at least 0.8 um long.
 - With one gate zone for both rows of the T switch, the PMOS and NMOS gate drops met on Metal1 in every order. Each row now has its own gate zone.
 - In the protection, one-contact gate straps failed the Metal1 minimum area (they are now at least 0.36 um long), and lvs found sense and gate shorted where the sense wire crossed the gate track on Metal2. The gate wire was moved and the resistor's p end leaves on Metal1.
-- Rows of channels are stacked with every other row mirrored. In a scratch array of three rows the buried n-layer that each n-well tie draws left notches at the mirrored vdd edge and at the seam between protection and T switch (NBL.b). The tie's buried layer now runs out to its well edges, and the macro fills the 0.76 um gap between the two rows' pieces across a vdd rail.
+- Rows of channels are stacked with every other row mirrored. In a scratch array of three rows the buried n-layer that each n-well tie draws left notches at the mirrored vdd edge and at the seam between protection and T switch (NBL.b). The macro first filled the 0.76 um gap between the two rows' pieces across each vdd rail. The fix now sits in the tie of the shared channel frame, whose buried layer runs out to its well edges and to the rail, so the macro's filler drew only empty boxes and was removed on review.
 - Where two vdd rails abut in the macro, each row got its own Via2 array, and the two arrays came too close (V2.b). Wires of one lane are now merged before their vias are drawn.
 
 Power-down

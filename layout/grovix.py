@@ -8,7 +8,6 @@ import klayout.db as db
 METAL2 = (10, 0)
 METAL3 = (30, 0)
 VIA2 = (29, 0)
-NBULAY = (32, 0)
 PIN = {METAL2: (10, 2), METAL3: (30, 2)}
 TEXT = {METAL2: (10, 25), METAL3: (30, 25)}
 
@@ -185,17 +184,6 @@ class Macro:
                     self.shape(METAL3, (x - width / 2, y - 0.145, x + width / 2, y + 0.145))
                 self.via_array(x - width / 2, x + width / 2, box.bottom, box.top)
                 ends.setdefault(lane, []).extend([box.bottom, box.top])
-
-        # The ties under two vdd rails that abut draw nBuLay 0.76 um apart. Where it
-        # reaches past the nBuLay that the kit derives from the n-well, the gap is a
-        # notch (NBL.b), so the gap is filled.
-        drawn = db.Region(self.top.begin_shapes_rec(self.layout.layer(*NBULAY)))
-        for index in range(1, CHANNELS, 2):
-            rail = bottom + index * self.row
-            below = drawn & db.DBox(0, rail - 1.0, self.column_width, rail).to_itype(self.layout.dbu)
-            for piece in below.merged().each():
-                box = piece.bbox().to_dtype(self.layout.dbu)
-                self.shape(NBULAY, (box.left, box.top, box.right, 2 * rail - box.top))
 
         # lanes; out, en and vdd reach the top edge, ibias and vss the bottom edge
         for net, (x, width) in self.lanes.items():
