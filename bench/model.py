@@ -103,16 +103,28 @@ def core_step(name):
     ]
 
 
+def fixture_lines(root, name):
+    """A bench fixture with the fixtures that it includes written in, and the cells' includes left out."""
+    path = root / "bench" / name
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    lines = []
+    for line in text.splitlines():
+        included = re.match(r"^\s*\.include\s+\"?bench/([^\s\"]+)", line, re.IGNORECASE)
+        if included:
+            lines += fixture_lines(root, included[1])
+        elif not re.match(r"^\s*\.include\b", line, re.IGNORECASE):
+            lines.append(line)
+    return lines
+
+
 def settle_stimulus(root):
     """The channel, source step and transient of the settle bench, so both runs see exactly its stimulus."""
     lines = []
     for name in ("channel.inc", "select0.inc"):
-        path = root / "bench" / name
-        try:
-            text = path.read_text()
-        except OSError as error:
-            raise BenchError(f"cannot read {path}: {error.strerror}") from None
-        lines += [line for line in text.splitlines() if not re.match(r"^\s*\.include\b", line, re.IGNORECASE)]
+        lines += fixture_lines(root, name)
 
     deck = root / "bench" / "settle.sp"
     try:

@@ -17,17 +17,27 @@ def test_settle_stimulus_is_the_settle_bench():
     assert "Ven en 0 {vdd}" in network
     assert "Cload out 0 5p" in network
     assert not any(line.lower().startswith(".include") for line in network)
+    assert sum(line.startswith("Xdut ") for line in network) == 1
     assert transient == "tran 0.1n 2.5u 0 0.5n"
 
 
 def test_settle_stimulus_needs_one_source_line(tmp_path):
     (tmp_path / "bench").mkdir()
-    for name in ("channel.inc", "select0.inc"):
+    for name in ("channel.inc", "pads.inc", "select0.inc"):
         (tmp_path / "bench" / name).write_text((ROOT / "bench" / name).read_text())
     deck = (ROOT / "bench" / "settle.sp").read_text()
     (tmp_path / "bench" / "settle.sp").write_text(deck + "\nVsrc src0 0 1.0\n")
 
     with pytest.raises(BenchError, match="2 source lines"):
+        model.settle_stimulus(tmp_path)
+
+
+def test_settle_stimulus_needs_its_included_fixtures(tmp_path):
+    (tmp_path / "bench").mkdir()
+    for name in ("channel.inc", "select0.inc", "settle.sp"):
+        (tmp_path / "bench" / name).write_text((ROOT / "bench" / name).read_text())
+
+    with pytest.raises(BenchError, match="pads.inc"):
         model.settle_stimulus(tmp_path)
 
 
