@@ -103,7 +103,7 @@ Power-down
 ----------
 
 - With en low the OTA's inner nodes floated, the PMOS source nodes were kicked 0.32 V to 0.47 V above vdd when en fell, and the wake bench needed a 1 TOhm shunt on every node to find an operating point (see above). Every inner node is now held: NMOS switches on enb pull the tail, the folding nodes and the mirror node to vss, and PMOS switches on en pull the PMOS source nodes to vdd. The tail is pulled down and not up, because a pull-up would feed the input pair into the held folding nodes. The wake bench lost its shunt and converges at every corner and crossing, and no node goes more than 0.122 V beyond a rail through the en edges.
-- The first en_edge deck probed v(xdut.xcore.xota.tail), which does not exist on the extracted core ("RHS ... invalid"), the same trap as in ota_ac. The core is now a top-level instance of the deck, and every probed net is labelled in the core's top cell. On review the eleven probe lines were folded into a loop that built each name from a variable. On the extracted core every name came back invalid, because signoff renames probes in the deck's text and never sees a name built at run time, so the lines are written out again.
+- The first en_edge deck probed v(xdut.xcore.xota.tail), which does not exist on the extracted core ("RHS ... invalid"), the same trap as in ota_ac. The core is now a top-level instance of the deck, and every probed net is labelled in the core's top cell. On review the eleven probe lines were folded into a loop that built each name from a variable. On the extracted core every name came back invalid, because signoff renames probes in the deck's text and never sees a name built at run time, so the lines are written out again. The same review moved the pads, reference current, load and supply of bench/channel.inc into bench/pads.inc, which channel.inc and en_edge both include. The model bench builds its settle stimulus from channel.inc's text and dropped every include line, so the pads were lost, which a pytest case caught in the CI run of commit d193236 before any simulation. The model bench now writes in the bench fixtures that a fixture includes.
 - Pulling the tail, which also carries the input pair's n-well, from about 1.9 V to vss couples about 6 % of that step into out, so out now falls by 110 mV to 120 mV when en falls, against 21 mV to 24 mV before. It then holds instead of drifting. No row covers it, and the datasheet states it.
 
 CI time

@@ -114,7 +114,7 @@ The project also needs `signoff`, the sign-off command of this workplace, which 
 | `make notes` | the testbenches of the datasheet's notes, outside CI: overlap, undriven, injection with the kit's pad-ring diodes, no channel selected and ibias open |
 | `make plots` | the runs behind the datasheet plots, then the plots in doc/ |
 
-`make test` is the test command that `.ci/run` calls. It runs the Python tests and then the six configurations one after another. In the working checkout at commit 2d40feb, on 8 cores, `make test` took 28 min (157 min of CPU time), of which signoff/grovix.toml took about 15 min and signoff/grovix_schematic.toml about 8 min. `.ci/run` on a clean clone of commit 16401cc with an empty HOME and ../shared beside it took 23 min (125 min of CPU time) and passed, with the venv set up, the Python tests (253 cases, 16 s), every GDS and the LEF built from their scripts, the six sign-off runs (each SIGNOFF PASS) and the six planted faults. That is far over the 10 min that CI should take. Most of it goes into operating points of the whole-channel benches, which now fail gmin stepping and fall back to source stepping (ota_ac took 3 min to 7 min a corner), and into the model and wake benches. The cause has not been found yet.
+`make test` is the test command that `.ci/run` calls. It runs the Python tests and then the six configurations one after another. In the working checkout at commit 2d40feb, on 8 cores, `make test` took 28 min (157 min of CPU time), of which signoff/grovix.toml took about 15 min and signoff/grovix_schematic.toml about 8 min. `.ci/run` on a clean clone of commit 205a1d8 with an empty HOME and ../shared beside it took 25 min (136 min of CPU time) and passed, with the venv set up, the Python tests (254 cases, 15 s), every GDS and the LEF built from their scripts, the six sign-off runs (each SIGNOFF PASS) and the six planted faults. That is far over the 10 min that CI should take. Most of it goes into operating points of the whole-channel benches, which now fail gmin stepping and fall back to source stepping (ota_ac took 3 min to 7 min a corner), and into the model and wake benches. The cause has not been found yet.
 
 ## Layout of the repository
 
