@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.model_fit import (FitError, bisect, loop_figures, replace_subcircuit, second_pole,
                                step_figures, sweep_figures, transconductance)
 from measure.raw import RawError, read_plot
-from measure.saturation import NetlistError
+from measure.saturation import NetlistError, parse_subcircuit
 from measure.settling import SettlingError, settling_time, step_reference
 from sat import LEVELS, BenchError, run_deck, run_settings, write_spiceinit
 
@@ -25,6 +25,11 @@ LOAD = 5e-12
 SOURCE = "1.5k"
 BAND = 1e-3
 
+# the core's inner nets in the channel fixture's .nodeset lines
+CORE_PATH = "xdut.xcore."
+NODESET_LINE = re.compile(r"^\s*\.nodeset\b", re.IGNORECASE)
+NODESET_ENTRY = re.compile(r"v\(([^()\s]+)\)\s*=\s*(\{[^{}]*\}|[^\s{}]+)", re.IGNORECASE)
+
 # core step, the settle bench's levels and edge, then back down
 LOW = 0.55
 HIGH = 1.55
@@ -32,6 +37,8 @@ RISE_AT = 1e-6
 FALL_AT = 3e-6
 EDGE = 2e-9
 STEP_END = 5e-6
+# the same step cap as the settle bench
+STEP_CAP = 2e-9
 
 # open-loop sweep around the offset reference
 REFERENCE = 1.0
@@ -97,7 +104,7 @@ def core_step(name):
         f"Cload out 0 {LOAD:g}",
         ".control",
         "set filetype=binary",
-        f"tran 0.1n {STEP_END:g} 0 0.5n",
+        f"tran 0.1n {STEP_END:g} 0 {STEP_CAP:g}",
         f"write {name}.raw v(src) v(out)",
         ".endc",
     ]
@@ -118,6 +125,30 @@ def fixture_lines(root, name):
         elif not re.match(r"^\s*\.include\b", line, re.IGNORECASE):
             lines.append(line)
     return lines
+
+
+def start_nodes(lines, rename):
+    """The lines with each .nodeset's nodes passed through rename, which gives a node's name
+    in the simulated netlist, or None to leave it out."""
+    joined = []
+    for line in lines:
+        if line.lstrip().startswith("+") and joined and NODESET_LINE.match(joined[-1]):
+            joined[-1] = f"{joined[-1]} {line.lstrip()[1:].strip()}"
+        else:
+            joined.append(line)
+    result = []
+    for line in joined:
+        if not NODESET_LINE.match(line):
+            result.append(line)
+            continue
+        entries = NODESET_ENTRY.findall(line)
+        if len(entries) != line.lower().count("v("):
+            raise BenchError(f"cannot read every node of {line.strip()!r}")
+        renamed = [(rename(node), value) for node, value in entries]
+        kept = [f"v({node})={value}" for node, value in renamed if node is not None]
+        if kept:
+            result.append(".nodeset " + " ".join(kept))
+    return result
 
 
 def settle_stimulus(root):
@@ -176,12 +207,25 @@ class Bench:
                          re.IGNORECASE | re.MULTILINE):
                 continue
             self.levels.append(file)
+        # An extracted grovix_core is flat: its inner net xota.tail is named xota_tail.
+        self.flat_core = bool(parse_subcircuit(self.transistors, CELL).devices)
+
+    def core_node(self, node, model):
+        """A node of the fixture's .nodeset lines as named in this run's netlist, or None."""
+        if not node.lower().startswith(CORE_PATH):
+            return node
+        if model:
+            return None
+        inner = node[len(CORE_PATH):]
+        return CORE_PATH + (inner.replace(".", "_") if self.flat_core else inner)
 
     def run(self, name, body, parameters=None):
-        """Write and run one deck, on the transistors or, given parameters, on the model."""
+        """Write and run one deck, on the transistors or, given parameters, on the model,
+        which has no inner nets to start."""
         cells = self.transistors
         if parameters is not None:
             cells = replace_subcircuit(cells, CELL, "\n".join(model_card(parameters)))
+        body = start_nodes(body, lambda node: self.core_node(node, parameters is not None))
         (self.folder / f"{name}.cells.spice").write_text(cells)
         lines = [f"* Grovix model bench: {name}", f'.include "{self.header}"',
                  f'.include "{name}.cells.spice"']

@@ -24,7 +24,8 @@ MINUTES = 25
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
                     r"is not a valid|unable to open|undefined parameter|too (few|many) parameters|"
-                    r"could not find|unknown subckt|no such vector|can't find|is not available",
+                    r"could not find|unknown subckt|no such vector|can't find|is not available|"
+                    r"nodeset on non-existent node",
                     re.IGNORECASE | re.MULTILINE)
 
 

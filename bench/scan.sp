@@ -23,7 +23,10 @@ Vsel7 sel7 0 pwl(0 0 7u 0 7.002u {vdd})
 Ven en 0 {vdd}
 
 .control
-tran 1n 8u 0 1n
+* The solver shortens its step at every select edge by itself. A 10 ns cap keeps
+* the settled part of each slot cheap: against a 1 ns cap it gave the same channels
+* and a dip within 0.01 mV at ss_cold, in a quarter of the time.
+tran 1n 8u 0 10n
 compose pads values 0.550000 0.692857 0.835714 0.978571 1.121429 1.264286 1.407143 1.550000
 
 * channels within 10 mV of their pad at the end of their slot

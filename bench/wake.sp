@@ -12,7 +12,8 @@ Ven en 0 pwl(0 0 2u 0 2.002u {vdd})
 
 .control
 set filetype=binary
-tran 0.1n 6u 0 1n
+* A 2 ns step cap moved the start-up time by 0.4 ns against 1 ns at ss_cold.
+tran 0.1n 6u 0 2n
 write wake.raw v(en) v(src0) v(out) i(vsup)
 .endc
 .end

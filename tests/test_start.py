@@ -1,0 +1,93 @@
+"""Every node that a bench's .nodeset names exists in the schematic hierarchy.
+
+ngspice only warns about a nodeset on a missing node and goes on without it, so a
+renamed net would quietly bring the long operating points back.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.saturation import logical_lines  # noqa: E402
+
+NODESET = re.compile(r"v\(([^()\s]+)\)\s*=", re.IGNORECASE)
+
+
+def definitions(text):
+    """Subcircuits of a netlist, each with its nets and its instances, and the top level."""
+    cells = {}
+    top = {"nets": set(), "instances": {}, "nodesets": []}
+    current = top
+    for line in logical_lines(text):
+        words = [word for word in re.sub(r"\s*=\s*", "=", line).split() if "=" not in word]
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = {"nets": set(words[2:]), "instances": {}, "nodesets": []}
+            cells[words[1].lower()] = current
+        elif keyword == ".ends":
+            current = top
+        elif keyword == ".nodeset":
+            current["nodesets"] += NODESET.findall(line)
+        elif keyword.startswith("x"):
+            current["instances"][keyword] = words[-1].lower()
+            current["nets"].update(words[1:-1])
+        elif keyword[0] in "rcvi" and len(words) >= 3:
+            current["nets"].update(words[1:3])
+    return cells, top
+
+
+def library():
+    cells = {}
+    for path in sorted((ROOT / "spice").glob("*.spice")):
+        found, _ = definitions(path.read_text())
+        cells.update(found)
+    return cells
+
+
+def deck_text(path):
+    """A deck with its bench fixtures written in."""
+    lines = []
+    for line in path.read_text().splitlines():
+        included = re.match(r"^\s*\.include\s+(bench/\S+)", line, re.IGNORECASE)
+        lines += deck_text(ROOT / included[1]).splitlines() if included else [line]
+    return "\n".join(lines)
+
+
+def missing(node, scope, cells):
+    """The part of a hierarchical node name that the hierarchy does not hold, or None."""
+    *path, net = node.lower().split(".")
+    for instance in path:
+        cell = scope["instances"].get(instance)
+        if cell is None or cell not in cells:
+            return instance
+        scope = cells[cell]
+    return None if net in {name.lower() for name in scope["nets"]} else net
+
+
+@pytest.mark.parametrize("deck", ["offset.sp", "scan.sp", "wake.sp", "en_edge.sp", "ota_ac.sp"])
+def test_every_nodeset_names_a_net(deck):
+    cells = library()
+    own, top = definitions(deck_text(ROOT / "bench" / deck))
+    cells.update(own)
+
+    checked = 0
+    for scope in [top, *own.values()]:
+        for node in scope["nodesets"]:
+            assert missing(node, scope, cells) is None, f"{deck}: no net {node}"
+            checked += 1
+    assert checked > 100
+
+
+def test_a_renamed_net_is_found():
+    cells = library()
+    _, top = definitions(deck_text(ROOT / "bench" / "offset.sp"))
+
+    assert missing("xdut.xmux.xch3.shunt", top, cells) is None
+    assert missing("xdut.xmux.xch3.shunted", top, cells) == "shunted"
+    assert missing("xdut.xcore.xota.tail", top, cells) is None
+    assert missing("xdut.xcore.xamp.tail", top, cells) == "xamp"
