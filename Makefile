@@ -47,11 +47,23 @@ $(MACRO_LEF): layout/lef.py $(MACRO_GDS)
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs even after one fails, so one CI run shows them all.
+# The configurations run side by side, each with every core, and the system shares
+# the cores among their simulations. Each one runs to its end even after another
+# fails, so one CI run shows them all, and its output is printed whole once it ends.
+# A planted fault runs on a copy of the project, build/ included, so the runs write
+# their folders outside it, where no copy meets a folder that another run is writing.
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+SIGNOFF_OUT ?= build/signoff
+.PHONY: $(SIGNOFF_RUNS)
+
 signoff: layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@failed=0; for config in $(CONFIGS); do signoff run $$config || failed=1; done; exit $$failed
+	@out=$$(mktemp -d "$${TMPDIR:-/tmp}/grovix-signoff.XXXXXX") && echo "sign-off runs in $$out" && \
+	$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) --output-sync=target SIGNOFF_OUT=$$out $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	signoff run signoff/$*.toml -j $(JOBS) --out $(SIGNOFF_OUT)/$*
 
 # the CI check
 test: pytest signoff
