@@ -68,7 +68,7 @@ The listing comes from ``make listing`` at commit 6c4682c on the schematic (buil
 Performance
 -----------
 
-The table below holds every row of the six sign-off configurations, as judged in the runs of ``make signoff`` at commit 2d40feb, which ended SIGNOFF PASS for all six. Min and max are taken over the corners of the row, typ is the tt value, and "worst at" is the corner nearest to or furthest past the limit. The source column says which netlist made each figure:
+The table below holds every row of the six sign-off configurations, as judged in the runs of ``.ci/run`` on a clean clone of commit 02d1130, which ended SIGNOFF PASS for all six. Min and max are taken over the corners of the row, typ is the tt value, and "worst at" is the corner nearest to or furthest past the limit. The source column says which netlist made each figure:
 
 - extracted macro and leaves: testbenches of the whole channel simulate the extracted macro, and those of one block (ota_ac, sat, model, tgate_hold) its own extracted leaf (signoff/grovix.toml);
 - extracted macro, core, protection or T switch: that drawn cell alone (signoff/grovix_macro.toml, grovix_core.toml, grovix_prot.toml, grovix_tgate.toml);
@@ -135,25 +135,25 @@ It then runs the channel's settle stimulus, taken from the settle testbench, onc
 
 .. include:: model_table.rst
 
-The model tracks the rising step within 1.2 % at every corner. It is less good on the falling step, which no row judges: at tt it slews down at 16.7 V/us against 17.9 V/us and undershoots by 28 mV against 3.2 mV, so it settles to 1 mV in 91 ns against 83 ns (core step of the model bench, last halving). It has no input capacitance, no input common-mode limit, no supply rejection, no noise and no start-up behaviour, so the wake and channel-change figures must come from the transistors.
+The model tracks the rising step within 1.4 % at every corner on the extracted core and within 1.6 % on the schematic. It is less good on the falling step, which no row judges: at tt it slews down at 16.7 V/us against 17.9 V/us and undershoots by 28 mV against 3.8 mV, so it settles to 1 mV in 102 ns against 83 ns (core step of the model bench in the run at commit 02d1130, last halving). The transistors' undershoot reads 3.2 mV with the 0.5 ns step cap that the bench used before, and their settling time 82.9 ns. It has no input capacitance, no input common-mode limit, no supply rejection, no noise and no start-up behaviour, so the wake and channel-change figures must come from the transistors.
 
 Layout
 ------
 
 .. image:: grovix_layout.png
 
-The macro grovix measures 151.8 um by 240.5 um, 36505 um2 against the 40000 um2 budget, with 2194 fF of extracted wiring capacitance (grovix.area_um2 and grovix.wiring_fF of the signoff/grovix_macro.toml run at commit 2d40feb, which passed DRC, LVS and the LEF check). The eight channels stand in a column on the left, each a protection and a T switch side by side, with every other row mirrored so that rails of the same net abut. Six vertical Metal3 lanes between the column and grovix_core carry vdd, vss, the mux node, out, en and ibias. The mux net carries 163 fF of wire, of which about 74 fF is inside the eight T switches and 54 fF inside the core.
+The macro grovix measures 151.8 um by 240.5 um, 36505 um2 against the 40000 um2 budget, with 2194 fF of extracted wiring capacitance (grovix.area_um2 and grovix.wiring_fF of the signoff/grovix_macro.toml run at commit 02d1130, which passed DRC, LVS and the LEF check). The eight channels stand in a column on the left, each a protection and a T switch side by side, with every other row mirrored so that rails of the same net abut. Six vertical Metal3 lanes between the column and grovix_core carry vdd, vss, the mux node, out, en and ibias. The mux net carries 163 fF of wire, of which about 74 fF is inside the eight T switches and 54 fF inside the core.
 
-================ ========================== ======== ===========================
-cell             size                       area     extracted wiring
-================ ========================== ======== ===========================
+================ ========================== ========= ===========================
+cell             size                       area      extracted wiring
+================ ========================== ========= ===========================
 grovix           151.8 um by 240.5 um       36505 um2 2194 fF
 grovix_core      91.8 um by 240.5 um        22084 um2 1145 fF
-grovix_prot      27.0 um by 28.0 um         756 um2  30.3 fF
-grovix_tgate     25.7 um by 28.0 um         718 um2  94.5 fF
-================ ========================== ======== ===========================
+grovix_prot      27.0 um by 28.0 um         756 um2   30.3 fF
+grovix_tgate     25.7 um by 28.0 um         718 um2   94.5 fF
+================ ========================== ========= ===========================
 
-The figures come from the runs of ``make signoff`` at commit 2d40feb. In grovix_core the input quad is common-centroid with dummies, the bottom NMOS pair and the PMOS sources are interdigitated, and guard rings hold every N+ area within 17.0 um of a substrate tie (LU.b, at most 20 um). In each protection the NMOS clamps stand in a ring of substrate ties, the PMOS clamp and the clamp's pull-up and inverter PMOS in an n-well ring of their own, and the vertical PNP keeps its own base and collector rings, so that carriers injected by a clamp are collected before they reach the mux.
+The figures come from the runs of ``.ci/run`` at commit 02d1130. In grovix_core the input quad is common-centroid with dummies, the bottom NMOS pair and the PMOS sources are interdigitated, and guard rings hold every N+ area within 17.0 um of a substrate tie (LU.b, at most 20 um). In each protection the NMOS clamps stand in a ring of substrate ties, the PMOS clamp and the clamp's pull-up and inverter PMOS in an n-well ring of their own, and the vertical PNP keeps its own base and collector rings, so that carriers injected by a clamp are collected before they reach the mux.
 
 The pins of the macro are labelled on metal in its top cell:
 
@@ -191,7 +191,7 @@ Disabled output
 
 With en low every bias current is cut and every inner node of grovix_core is held: the tail, the folding nodes and the mirror node are pulled to vss, and the PMOS source nodes and bias lines to vdd. Out is high-impedance, held only by the 5 pF load, so an ADC must not sample it while en is low. When en falls, the tail, which also carries the input pair's n-well, drops from about 1.9 V to vss, and about 6 % of that step couples into out through the input pair. In the undriven testbench, out starts at 1.0 V with en high, then en falls and the source drops to 0.55 V 1 us later. Out falls by 110 mV to 120 mV (ss_cold) when en falls and then holds within 0.011 mV/us. The 0.45 V input drop moves it by only 1.9 mV more, since the tail no longer floats.
 
-Through both en edges no inner node goes more than 0.122 V beyond a rail (en_edge_excursion, ss_cold, at most 0.3 V), where the PMOS source nodes went 0.32 V to 0.47 V above vdd before they were held. In the wake testbench of the sign-off run at commit 2d40feb, out started at 0 V with the source at 1.0 V and stayed within 0.21 mV of 0 V (ff_hot) for the 2 us with en low, with no helper resistance on any node. After en rose, the output settled to 1 mV of the source in at most 313 ns.
+Through both en edges no inner node goes more than 0.122 V beyond a rail (en_edge_excursion, ss_cold, at most 0.3 V), where the PMOS source nodes went 0.32 V to 0.47 V above vdd before they were held. In the wake testbench of the sign-off run at commit 02d1130, out started at 0 V with the source at 1.0 V and stayed within 0.21 mV of 0 V (ff_hot) for the 2 us with en low, with no helper resistance on any node. After en rose, the output settled to 1 mV of the source in at most 315 ns.
 
 Off-pad overdrive
 ~~~~~~~~~~~~~~~~~
@@ -203,7 +203,7 @@ Injection
 
 An off pad may take 2.5 mA either way, the figure that microcontroller datasheets rate an analog pin for. Current pushed into the pad flows through the emitter-base junction of the protection's vertical PNP to vdd, and current drawn out of the pad through an active clamp to vss: a small sense NMOS sees the protection node fall below vss and an inverter turns on a 10/0.6 um NMOS, which sits at Vgs = 0 in normal operation and so adds no leakage. The T switch's 20/0.6 um shunt then keeps the middle node within 25 mV of vss.
 
-In the inject testbench channel 0 passes 1.0 V, and a current source draws 2.5 mA out of off pad 1 and then pushes 2.5 mA into it. The table gives the corner range of the sign-off run at commit 2d40feb (secondary alone, the pad's primary modelled as 1 pF) and of ``make notes`` at commit 6c4682c with the kit's pad-ring diodes (diodevdd_2kv and diodevss_2kv) at the pad:
+In the inject testbench channel 0 passes 1.0 V, and a current source draws 2.5 mA out of off pad 1 and then pushes 2.5 mA into it. The table gives the corner range of the sign-off run at commit 02d1130 (secondary alone, the pad's primary modelled as 1 pF) and of ``make notes`` at commit 6c4682c with the kit's pad-ring diodes (diodevdd_2kv and diodevss_2kv) at the pad:
 
 ============================================ ======================= =======================
 figure                                       secondary alone         with pad-ring diodes

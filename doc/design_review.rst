@@ -149,3 +149,23 @@ The plan for the drawn macro, the hardened inputs and the defined power-down was
      - serious
      - A vertical PNP (pnpMPA, emitter on the protection node, base on vdd) takes current pushed into the pad, and an active NMOS clamp takes current drawn out of it. The T switch's shunt is 20/0.6 um, sized so that the switch holds the mux node with its pad side at the clamp row's limit.
      - The inject bench with its rows clamp_node (1.0 V) and injection_shift (0.25 mV) at every corner (CI): the node stays 0.70 V to 0.76 V below vss and 0.80 V to 0.96 V above vdd (0.955 V at ss_cold), and out moves by under 1 uV. The tgate_hold bench and its row injection_hold hold the T switch at the clamp limit (0.36 uV at ff_hot), and the planted fault ``tests/faults/shunt_first_cut.patch`` is caught there. ``make listing`` lists the device voltages at both injection points, 4.39 V at most at ff_hot.
+
+Review of the macro stage as built
+----------------------------------
+
+The macro stage as built (commit 13a2d40) was reviewed, with four findings. B4 is mended. B1 (no n-well ring around the protection's NMOS clamps against injected electrons) and B3 (every LEF pin INOUT and SIGNAL) are not built yet, and B2 (the clamp node's 45 mV of margin at ss_cold) stays a stated margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B4
+     - CI grew from 324 s to 12 min 48 s on a clean clone in the review's run, and to 25 min in this project's run of commit 205a1d8. The OTA's operating point took about 490 Newton iterations of dynamic gmin stepping at every corner, and the extracted ota_ac deck's operating point alone took 52 s at ss_cold.
+     - serious
+     - The whole-channel benches and ota_ac start their operating points from nodesets (16 to 21 iterations on the channel at every corner), the transient benches let the solver choose its step under a cap of 2 ns (10 ns in the scan), ota_ac runs on the KLU solver, and `make test` runs the six configurations side by side.
+     - ``.ci/run`` on a clean clone of commit 02d1130: 2 min 24 s on 8 cores, every configuration SIGNOFF PASS. A pytest case checks that every nodeset names a net of the schematic hierarchy.

@@ -32,7 +32,7 @@ With en low, the ibias current still flows, through a power-down switch to vss.
 
 ## Results
 
-The figures come from the runs of `make signoff` at commit 2d40feb, which ended SIGNOFF PASS for all six configurations. In signoff/grovix.toml the whole-channel benches simulate the extracted macro (capacitance only), so the mux wire is the drawn one, and the benches of one block (ota_ac, sat, model, tgate_hold) its own extracted leaf. The runs cover the corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C) and the crossing fs_cold_3v0 (fs, 3.0 V, -40 C). Where gives the corner of the worst case. doc/datasheet.rst has min, typical and max of every row of every configuration, the schematic's among them, with the plots and the application notes.
+The figures come from the runs of `.ci/run` on a clean clone of commit 02d1130, which ended SIGNOFF PASS for all six configurations. In signoff/grovix.toml the whole-channel benches simulate the extracted macro (capacitance only), so the mux wire is the drawn one, and the benches of one block (ota_ac, sat, model, tgate_hold) its own extracted leaf. The runs cover the corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C) and the crossing fs_cold_3v0 (fs, 3.0 V, -40 C). Where gives the corner of the worst case. doc/datasheet.rst has min, typical and max of every row of every configuration, the schematic's among them, with the plots and the application notes.
 
 | figure | specification | worst, extracted | where |
 |---|---|---|---|
@@ -46,9 +46,9 @@ The figures come from the runs of `make signoff` at commit 2d40feb, which ended 
 | off-channel pad leakage at 85 C (stretch) | 100 pA or less | 56.3 pA | ff_hot |
 | saturation margin of the OTA's signal path | 0 mV or more | 68.4 mV | fs_cold_3v0 |
 | channels passed by the scan | 8 | 8 | every corner |
-| Verilog-A model's 1 mV settling time against the transistors' | 15 % or less | 1.05 % | ff_hot |
-| start-up from en | 2000 ns or less | 313 ns | ss_hot |
-| supply current with en low | 1 uA or less | 0.046 uA | ff_hot |
+| Verilog-A model's 1 mV settling time against the transistors' | 15 % or less | 1.32 % | ff_hot |
+| start-up from en | 2000 ns or less | 315 ns | ss_hot |
+| supply current with en low | 1 uA or less | 0.042 uA | ff_hot |
 | output with en low | 50 mV or less | 0.21 mV | ff_hot |
 | output after the wake step | 10 mV or less | 0.077 mV | ff_hot |
 | shift of the selected output with an off pad overdriven | 0.4 mV or less | below 0.001 mV | ff_hot |
@@ -62,7 +62,7 @@ The last nine rows are the project's own. Three hold the wake bench to the disab
 
 The model, model/grovix_ota.va, is fitted at each corner by the model bench (bench/model.py) from runs of the core alone: gain, unity-gain frequency and phase margin from its loop gain, offset and output range from an open-loop sweep, and slew rates and overshoot from a step. It then runs the settle bench's stimulus on the channel with the transistors and with the model in place of grovix_core. The datasheet gives its equations and fitted parameters.
 
-| configuration | what it judges | run at commit 2d40feb |
+| configuration | what it judges | run at commit 02d1130 |
 |---|---|---|
 | signoff/grovix.toml | every row of the specification and the channel's own rows, on the extracted macro and leaves | 21 rows passed |
 | signoff/grovix_macro.toml | the drawn macro: drc, lvs, extraction, the LEF check, settle on the macro alone and its area | settle 162 ns (ss_hot), 36505 um2 against 40000 |
@@ -86,7 +86,7 @@ layout/grovix_core.py, layout/grovix_prot.py and layout/grovix_tgate.py draw the
 | grovix_prot | 27.0 um by 28.0 um | 756 um2 | 30.3 fF |
 | grovix_tgate | 25.7 um by 28.0 um | 718 um2 | 94.5 fF |
 
-Areas and capacitances are CELL.area_um2 and CELL.wiring_fF of the runs at commit 2d40feb. In the core the devices stand in rows with vertical fingers, the input quad is common-centroid in its own n-well, and the ports and every probed inner net are labelled on Metal2 in the top cell. layout_rules in signoff/grovix_core.toml measured 17.0 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and 0.06 um of margin beside a wide Metal2 line. In each protection the NMOS clamps stand in a ring of substrate ties and the PMOS clamp in an n-well ring of its own, so that injected carriers are collected before they reach the mux.
+Areas and capacitances are CELL.area_um2 and CELL.wiring_fF of the runs at commit 02d1130. In the core the devices stand in rows with vertical fingers, the input quad is common-centroid in its own n-well, and the ports and every probed inner net are labelled on Metal2 in the top cell. layout_rules in signoff/grovix_core.toml measured 17.0 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and 0.06 um of margin beside a wide Metal2 line. In each protection the NMOS clamps stand in a ring of substrate ties and the PMOS clamp in an n-well ring of its own, so that injected carriers are collected before they reach the mux.
 
 ## Setting up
 
@@ -107,21 +107,27 @@ The project also needs `signoff`, the sign-off command of this workplace, which 
 | `make corner BENCH=ota_ac CORNER=ss_cold` | one bench at one corner |
 | `make schematic` | every bench at every corner with the schematic core in place of the drawn one |
 | `make layout` | the GDS of every drawn cell and of the macro, and the macro's LEF |
-| `make test` | the CI check: the Python tests, then `signoff run` whole on the six configurations |
+| `make test` | the CI check: the Python tests, then `signoff run` whole on the six configurations side by side |
 | `make crossings` | the shortest benches at the crossings, outside CI (doc/crossings.rst) |
 | `make mismatch` | offset and saturation under 30 mismatch samples, outside CI (doc/crossings.rst) |
 | `make listing` | every device's largest terminal voltages at ff_hot, injection points included, outside CI |
 | `make notes` | the testbenches of the datasheet's notes, outside CI: overlap, undriven, injection with the kit's pad-ring diodes, no channel selected and ibias open |
 | `make plots` | the runs behind the datasheet plots, then the plots in doc/ |
 
-`make test` is the test command that `.ci/run` calls. It runs the Python tests and then the six configurations one after another. In the working checkout at commit 2d40feb, on 8 cores, `make test` took 28 min (157 min of CPU time), of which signoff/grovix.toml took about 15 min and signoff/grovix_schematic.toml about 8 min. `.ci/run` on a clean clone of commit 205a1d8 with an empty HOME and ../shared beside it took 25 min (136 min of CPU time) and passed, with the venv set up, the Python tests (254 cases, 15 s), every GDS and the LEF built from their scripts, the six sign-off runs (each SIGNOFF PASS) and the six planted faults. That is far over the 10 min that CI should take. Most of it goes into operating points of the whole-channel benches, which now fail gmin stepping and fall back to source stepping (ota_ac took 3 min to 7 min a corner), and into the model and wake benches. The cause has not been found yet.
+`make test` is the test command that `.ci/run` calls. It runs the Python tests, builds every GDS and the LEF from their scripts, and then runs the six configurations side by side, each with every core, so that the system shares the cores among their simulations. Each configuration's output is printed whole when it ends. Their run folders go to a temporary folder outside the project, which the line `sign-off runs in` names, because a planted fault runs on a copy of the project with its build/ folder, and that copy must not meet a folder that another configuration is still writing.
+
+`.ci/run` on a clean clone of commit 02d1130, with an empty HOME and ../shared beside it, took 2 min 24 s on 8 cores (16 min of CPU time) and passed: the venv set up, the Python tests (265 cases, 6 s), every GDS and the LEF built, the six sign-off runs, each SIGNOFF PASS, and the six planted faults. At commit 205a1d8 it took 25 min (136 min of CPU time). Three changes brought it down, each described in Design failures, section CI time:
+
+- The whole-channel benches start their operating points from nodesets, in bench/start.inc, which bench/channel.inc includes, and with the same values in ota_ac. From a cold start the extracted channel took 180 to 2000 Newton iterations through gmin or source stepping at every corner. From the nodesets it takes 16 to 21, to the same solution. signoff renames the nets of a .nodeset line on the extracted macro as it renames probes: in the offset deck, v(xdut.xmux.xch1.shunt) became v(xdut.xmux_xch1_shunt), with the continuation lines joined.
+- The transient benches let the solver choose its step under a cap of 2 ns (10 ns in the scan) in place of 0.5 ns and 1 ns. This moved the settling times by under 0.4 ns and the start-up times by under 2 ns.
+- ota_ac, with about 22 000 equations, runs on ngspice's KLU solver.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
 | spice/ | one hand-written subcircuit a file: grovix_prot, grovix_tgate, grovix_mux8, grovix_bias, grovix_ota, grovix_core, grovix |
-| bench/ | the ngspice decks, their shared fixtures channel.inc (the channel with pads, load and supplies) and select0.inc (channel 0 selected), the command benches sat, model, listing, layout_rules and sink_compare, and bench/extra.toml for the runs outside CI |
+| bench/ | the ngspice decks, their shared fixtures channel.inc (the channel with pads, load and supplies), start.inc (where its operating point starts) and select0.inc (channel 0 selected), the command benches sat, model, listing, layout_rules and sink_compare, and bench/extra.toml for the runs outside CI |
 | layout/ | one klayout.db script a drawn cell and one for the macro, their shared module for the channel cells, the LEF script and the script that renders a picture |
 | model/ | the Verilog-A model of grovix_core; its fit is in bench/model.py and measure/model_fit.py |
 | measure/ | Python measurement code: raw file reader, settling time, saturation margin, loop gain and the model's fit |
