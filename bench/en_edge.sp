@@ -14,6 +14,7 @@ save v(vdd) v(en) v(out)
 save v(xdut.xcore.xota.tail) v(xdut.xcore.xota.foldl) v(xdut.xcore.xota.foldr) v(xdut.xcore.xota.mirror)
 save v(xdut.xcore.xota.srcl) v(xdut.xcore.xota.srcr)
 save v(xdut.xcore.vbt) v(xdut.xcore.vbp) v(xdut.xcore.vcp) v(xdut.xcore.vcn) v(xdut.xcore.enb)
+* A 2 ns step cap moved the largest excursion by 0.13 mV against 1 ns at ss_cold.
 tran 0.1n 5u 0 2n
 
 * each node's furthest reach beyond vdd or below vss, negative while it stays inside

@@ -37,8 +37,6 @@ RISE_AT = 1e-6
 FALL_AT = 3e-6
 EDGE = 2e-9
 STEP_END = 5e-6
-# the same step cap as the settle bench
-STEP_CAP = 2e-9
 
 # open-loop sweep around the offset reference
 REFERENCE = 1.0
@@ -93,8 +91,9 @@ def core_sweep():
     ]
 
 
-def core_step(name):
-    """The core as a follower through the source resistance, stepped up and back down."""
+def core_step(name, cap):
+    """The core as a follower through the source resistance, stepped up and back down, with
+    the settle bench's step cap."""
     edges = (f"pwl(0 {LOW:g} {RISE_AT:g} {LOW:g} {RISE_AT + EDGE:g} {HIGH:g} "
              f"{FALL_AT:g} {HIGH:g} {FALL_AT + EDGE:g} {LOW:g})")
     return supplies() + [
@@ -104,7 +103,7 @@ def core_step(name):
         f"Cload out 0 {LOAD:g}",
         ".control",
         "set filetype=binary",
-        f"tran 0.1n {STEP_END:g} 0 {STEP_CAP:g}",
+        f"tran 0.1n {STEP_END:g} 0 {cap}",
         f"write {name}.raw v(src) v(out)",
         ".endc",
     ]
@@ -149,6 +148,14 @@ def start_nodes(lines, rename):
         if kept:
             result.append(".nodeset " + " ".join(kept))
     return result
+
+
+def step_cap(transient):
+    """The largest time step of a tran line that gives one: tran TSTEP TSTOP TSTART TMAX."""
+    words = transient.split()
+    if len(words) < 5 or words[0].lower() != "tran":
+        raise BenchError(f"the settle bench's {transient!r} sets no step cap")
+    return words[4]
 
 
 def settle_stimulus(root):
@@ -277,7 +284,8 @@ def fit(bench, figures):
     plot = read_plot(bench.run("core_sweep", core_sweep()), "v(out)")
     sweep = sweep_figures(plot["v(inp)"] - plot["v(inn)"], plot["v(out)"], REFERENCE)
 
-    time, _, out = transient(bench.run("core_step", core_step("core_step")), "v(src)")
+    cap = step_cap(settle_stimulus(bench.root)[1])
+    time, _, out = transient(bench.run("core_step", core_step("core_step", cap)), "v(src)")
     rise = step_figures(time, out, RISE_AT, FALL_AT, LOW, HIGH)
     fall = step_figures(time, out, FALL_AT, STEP_END, HIGH, LOW)
 
@@ -292,7 +300,7 @@ def fit(bench, figures):
     # folding node excursion, from the overshoot after the rising slew
     def overshoot(excursion):
         name = "model_step"
-        time, _, out = transient(bench.run(name, core_step(name), dict(parameters, vfold=excursion)), "v(src)")
+        time, _, out = transient(bench.run(name, core_step(name, cap), dict(parameters, vfold=excursion)), "v(src)")
         return step_figures(time, out, RISE_AT, FALL_AT, LOW, HIGH).overshoot
 
     least = EXCURSION_LEAST * parameters["isource"] / gm

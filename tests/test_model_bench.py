@@ -41,6 +41,16 @@ def test_settle_stimulus_needs_its_included_fixtures(tmp_path):
         model.settle_stimulus(tmp_path)
 
 
+def test_core_step_takes_the_settle_bench_cap():
+    _, transient = model.settle_stimulus(ROOT)
+    cap = model.step_cap(transient)
+
+    assert cap == "2n"
+    assert "tran 0.1n 5e-06 0 2n" in model.core_step("core_step", cap)
+    with pytest.raises(BenchError, match="no step cap"):
+        model.step_cap("tran 0.1n 2.5u")
+
+
 def test_settle_stimulus_starts_the_channel():
     network, _ = model.settle_stimulus(ROOT)
     starts = model.start_nodes(network, lambda node: node)

@@ -12,10 +12,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
 
 from measure.saturation import logical_lines  # noqa: E402
-
-NODESET = re.compile(r"v\(([^()\s]+)\)\s*=", re.IGNORECASE)
+from model import NODESET_ENTRY, fixture_lines  # noqa: E402
 
 
 def definitions(text):
@@ -32,7 +32,7 @@ def definitions(text):
         elif keyword == ".ends":
             current = top
         elif keyword == ".nodeset":
-            current["nodesets"] += NODESET.findall(line)
+            current["nodesets"] += [node for node, _ in NODESET_ENTRY.findall(line)]
         elif keyword.startswith("x"):
             current["instances"][keyword] = words[-1].lower()
             current["nets"].update(words[1:-1])
@@ -49,13 +49,9 @@ def library():
     return cells
 
 
-def deck_text(path):
+def deck_text(deck):
     """A deck with its bench fixtures written in."""
-    lines = []
-    for line in path.read_text().splitlines():
-        included = re.match(r"^\s*\.include\s+(bench/\S+)", line, re.IGNORECASE)
-        lines += deck_text(ROOT / included[1]).splitlines() if included else [line]
-    return "\n".join(lines)
+    return "\n".join(fixture_lines(ROOT, deck))
 
 
 def missing(node, scope, cells):
@@ -72,7 +68,7 @@ def missing(node, scope, cells):
 @pytest.mark.parametrize("deck", ["offset.sp", "scan.sp", "wake.sp", "en_edge.sp", "ota_ac.sp"])
 def test_every_nodeset_names_a_net(deck):
     cells = library()
-    own, top = definitions(deck_text(ROOT / "bench" / deck))
+    own, top = definitions(deck_text(deck))
     cells.update(own)
 
     checked = 0
@@ -85,7 +81,7 @@ def test_every_nodeset_names_a_net(deck):
 
 def test_a_renamed_net_is_found():
     cells = library()
-    _, top = definitions(deck_text(ROOT / "bench" / "offset.sp"))
+    _, top = definitions(deck_text("offset.sp"))
 
     assert missing("xdut.xmux.xch3.shunt", top, cells) is None
     assert missing("xdut.xmux.xch3.shunted", top, cells) == "shunted"
