@@ -9,8 +9,8 @@ Ven en 0 {vdd}
 
 .control
 set filetype=binary
-* A 2 ns step cap moved the settling time by 0.26 ns against 0.5 ns at ss_hot,
-* in a third of the time; the solver shortens the step through the edge by itself.
+* A 2 ns step cap moved the settling time by 0.26 ns against 0.5 ns at ss_hot, in a
+* third of the time. The solver shortens its step through the edge by itself.
 tran 0.1n 2.5u 0 2n
 write settle.raw v(src0) v(out)
 .endc

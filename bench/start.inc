@@ -1,13 +1,8 @@
-* Where the operating point of grovix (instance xdut) starts: en high, channel 0
-* selected, the channel near 1.0 V.
-* From a cold start the channel's operating point took 180 to 2000 Newton iterations,
-* through gmin or source stepping, at every corner. From here it takes 16 to 21 at the
-* five corners and at ff_cold_3v6 and sf_hot_3v0, to the same solution. A nodeset only
-* starts the solver: the values are rounded from converged runs at the five corners,
-* and a bench that starts elsewhere (a pad at 0.55 V or VDD-1.4 V, en low) still
-* converges from them. signoff renames these nets on the extracted macro as it renames
-* probes, and tests/test_start.py checks each against the schematics, because ngspice
-* ignores a nodeset on a missing net with no more than a warning.
+* Operating-point start of grovix (xdut): en high, channel 0 selected, near 1.0 V
+* From a cold start the channel took 180 to 2000 Newton iterations through gmin or source
+* stepping. From these values it takes 16 to 21 at every corner, to the same solution.
+* ngspice skips a nodeset on a missing net with only a warning, so tests/test_start.py
+* checks every name against the schematics.
 
 * bias lines of grovix_core, and the reference's NMOS diode (0.80 V to 0.96 V)
 .nodeset v(ibias)=0.88 v(xdut.xcore.vbt)={vdd-1.05} v(xdut.xcore.vbp)={vdd-1.27}

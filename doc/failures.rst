@@ -115,7 +115,7 @@ After the macro stage `make test` took 28 min on 8 cores at commit 2d40feb, agai
 - A nodeset that fights the stimulus. The first bench/start.inc held the selected channel's middle node at 1.0 V. In ota_ac, whose top input sits at VDD-1.4 V (2.2 V at ff_hot), that sent the operating point back to source stepping at ff_hot. The selected middle node is now left free.
 - Nodesets on nets that a netlist does not have. The model bench builds its decks from the channel fixture's text on the extracted leaves, where the core's inner net xota.tail is xota_tail, and on the Verilog-A model, which has no inner nets. ngspice dropped the missing nets with a warning and then stopped with a syntax error on the value that followed one of them, so every model run failed. The model bench now renames the core's inner nets for a flat extraction and leaves them out for the model, and its deck runner counts a nodeset on a missing net as an error. A pytest case checks every nodeset of the decks against the schematic hierarchy, because in a plain deck ngspice would skip such a nodeset with only a warning.
 - Step caps. The scan capped its step at 1 ns over 8 us, settle at 0.5 ns and wake and en_edge at 1 ns, so most of each run went into flat stretches. With a 10 ns cap the scan at ss_cold found the same channels and a dip within 0.01 mV, in a quarter of the time. With 2 ns caps, settle moved by 0.26 ns (ss_hot) and the wake's start-up by 0.4 ns (ss_cold) in the first trials, and by under 0.4 ns and under 2 ns at every corner in the sign-off runs. On the model bench's core step at tt, the transistors' undershoot after the falling edge reads 3.8 mV with the 2 ns cap against 3.2 mV with 0.5 ns, and no row judges it.
-- Solver. KLU ran ota_ac, about 22 000 equations, in 28 s against 163 s from a cold start at fs_cold_3v0, and in 19 s to 22 s a corner against 42 s to 70 s with the nodesets, to the same figures; its operating point alone takes 6 s. For every bench it saved another 13 % of signoff/grovix.toml, but under the vcn fault at ff_hot the sat bench's operating point, which has no nodesets, failed source stepping with KLU. So only ota_ac uses KLU.
+- Solver. KLU ran ota_ac, about 22 000 equations, in 28 s against 163 s from a cold start at fs_cold_3v0, and in 19 s to 22 s a corner against 42 s to 70 s with the nodesets, to the same figures. Its operating point alone takes 6 s. For every bench it saved another 13 % of signoff/grovix.toml, but under the vcn fault at ff_hot the sat bench's operating point, which has no nodesets, failed source stepping with KLU. So only ota_ac uses KLU.
 - Configurations side by side. `make test` runs the six configurations at once and the system shares the cores. Their run folders are outside the project, since a planted fault copies the project with its build/ folder.
 
 `.ci/run` on a clean clone of commit 02d1130 took 2 min 24 s on 8 cores (16 min of CPU time), with every configuration SIGNOFF PASS.
