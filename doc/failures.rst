@@ -117,5 +117,6 @@ After the macro stage `make test` took 28 min on 8 cores at commit 2d40feb, agai
 - Step caps. The scan capped its step at 1 ns over 8 us, settle at 0.5 ns and wake and en_edge at 1 ns, so most of each run went into flat stretches. With a 10 ns cap the scan at ss_cold found the same channels and a dip within 0.01 mV, in a quarter of the time. With 2 ns caps, settle moved by 0.26 ns (ss_hot) and the wake's start-up by 0.4 ns (ss_cold) in the first trials, and by under 0.4 ns and under 2 ns at every corner in the sign-off runs. On the model bench's core step at tt, the transistors' undershoot after the falling edge reads 3.8 mV with the 2 ns cap against 3.2 mV with 0.5 ns, and no row judges it.
 - Solver. KLU ran ota_ac, about 22 000 equations, in 28 s against 163 s from a cold start at fs_cold_3v0, and in 19 s to 22 s a corner against 42 s to 70 s with the nodesets, to the same figures. Its operating point alone takes 6 s. For every bench it saved another 13 % of signoff/grovix.toml, but under the vcn fault at ff_hot the sat bench's operating point, which has no nodesets, failed source stepping with KLU. So only ota_ac uses KLU.
 - Configurations side by side. `make test` runs the six configurations at once and the system shares the cores. Their run folders are outside the project, since a planted fault copies the project with its build/ folder.
+- Two layout faults built at once. With the configurations side by side, the layout faults of grovix_core and grovix_tgate rebuild their GDS at the same time. The kit's PCell library writes each PCell's preprocessed code to one fixed name in the temporary folder and deletes it after loading, so in the clean-clone CI run of commit da3d541 one script deleted the other's file, the T switch's fault build crashed and signoff/grovix_tgate.toml failed. The two earlier clean-clone runs had passed by chance. layout/common.py now loads the library in a temporary folder of its own, and six tgate scripts started at once all passed. The GDS of every cell is unchanged (KLayout's layout comparison).
 
 `.ci/run` on a clean clone of commit 02d1130 took 2 min 24 s on 8 cores (16 min of CPU time), with every configuration SIGNOFF PASS.

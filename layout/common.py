@@ -1,7 +1,9 @@
 """The kit's PCells for the layout scripts, and drawing helpers shared by grovix_prot and grovix_tgate."""
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
@@ -9,7 +11,16 @@ os.environ.setdefault("KLAYOUT_PATH", str(KLAYOUT))
 sys.path[:0] = [str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python"), str(KLAYOUT / "python")]
 
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+
+# The kit's library writes each PCell's preprocessed code to the same name in the
+# temporary folder and deletes it, so two scripts that load it at once break each
+# other. Each script loads it in a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="grovix-pcells-")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = None
 
 GATPOLY = (5, 0)
 CONT = (6, 0)
