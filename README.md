@@ -116,7 +116,7 @@ The project also needs `signoff`, the sign-off command of this workplace, which 
 
 `make test` is the test command that `.ci/run` calls. It runs the Python tests, builds every GDS and the LEF from their scripts, and then runs the six configurations side by side, each with every core, so that the system shares the cores among their simulations. Each configuration's output is printed whole when it ends. Their run folders go to a temporary folder outside the project, which the line `sign-off runs in` names, because a planted fault runs on a copy of the project with its build/ folder, and that copy must not meet a folder that another configuration is still writing.
 
-`.ci/run` on a clean clone of commit 02d1130, with an empty HOME and ../shared beside it, took 2 min 24 s on 8 cores (16 min of CPU time) and passed: the venv set up, the Python tests (265 cases, 6 s), every GDS and the LEF built, the six sign-off runs, each SIGNOFF PASS, and the six planted faults. On a clean clone of commit cda47ae, which changed only documents, it took 2 min 53 s (20 min of CPU time) with the same figures. At commit 205a1d8 it took 25 min (136 min of CPU time). Three changes brought it down, each described in Design failures, section CI time:
+`.ci/run` on a clean clone of commit 02d1130, with an empty HOME and ../shared beside it, took 2 min 24 s on 8 cores (16 min of CPU time) and passed: the venv set up, the Python tests (265 cases, 6 s), every GDS and the LEF built, the six sign-off runs, each SIGNOFF PASS, and the six planted faults. On a clean clone of commit cda47ae, which changed only documents, it took 2 min 53 s (20 min of CPU time) with the same figures. On a clean clone of commit da3d541 it failed, because the layout faults of two configurations built their GDS at once and the kit's PCell library deleted a temporary file under one of them (Design failures, section CI time). After the fix, `.ci/run` on a clean clone of commit 59a9860 took 3 min 13 s (21 min of CPU time) and passed with the same figures. At commit 205a1d8 it took 25 min (136 min of CPU time). Three changes brought it down, each described in Design failures, section CI time:
 
 - The whole-channel benches start their operating points from nodesets, in bench/start.inc, which bench/channel.inc includes, and with the same values in ota_ac. From a cold start the extracted channel took 180 to 2000 Newton iterations through gmin or source stepping at every corner. From the nodesets it takes 16 to 21, to the same solution. signoff renames the nets of a .nodeset line on the extracted macro as it renames probes: in the offset deck, v(xdut.xmux.xch1.shunt) became v(xdut.xmux_xch1_shunt), with the continuation lines joined.
 - The transient benches let the solver choose its step under a cap of 2 ns (10 ns in the scan) in place of 0.5 ns and 1 ns. This moved the settling times by under 0.4 ns and the start-up times by under 2 ns.
