@@ -197,6 +197,27 @@ class Drawing:
             for index in range(count + 1):
                 self.via1(low + 0.5 + index * (high - low - 1.0) / count, y)
 
+    def box(self, layer, x0, y0, x1, y1):
+        self.shape(layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def vertical(self, layer, x, y0, y1, width=0.2):
+        self.box(layer, x - width / 2, y0, x + width / 2, y1)
+
+    def horizontal(self, layer, y, x0, x1, width=0.2):
+        self.box(layer, x0, y - width / 2, x1, y + width / 2)
+
+    def ring(self, kind, x0, y0, x1, y1, rail):
+        """Tie strips 0.6 um wide along the inside of a box, abutting at the corners; the
+        side on the rail ("top" or "bottom") is the rail's own tie."""
+        name = "ptap1" if kind == "p" else "ntap1"
+        pieces = {"top": (x0, y1 - 0.6, x1, y1), "bottom": (x0, y0, x1, y0 + 0.6)}
+        pieces.pop(rail)
+        pieces["left"] = (x0, y0 + 0.6, x0 + 0.6, y1 - 0.6)
+        pieces["right"] = (x1 - 0.6, y0 + 0.6, x1, y1 - 0.6)
+        for left, low, right, high in pieces.values():
+            self.pcell(name, {"w": f"{right - left:.3f}u", "l": f"{high - low:.3f}u"}, left, low)
+            self.shape(METAL1, (left, low, right, high))
+
     def write(self, path):
         out = Path(path)
         out.parent.mkdir(parents=True, exist_ok=True)
