@@ -208,10 +208,12 @@ class Drawing:
 
     def ring(self, kind, x0, y0, x1, y1, rail):
         """Tie strips 0.6 um wide along the inside of a box, abutting at the corners; the
-        side on the rail ("top" or "bottom") is the rail's own tie."""
+        side on the rail ("top" or "bottom") is the rail's own tie, and with rail None
+        the ring draws all four sides."""
         name = "ptap1" if kind == "p" else "ntap1"
         pieces = {"top": (x0, y1 - 0.6, x1, y1), "bottom": (x0, y0, x1, y0 + 0.6)}
-        pieces.pop(rail)
+        if rail is not None:
+            pieces.pop(rail)
         pieces["left"] = (x0, y0 + 0.6, x0 + 0.6, y1 - 0.6)
         pieces["right"] = (x1 - 0.6, y0 + 0.6, x1, y1 - 0.6)
         for left, low, right, high in pieces.values():
