@@ -10,12 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from measure.deck import LEVELS, BenchError, run_deck, run_settings, write_spiceinit
 from measure.raw import RawError, read_plot
 from measure.saturation import MODELS, NetlistError, logical_lines
-from sat import LEVELS, BenchError, run_deck, run_settings, write_spiceinit
 
 # thick-oxide rating of sg13_hv_nmos and sg13_hv_pmos
 RATING = 3.3

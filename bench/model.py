@@ -9,15 +9,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from measure.deck import LEVELS, BenchError, run_deck, run_settings, write_spiceinit
 from measure.model_fit import (FitError, bisect, loop_figures, replace_subcircuit, second_pole,
                                step_figures, sweep_figures, transconductance)
 from measure.raw import RawError, read_plot
 from measure.saturation import NetlistError, parse_subcircuit
 from measure.settling import SettlingError, settling_time, step_reference
-from sat import LEVELS, BenchError, run_deck, run_settings, write_spiceinit
 
 MODEL = Path("model/grovix_ota.va")
 CELL = "grovix_core"

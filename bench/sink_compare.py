@@ -9,13 +9,12 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from measure.deck import BenchError, run_deck, run_settings, write_spiceinit
 from measure.loop_gain import LoopError, decibels, edges, index_of, least, read_sweep, write_table
 from measure.raw import RawError
 from measure.saturation import NetlistError, logical_lines, parse_subcircuit
-from sat import BenchError, run_deck, run_settings, write_spiceinit
 
 LIMITS = Path("signoff/grovix.limits.toml")
 GAIN_ROW = "gain"

@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import model
-from sat import BenchError
+from measure.deck import BenchError
 
 
 def test_settle_stimulus_is_the_settle_bench():

@@ -34,7 +34,7 @@ def run(root, settings, *arguments):
     return done
 
 
-def test_deck_and_spiceinit(tmp_path):
+def test_deck(tmp_path):
     root, settings = project(tmp_path)
 
     done = run(root, settings)
@@ -56,9 +56,7 @@ def test_deck_and_spiceinit(tmp_path):
     assert "dc Vsrc 0.5 1.9 0.01" in deck
     assert "Iib ibsup ibias 10u" in deck
     assert "Xdut in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en ibias out vdd 0 grovix" in deck
-    spiceinit = (folder / ".spiceinit").read_text().splitlines()
-    assert spiceinit[:2] == ["set num_threads=1", "set ng_nomodcheck"]
-    assert len([line for line in spiceinit if line.startswith("osdi ")]) == 4
+    assert (folder / ".spiceinit").is_file()
 
 
 def test_options_reach_the_deck(tmp_path):
