@@ -9,6 +9,7 @@ LEAF_GDS := $(CORE_GDS) build/gds/grovix_prot.gds build/gds/grovix_tgate.gds
 MACRO_GDS := build/gds/grovix.gds
 MACRO_LEF := build/lef/grovix.lef
 MACRO_PORTS := in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en ibias out vdd vss
+MACRO_KINDS := --inputs "in* sel* en ibias" --outputs out --analog "in* ibias out" --power vdd --ground vss
 
 .PHONY: tt corner schematic layout pytest signoff test clean
 
@@ -42,7 +43,7 @@ $(MACRO_GDS): layout/grovix.py $(LEAF_GDS)
 
 $(MACRO_LEF): layout/lef.py $(MACRO_GDS)
 	@mkdir -p $(@D)
-	$(PYTHON) layout/lef.py $(MACRO_GDS) $@ --ports "$(MACRO_PORTS)"
+	$(PYTHON) layout/lef.py $(MACRO_GDS) $@ --ports "$(MACRO_PORTS)" $(MACRO_KINDS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

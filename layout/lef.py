@@ -1,6 +1,7 @@
 """LEF abstract of a drawn block, read from its GDS."""
 
 import argparse
+import fnmatch
 import sys
 
 import klayout.db as db
@@ -16,11 +17,28 @@ METALS = {
     "TopMetal2": (134, 0, 2, 25),
 }
 
-POWER = {"vdd": "POWER", "vss": "GROUND"}
 
 
 class LefError(Exception):
     pass
+
+
+def kinds(ports, inputs=(), outputs=(), analog=(), power=(), ground=()):
+    """DIRECTION and USE of each port, from lists of name patterns such as in*."""
+    def matches(port, patterns):
+        return any(fnmatch.fnmatchcase(port, pattern) for pattern in patterns)
+
+    found = {}
+    for port in ports:
+        if matches(port, power) or matches(port, ground):
+            use = "POWER" if matches(port, power) else "GROUND"
+            found[port] = ("INOUT", use)
+            continue
+        directions = [name for name, patterns in (("INPUT", inputs), ("OUTPUT", outputs)) if matches(port, patterns)]
+        if len(directions) != 1:
+            raise LefError(f"port {port} is given {len(directions)} directions, expected one")
+        found[port] = (directions[0], "ANALOG" if matches(port, analog) else "SIGNAL")
+    return found
 
 
 def rectangles(region):
@@ -56,6 +74,7 @@ def pins(layout, top):
 
 
 def write(layout, top, ports, stream):
+    """Write the abstract; ports maps each port name to its DIRECTION and USE."""
     unit = layout.dbu
     size = top.bbox()
     if size.empty():
@@ -73,8 +92,8 @@ def write(layout, top, ports, stream):
              f"MACRO {top.name}", "  CLASS BLOCK ;",
              f"  ORIGIN {-size.left * unit:.3f} {-size.bottom * unit:.3f} ;", f"  FOREIGN {top.name} 0 0 ;",
              f"  SIZE {size.width() * unit:.3f} BY {size.height() * unit:.3f} ;", "  SYMMETRY X Y ;"]
-    for port in ports:
-        lines += [f"  PIN {port}", "    DIRECTION INOUT ;", f"    USE {POWER.get(port, 'SIGNAL')} ;", "    PORT"]
+    for port, (direction, use) in ports.items():
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
         for metal in METALS:
             boxes = [box for layer, box in found[port] if layer == metal]
             if boxes:
@@ -101,6 +120,9 @@ def main(arguments=None):
     parser.add_argument("gds")
     parser.add_argument("lef")
     parser.add_argument("--ports", required=True, help="port names, in order, separated by spaces")
+    for name, use in (("inputs", "DIRECTION INPUT"), ("outputs", "DIRECTION OUTPUT"), ("analog", "USE ANALOG"),
+                      ("power", "USE POWER"), ("ground", "USE GROUND")):
+        parser.add_argument(f"--{name}", default="", help=f"name patterns of the ports with {use}")
     options = parser.parse_args(arguments)
 
     layout = db.Layout()
@@ -110,8 +132,10 @@ def main(arguments=None):
         print(f"lef: {options.gds} holds {len(tops)} top cells, expected one", file=sys.stderr)
         return 1
     try:
+        ports = kinds(options.ports.split(), options.inputs.split(), options.outputs.split(),
+                      options.analog.split(), options.power.split(), options.ground.split())
         with open(options.lef, "w") as stream:
-            write(layout, tops[0], options.ports.split(), stream)
+            write(layout, tops[0], ports, stream)
     except LefError as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1
