@@ -2,12 +2,15 @@
 
 import sys
 
-from common import (CHANNEL_Y, EDGE, HEIGHT, METAL1, METAL2, METAL3, NWELL, THICKGATEOX, TRACK_PITCH, TRACK_WIDTH,
-                    TRUNK_PITCH, TRUNK_WIDTH, VDD_RAIL, VSS_RAIL, Drawing, nmos, place, pmos)
+from common import (CHANNEL_Y, EDGE, GRID, HEIGHT, METAL1, METAL2, METAL3, NWELL, THICKGATEOX, TRACK_PITCH,
+                    TRACK_WIDTH, TRUNK_PITCH, TRUNK_WIDTH, VDD_RAIL, VSS_RAIL, Drawing, nmos, place, pmos)
 
-# PMOS row under vdd, left to right
+# pad-side switch, in a column of its own at the left edge
+PAD_N = nmos("14u", "0.6u", "padn", "mid a mid")
+PAD_P = pmos("5u", "0.5u", "padp", "mid a mid")
+
+# PMOS row under vdd, left to right, right of the pad PMOS's ring
 P_ROW = [
-    pmos("5u", "0.5u", "padp", "mid a mid"),
     pmos("5u", "0.5u", "muxp", "mid b mid"),
     pmos("1u", "1.5u", "sel", "vdd shuntp1"),
     pmos("1u", "1.5u", "padn", "shuntp1 shuntp2"),
@@ -22,9 +25,8 @@ P_ROW = [
     pmos("2u", "0.5u", "padp", "vdd padn"),
 ]
 
-# NMOS row over vss, left to right
+# NMOS row over vss, left to right, right of the tie stripe
 N_ROW = [
-    nmos("14u", "0.6u", "padn", "mid a mid"),
     nmos("14u", "0.6u", "muxn", "mid b mid"),
     nmos("20u", "0.6u", "shunt", "vss mid vss mid vss"),
     nmos("1u", "0.6u", "sel", "selb vss"),
@@ -40,9 +42,9 @@ N_ROW = [
     nmos("2u", "0.6u", "shunt", "on vss"),
 ]
 
-# zones of Metal2 tracks, top to bottom: PMOS source-drain, PMOS gates, NMOS gates,
-# NMOS source-drain; the rails take the supply stripes directly
-ZONES = ["p", "pg", "ng", "n"]
+# zones of Metal2 tracks, top to bottom: PMOS source-drain, PMOS gates, the pad PMOS in
+# its ring, NMOS gates, NMOS source-drain; the rails take the supply stripes directly
+ZONES = ["p", "pg", "r", "ng", "n"]
 RAILS = {"p": "vdd", "n": "vss"}
 
 # ports leave on a track that reaches the cell edge; a keeps the lowest NMOS track
@@ -50,7 +52,18 @@ RAILS = {"p": "vdd", "n": "vss"}
 PORTS = {"a": ("n", "left"), "b": ("n", "right"), "sel": ("ng", "left")}
 PINNED = {("n", "a"): 0}
 
+# ring zone rows from the bottom of the pad PMOS's Activ: the gate via on its strap below, then a and mid
+RING_ROWS = {"padp": -0.36, "a": 0.14, "mid": 0.64}
+
 GATE_MARGIN = 0.35           # gate strap to the nearest gate track
+TIE = 0.6                    # tie stripe and ring sides
+TIE_GAP = 0.4                # tie stripe to the switch NMOS on either side
+WELL = 0.62                  # NWell around its ties, and to N+ and substrate ties (NW.e1, NW.d1, NW.f1)
+RING_GAP = 0.45              # ring to the pad PMOS's Activ at the sides and top, clear of its pSD
+STRAP_ROOM = 0.7             # ring to the pad PMOS's Activ below, for the gate strap and its via
+VIA_ROOM = 0.33              # gate via to the ring's Metal1 above it
+RAIL_TIE = 0.9               # top of the vss rail's tie
+NBL_SPACE = 1.5              # nBuLay to nBuLay (NBL.b)
 
 
 def pack(spans, pinned):
@@ -70,21 +83,44 @@ def pack(spans, pinned):
     return rows, len(ends)
 
 
+def snap(value):
+    return round(value / GRID) * GRID
+
+
 class Tgate(Drawing):
     def __init__(self):
         super().__init__("grovix_tgate")
-        self.p_x = place(P_ROW, EDGE)
-        self.n_x = place(N_ROW, EDGE)
-        self.width = max(x + device.width for x, device in zip(self.p_x + self.n_x, P_ROW + N_ROW)) + EDGE
+
+        # The pad NMOS stands alone at the left edge, a substrate tie stripe between it
+        # and the mux NMOS.
+        self.tie_x = EDGE + PAD_N.width + TIE_GAP
+        n_x = place(N_ROW, self.tie_x + TIE + TIE_GAP)
+        self.n_devices = [(PAD_N, EDGE)] + list(zip(N_ROW, n_x))
+
+        # The ring's buried layer, 0.24 um beyond its ties, keeps 1.5 um from the left edge,
+        # because the protection's reaches its right edge (NBL.b in the macro). The ring
+        # reaches over the mux NMOS, so that a line from a that passes over the tie stripe
+        # meets the ring's bottom side before it can turn down to b.
+        self.ring_x = (NBL_SPACE + 0.24, n_x[0] + N_ROW[0].width)
+        self.pad_p_x = snap((sum(self.ring_x) - PAD_P.width) / 2)
+        if self.pad_p_x < self.ring_x[0] + TIE + RING_GAP:
+            sys.exit("grovix_tgate: the pad PMOS does not fit in its ring")
+
+        p_x = place(P_ROW, self.ring_x[1] + WELL)
+        self.p_devices = list(zip(P_ROW, p_x))
+        self.width = max(x + device.width for device, x in self.n_devices + self.p_devices) + EDGE
 
     def connections(self):
         points = {zone: {} for zone in ZONES}
-        for zone, row, places in (("p", P_ROW, self.p_x), ("n", N_ROW, self.n_x)):
-            for device, x in zip(row, places):
+        for zone, devices in (("p", self.p_devices), ("n", self.n_devices)):
+            for device, x in devices:
                 for net, stripe in zip(device.stripes, device.stripe_xs(x)):
                     if net != RAILS[zone]:
                         points[zone].setdefault(net, set()).add(round(stripe, 3))
                 points[zone + "g"].setdefault(device.gate, set()).add(round(device.tap(x), 3))
+        for net, stripe in zip(PAD_P.stripes, PAD_P.stripe_xs(self.pad_p_x)):
+            points["r"].setdefault(net, set()).add(round(stripe, 3))
+        points["r"].setdefault(PAD_P.gate, set()).add(round(PAD_P.tap(self.pad_p_x), 3))
 
         # a node that only joins neighbours through their shared stripe needs no track
         for zone in ZONES:
@@ -131,7 +167,7 @@ class Tgate(Drawing):
         trunks = self.trunks(points)
         spans = self.spans(points, trunks)
         rows, counts = {}, {}
-        for zone in ZONES:
+        for zone in ("p", "pg", "ng", "n"):
             pinned = {net: row for (where, net), row in PINNED.items() if where == zone}
             rows[zone], counts[zone] = pack(spans[zone], pinned)
 
@@ -143,22 +179,42 @@ class Tgate(Drawing):
             track_y[("n", net)] = CHANNEL_Y + row * TRACK_PITCH
         p_top = HEIGHT - VDD_RAIL - 0.3 - (counts["p"] - 1) * TRACK_PITCH - 0.7
         n_base = CHANNEL_Y + (counts["n"] - 1) * TRACK_PITCH + 0.6
+        n_finger = max(device.finger for device, _ in self.n_devices)
 
         # gate tracks under the lowest PMOS strap and over the highest NMOS strap
         p_gates = p_top - max(device.finger for device in P_ROW) - 0.49 - GATE_MARGIN
-        n_gates = n_base + max(device.finger for device in N_ROW) + 0.49 + GATE_MARGIN
+        n_gates = n_base + n_finger + 0.49 + GATE_MARGIN
         for net, row in rows["pg"].items():
             track_y[("pg", net)] = p_gates - row * TRACK_PITCH
         for net, row in rows["ng"].items():
             track_y[("ng", net)] = n_gates + row * TRACK_PITCH
-        spare = (p_gates - (counts["pg"] - 1) * TRACK_PITCH) - (n_gates + (counts["ng"] - 1) * TRACK_PITCH)
-        if spare < TRACK_PITCH:
-            sys.exit(f"grovix_tgate: {TRACK_PITCH - spare:.2f} um short of height")
+        pg_low = p_gates - (counts["pg"] - 1) * TRACK_PITCH
+        ng_high = n_gates + (counts["ng"] - 1) * TRACK_PITCH
+
+        # The ring sits as low as the wells, the gate vias under it and the gate tracks
+        # allow. Its own tracks run between the gate zones.
+        x0, x1 = self.ring_x
+        under = [track_y[("ng", device.gate)] for device, x in self.n_devices
+                 if x0 - 0.5 < device.tap(x) < x1 + 0.5]
+        ring_low = max(n_base + n_finger + 2 * WELL,
+                       max(under) + 0.145 + VIA_ROOM,
+                       ng_high + TRACK_PITCH - RING_ROWS["padp"] - STRAP_ROOM - TIE)
+        pad_p_base = ring_low + TIE + STRAP_ROOM
+        ring_high = pad_p_base + PAD_P.finger + RING_GAP + TIE
+        for net, offset in RING_ROWS.items():
+            track_y[("r", net)] = pad_p_base + offset
+        lowest = min(p_top - device.finger for device in P_ROW)
+        if pad_p_base + max(RING_ROWS.values()) + TRACK_PITCH > pg_low + 0.001:
+            sys.exit(f"grovix_tgate: the ring's tracks meet the PMOS gate tracks by "
+                     f"{pad_p_base + max(RING_ROWS.values()) + TRACK_PITCH - pg_low:.2f} um")
+        if ring_high + 3 * WELL > lowest + 0.001:
+            sys.exit(f"grovix_tgate: the ring's well comes {ring_high + 3 * WELL - lowest:.2f} um "
+                     f"too near the PMOS row's well")
 
         # devices, their stripes and gates
-        for zone, row, places in (("p", P_ROW, self.p_x), ("n", N_ROW, self.n_x)):
+        for zone, devices in (("p", self.p_devices), ("n", self.n_devices)):
             side = -1 if zone == "p" else 1
-            for device, x in zip(row, places):
+            for device, x in devices:
                 base = p_top - device.finger if zone == "p" else n_base
                 strap = self.mos(device, x, base, side)
                 inner = base + device.finger - 0.3 if zone == "p" else base + 0.3
@@ -174,6 +230,12 @@ class Tgate(Drawing):
                 tap, end = device.tap(x), track_y[(zone + "g", device.gate)]
                 self.shape(METAL1, (tap - 0.11, min(strap, end), tap + 0.11, max(strap, end)))
                 self.via1(tap, end)
+
+        # pad PMOS, its vias inside the ring
+        self.mos(PAD_P, self.pad_p_x, pad_p_base, -1)
+        for net, stripe in zip(PAD_P.stripes, PAD_P.stripe_xs(self.pad_p_x)):
+            self.via1(stripe, track_y[("r", net)])
+        self.via1(PAD_P.tap(self.pad_p_x), track_y[("r", PAD_P.gate)])
 
         # tracks and trunks
         for (zone, net), y in track_y.items():
@@ -196,9 +258,18 @@ class Tgate(Drawing):
                 x = 0 if end == "left" else self.width - 0.6
                 self.label(net, METAL2, (x, y - TRACK_WIDTH / 2, x + 0.6, y + TRACK_WIDTH / 2))
 
-        # PMOS well with the vdd tie, one oxide box over the cell
+        # substrate tie stripe from the vss rail's tie up to the ring's well
+        stripe_top = ring_low - 2 * WELL
+        self.pcell("ptap1", {"w": f"{TIE:.3f}u", "l": f"{stripe_top - RAIL_TIE:.3f}u"}, self.tie_x, RAIL_TIE)
+        self.box(METAL1, self.tie_x, 0, self.tie_x + TIE, stripe_top)
+
+        # pad PMOS ring in a well of its own, up to vdd on Metal1
+        self.ring("n", x0, ring_low, x1, ring_high, None)
+        self.box(NWELL, x0 - WELL, ring_low - WELL, x1 + WELL, ring_high + WELL)
+        self.box(METAL1, x0, ring_high - TIE, x0 + 1.0, HEIGHT - VDD_RAIL)
+
+        # PMOS row's well with the vdd tie, one oxide box over the cell
         self.rails(self.width)
-        lowest = min(p_top - device.finger for device in P_ROW)
         self.shape(NWELL, (0, lowest - 0.62, self.width, HEIGHT))
         self.shape(THICKGATEOX, (0, 0, self.width, HEIGHT))
 
