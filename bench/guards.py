@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.layout import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, TEXTS, VIA1, VIA2,
-                            LayoutError, flat_region, load, same_cell)
+                            LayoutError, flat_region, open_cell)
 
 # Segments between two diffusions start and end on points this far apart along
 # their edges, so a gap between ties narrower than this can be missed.
@@ -170,9 +170,7 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        layout, top = load(arguments.gds, arguments.top)
-        if arguments.netlist:
-            same_cell(layout, top, arguments.netlist)
+        layout, top = open_cell(arguments.gds, arguments.top, arguments.netlist)
         cell = Cell(layout, top)
         if arguments.guard == "ring":
             areas, outside = rings(cell)

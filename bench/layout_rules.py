@@ -11,7 +11,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.layout import ACTIV, NWELL, PSD, LayoutError, flat_region, load, same_cell
+from measure.layout import ACTIV, NWELL, PSD, LayoutError, flat_region, open_cell
 
 # layer, (width above which a line is wide, run above which the space applies, space), um
 WIDE_RULES = (
@@ -123,9 +123,7 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        layout, top = load(arguments.gds, arguments.top)
-        if arguments.netlist:
-            same_cell(layout, top, arguments.netlist)
+        layout, top = open_cell(arguments.gds, arguments.top, arguments.netlist)
         distance = tie_distance(layout, top)
         margin, pieces, place = wide_spacing(layout, top)
     except LayoutError as error:

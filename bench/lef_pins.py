@@ -6,6 +6,11 @@ import fnmatch
 import os
 import re
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure.saturation import NetlistError, read_subcircuit
 
 PIN = re.compile(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", re.MULTILINE | re.DOTALL)
 
@@ -33,19 +38,6 @@ def read_pins(text):
     if len(pins) != len(re.findall(r"^\s*PIN\s", text, re.MULTILINE)):
         raise PinError("a PIN has no matching END")
     return pins
-
-
-def netlist_ports(path, cell):
-    """The ports of the cell's .subckt line in the netlist, continuation lines joined."""
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise PinError(f"cannot read {path}: {error.strerror}") from None
-    text = re.sub(r"\n\+", " ", text)
-    found = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s([^\n]*)", text, re.IGNORECASE | re.MULTILINE)
-    if not found:
-        raise PinError(f"{path} does not define {cell}")
-    return [word for word in found.group(1).split() if "=" not in word]
 
 
 def expected(name, options):
@@ -80,7 +72,7 @@ def main():
             raise PinError(f"cannot read {options.lef}: {error.strerror}") from None
         if not options.netlist:
             raise PinError("no netlist is given and SIGNOFF_NETLIST is not set")
-        ports = netlist_ports(options.netlist, options.cell)
+        ports = read_subcircuit(options.netlist, options.cell).ports
         pins = read_pins(text)
         if sorted(pins) != sorted(ports):
             raise PinError(f"the LEF has pins {' '.join(sorted(pins))}, the netlist ports {' '.join(sorted(ports))}")
@@ -89,7 +81,7 @@ def main():
             want = expected(name, options)
             if found != want:
                 wrong.append(f"{name} is {' '.join(found)}, expected {' '.join(want)}")
-    except PinError as error:
+    except (PinError, NetlistError) as error:
         print(f"lef_pins: {error}", file=sys.stderr)
         return 1
 

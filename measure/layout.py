@@ -63,3 +63,11 @@ def same_cell(layout, top, netlist):
     missing = [port for port in ports if port not in labels]
     if missing:
         raise LayoutError(f"ports of {top.name} without a label in the GDS: {', '.join(missing)}")
+
+
+def open_cell(path, top_name, netlist):
+    """The cell of a GDS, checked against the extracted netlist where one is given."""
+    layout, top = load(path, top_name)
+    if netlist:
+        same_cell(layout, top, netlist)
+    return layout, top
