@@ -142,30 +142,35 @@ Layout
 
 .. image:: grovix_layout.png
 
-The macro grovix measures 151.8 um by 240.5 um, 36505 um2 against the 40000 um2 budget, with 2194 fF of extracted wiring capacitance (grovix.area_um2 and grovix.wiring_fF of the signoff/grovix_macro.toml run at commit 02d1130, which passed DRC, LVS and the LEF check). The eight channels stand in a column on the left, each a protection and a T switch side by side, with every other row mirrored so that rails of the same net abut. Six vertical Metal3 lanes between the column and grovix_core carry vdd, vss, the mux node, out, en and ibias. The mux net carries 163 fF of wire, of which about 74 fF is inside the eight T switches and 54 fF inside the core.
+The macro grovix measures 156.4 um by 240.5 um, 37611 um2 against the 40000 um2 budget, with 2253 fF of extracted wiring capacitance (grovix.area_um2 and grovix.wiring_fF of the signoff/grovix_macro.toml run at commit CIRUN, which passed DRC, LVS and the LEF check). The eight channels stand in a column on the left, each a protection and a T switch side by side, with every other row mirrored so that rails of the same net abut. Six vertical Metal3 lanes between the column and grovix_core carry vdd, vss, the mux node, out, en and ibias. The mux net carries 163 fF of wire, of which about 74 fF is inside the eight T switches and 54 fF inside the core.
 
 ================ ========================== ========= ===========================
 cell             size                       area      extracted wiring
 ================ ========================== ========= ===========================
-grovix           151.8 um by 240.5 um       36505 um2 2194 fF
+grovix           156.4 um by 240.5 um       37611 um2 2253 fF
 grovix_core      91.8 um by 240.5 um        22084 um2 1145 fF
-grovix_prot      27.0 um by 28.0 um         756 um2   30.3 fF
-grovix_tgate     25.7 um by 28.0 um         718 um2   94.5 fF
+grovix_prot      29.9 um by 28.0 um         837 um2   36.5 fF
+grovix_tgate     27.4 um by 28.0 um         766 um2   96.0 fF
 ================ ========================== ========= ===========================
 
-The figures come from the runs of ``.ci/run`` at commit 02d1130. In grovix_core the input quad is common-centroid with dummies, the bottom NMOS pair and the PMOS sources are interdigitated, and guard rings hold every N+ area within 17.0 um of a substrate tie (LU.b, at most 20 um). In each protection the NMOS clamps stand in a ring of substrate ties, the PMOS clamp and the clamp's pull-up and inverter PMOS in an n-well ring of their own, and the vertical PNP keeps its own base and collector rings, so that carriers injected by a clamp are collected before they reach the mux.
+The figures come from the runs of ``.ci/run`` at commit CIRUN. In grovix_core the input quad is common-centroid with dummies, the bottom NMOS pair and the PMOS sources are interdigitated, and guard rings hold every N+ area within 17.0 um of a substrate tie (LU.b, at most 20 um).
+
+The inputs are guarded against the minority carriers that a pad driven past a rail injects. With 2.5 mA the protection node sits 0.70 V to 0.76 V below vss or 0.80 V to 0.96 V above vdd, so every diffusion on it is forward-biased. In each protection the NMOS clamps, the sense NMOS and the inverter NMOS stand in a substrate-tie ring inside an n-well ring on vdd, both closed on four sides, so that the n-well collects the electrons injected below vss before they reach the neighbouring channel across the shared vss rail. The PMOS clamp with the pull-up and inverter PMOS has an n-well ring of its own, and the vertical PNP keeps its own base and collector rings. In each T switch the pad-side and mux-side halves share no diffusion: a substrate-tie stripe stands between the two switch NMOS, and the pad-side PMOS has an n-well and n-tie ring of its own. The closest diffusions on the pad side and on the mux node are 3.28 um apart, and every straight line between them crosses a tie. Both guards are rows on the drawn cells (bench/guards.py).
+
+Substrate coupling is not simulated. The extraction is capacitance only and the simulator has no substrate, so the injection figures below cover the electrical path through the protection and the T switch, and the guards are judged by their geometry alone.
 
 The pins of the macro are labelled on metal in its top cell:
 
-============== ======== ===================================
-pins           layer    place
-============== ======== ===================================
-in0 .. in7     Metal2   left edge, one a channel row
-sel0 .. sel7   Metal3   left edge, one a channel row
-out, en        Metal3   top edge
-ibias          Metal3   bottom edge
-vdd, vss       Metal3   along their lanes
-============== ======== ===================================
+============== ======== =================================== ========================
+pins           layer    place                               LEF direction and use
+============== ======== =================================== ========================
+in0 .. in7     Metal2   left edge, one a channel row        INPUT, ANALOG
+sel0 .. sel7   Metal3   left edge, one a channel row        INPUT, SIGNAL
+out            Metal3   top edge                            OUTPUT, ANALOG
+en             Metal3   top edge                            INPUT, SIGNAL
+ibias          Metal3   bottom edge                         INPUT, ANALOG
+vdd, vss       Metal3   along their lanes                   INOUT, POWER and GROUND
+============== ======== =================================== ========================
 
 ``make layout`` builds the GDS of every drawn cell and the macro's LEF abstract (build/lef/grovix.lef) from the macro's GDS, with every pin on its own metal and every other piece of metal under OBS. Neither is committed.
 

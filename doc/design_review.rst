@@ -153,7 +153,7 @@ The plan for the drawn macro, the hardened inputs and the defined power-down was
 Review of the macro stage as built
 ----------------------------------
 
-The macro stage as built (commit 13a2d40) was reviewed, with four findings. B4 is mended. B1 (no n-well ring around the protection's NMOS clamps against injected electrons) and B3 (every LEF pin INOUT and SIGNAL) are not built yet, and B2 (the clamp node's 45 mV of margin at ss_cold) stays a stated margin.
+The macro stage as built (commit 13a2d40) was reviewed, with four findings. B1, B3 and B4 are mended, and B2 (the clamp node's 45 mV of margin at ss_cold) stays a stated margin. Figures marked CI come from the clean-clone run of ``.ci/run`` at commit CIRUN.
 
 .. list-table::
    :header-rows: 1
@@ -164,8 +164,49 @@ The macro stage as built (commit 13a2d40) was reviewed, with four findings. B4 i
      - severity
      - fix
      - test or run
+   * - B1
+     - With 2.5 mA drawn out of off pad 1, its protection node sits 0.70 V to 0.76 V below vss, so the drains of the NMOS clamps and of the sense NMOS are forward-biased and inject electrons into the substrate. The rows alternate in mirror image, so the clamp groups of channels 1 and 2 (3 and 4, 5 and 6) face each other across one vss rail, in rings of substrate ties, which do not collect electrons. One microampere collected by a selected neighbour moves it by about 1.5 mV. The simulator has no substrate, so injection_shift cannot see this.
+     - serious
+     - An n-well ring on vdd, with an n-tie along it, closed on four sides around the NMOS group and outside its substrate-tie ring, which is now closed on four sides too. The protection grew from 27.0 um to 29.9 um wide.
+     - The row nmos_in_nwell_ring of ``signoff/grovix_prot.toml`` on bench/guards.py: every N+ area of the cell inside a closed n-well ring that holds a tie on vdd (4 of 4, CI). Its pytest cases give it a closed ring, a ring with a gap, a ring tied to vss and a ring with no tie. drc and lvs clean, pad leakage 53.3 pA at ff_hot as before (CI).
+   * - B2
+     - The clamp_node row allows 1.0 V beyond the rail, and the worst figure is 0.955 V at ss_cold, 45 mV of margin against a row that stands for the devices' rating.
+     - minor
+     - None. The node falls only about 47 mV per decade of PNP emitter area (X2 below), so the row stays at 1.0 V and the margin is stated.
+     - The inject bench at every corner (CI), the margin stated in the README.
+   * - B3
+     - The LEF gave every pin DIRECTION INOUT and USE SIGNAL, so a placer saw the pads, ibias and out as ordinary signals and sel and en without a direction.
+     - minor
+     - in*, sel*, en and ibias DIRECTION INPUT, out OUTPUT, in*, ibias and out USE ANALOG, vdd USE POWER and vss USE GROUND, from layout/lef.py.
+     - signoff's lef check does not read DIRECTION or USE: a LEF with out as INPUT SIGNAL and vdd as SIGNAL passed it. This stands as a tool row in signoff/pending, and the row lef_pin_kinds of ``signoff/grovix_macro.toml`` (bench/lef_pins.py) reads every pin of the written LEF against the netlist's ports and the table above (0 wrong of 21, CI). Its pytest cases give it a right abstract, one with two wrong pins and three unreadable ones.
    * - B4
      - CI grew from 324 s to 12 min 48 s on a clean clone in the review's run, and to 25 min in this project's run of commit 205a1d8. The OTA's operating point took about 490 Newton iterations of dynamic gmin stepping at every corner, and the extracted ota_ac deck's operating point alone took 52 s at ss_cold.
      - serious
      - The whole-channel benches and ota_ac start their operating points from nodesets (16 to 21 iterations on the channel at every corner), the transient benches let the solver choose its step under a cap of 2 ns (10 ns in the scan), ota_ac runs on the KLU solver, and `make test` runs the six configurations side by side.
      - ``.ci/run`` on a clean clone of commit 02d1130: 2 min 24 s on 8 cores, every configuration SIGNOFF PASS. A pytest case checks that every nodeset names a net of the schematic hierarchy.
+
+Review of the sixteen-channel plan
+----------------------------------
+
+The plan for grovix16 and the repairs above were reviewed before they were built. X3 and X6 belong to the repairs and are mended. X2 is B2 above, X1 and X5 belong to grovix16, which is not built yet, and X4 asks for no row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - X3
+     - In grovix_tgate the pad-side and mux-side halves shared their middle stripe, so the diffusion on a sat 1.96 um (NMOS) and 1.76 um (PMOS) from the diffusion on b with no tie between them, and the two PMOS shared one n-well. At +2.5 mA the pad-side PMOS drain is forward-biased into that well, and at -2.5 mA the pad-side NMOS drain injects into the substrate. The ring around the protection's clamps guards neither.
+     - serious
+     - The pad-side NMOS stands alone at the left edge with a substrate-tie stripe between it and the mux-side NMOS, and the pad-side PMOS sits in an n-well of its own inside an n-tie ring closed on four sides. a and b share no diffusion, and mid stays on the outer stripes of each switch. The T switch grew from 25.7 um to 27.4 um wide.
+     - The row pad_mux_tie of ``signoff/grovix_tgate.toml`` on bench/guards.py: every straight line from a diffusion on a to one on b crosses a tie (4 pairs, none open, 3.28 um apart at least, CI). Its pytest cases give it a T switch with the tie stripe, one without it and one whose stripe is too short to stop a diagonal line. drc and lvs clean, on-resistance 1.70 kOhm at ss_hot (CI), and lvs still catches the shunt drawn onto the pad side.
+   * - X6
+     - The LEF repair left out trim0..trim6 and gave ibias no direction.
+     - minor
+     - ibias DIRECTION INPUT and USE ANALOG. trim0..trim6 and byp will be INPUT once they exist.
+     - As B3.
+

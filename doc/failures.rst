@@ -106,6 +106,14 @@ Power-down
 - The first en_edge deck probed v(xdut.xcore.xota.tail), which does not exist on the extracted core ("RHS ... invalid"), the same trap as in ota_ac. The core is now a top-level instance of the deck, and every probed net is labelled in the core's top cell. On review the eleven probe lines were folded into a loop that built each name from a variable. On the extracted core every name came back invalid, because signoff renames probes in the deck's text and never sees a name built at run time, so the lines are written out again. The same review moved the pads, reference current, load and supply of bench/channel.inc into bench/pads.inc, which channel.inc and en_edge both include. The model bench builds its settle stimulus from channel.inc's text and dropped every include line, so the pads were lost, which a pytest case caught in the CI run of commit d193236 before any simulation. The model bench now writes in the bench fixtures that a fixture includes.
 - Pulling the tail, which also carries the input pair's n-well, from about 1.9 V to vss couples about 6 % of that step into out, so out now falls by 110 mV to 120 mV when en falls, against 21 mV to 24 mV before. It then holds instead of drifting. No row covers it, and the datasheet states it.
 
+Guards at the inputs
+--------------------
+
+- The first T switch with its pad-side PMOS in a ring of its own passed drc as a cell and failed the macro's drc with 40 NBL.b errors (buried layer space, 1.5 um) along the seam between each protection and its T switch. Every n-tie of the kit's ntap1 cell draws its buried layer 0.24 um beyond its Activ, and with the ring's well 0.62 um from the cell's left edge that layer came within 1.0 um to 1.38 um of the buried layer under the protection's new ring, which reaches the protection's right edge. The ring's left side now starts 1.74 um from the edge, so its buried layer keeps 1.5 um from whatever the neighbour draws at the edge. A cell that abuts another is now checked in a scratch macro as well as alone.
+- The same rule set the protection's width. With the NMOS group moved right by only as much as the PNP needed, the corner of the new ring came within about 1 um of the PMOS group's buried layer and within 0.5 um of its well (NW.b, 0.62 um), so the PNP and the PMOS group moved right by 2.9 um. NBL.f (0.5 um from the buried layer to a substrate tie) keeps the ring's bottom side 1.64 um above the cell's edge, clear of the vss rail's tie.
+- The first run of the LEF pin row stopped with "the command of bench lef_pins never read $SIGNOFF_NETLIST, so its figures are not this circuit's", because the port list was typed into its command line. bench/lef_pins.py now takes the ports from the cell's .subckt line in the netlist that signoff hands it, and the LEF must have exactly those pins.
+- signoff's lef check passed a LEF of grovix with out as DIRECTION INPUT and USE SIGNAL and vdd as USE SIGNAL, so it judges neither. That stays open as a tool row in signoff/pending, with our own row standing in.
+
 CI time
 -------
 

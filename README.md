@@ -19,14 +19,14 @@ Each channel's T switch is two transmission gates in series whose middle node is
 
 ## Ports
 
-| port | kind | function |
-|---|---|---|
-| vdd, vss | supply | 3.0 V to 3.6 V, ground |
-| in0 .. in7 | analog input | pads, usable range 0.5 V to VDD-1.4 V |
-| sel0 .. sel7 | static logic input | one-hot channel select, high closes the channel |
-| en | static logic input | high enables the bias and the OTA; low cuts every bias current, holds every inner node at a rail and leaves out high-impedance |
-| ibias | analog input | 10 uA reference current pushed into the pin |
-| out | analog output | buffered channel, drives 5 pF |
+| port | kind | LEF direction and use | function |
+|---|---|---|---|
+| vdd, vss | supply | INOUT, POWER and GROUND | 3.0 V to 3.6 V, ground |
+| in0 .. in7 | analog input | INPUT, ANALOG | pads, usable range 0.5 V to VDD-1.4 V |
+| sel0 .. sel7 | static logic input | INPUT, SIGNAL | one-hot channel select, high closes the channel |
+| en | static logic input | INPUT, SIGNAL | high enables the bias and the OTA; low cuts every bias current, holds every inner node at a rail and leaves out high-impedance |
+| ibias | analog input | INPUT, ANALOG | 10 uA reference current pushed into the pin |
+| out | analog output | OUTPUT, ANALOG | buffered channel, drives 5 pF |
 
 With en low, the ibias current still flows, through a power-down switch to vss.
 
@@ -65,10 +65,10 @@ The model, model/grovix_ota.va, is fitted at each corner by the model bench (ben
 | configuration | what it judges | run at commit 02d1130 |
 |---|---|---|
 | signoff/grovix.toml | every row of the specification and the channel's own rows, on the extracted macro and leaves | 21 rows passed |
-| signoff/grovix_macro.toml | the drawn macro: drc, lvs, extraction, the LEF check, settle on the macro alone and its area | settle 162 ns (ss_hot), 36505 um2 against 40000 |
+| signoff/grovix_macro.toml | the drawn macro: drc, lvs, extraction, the LEF check, the LEF's pin directions and uses, settle on the macro alone and its area | settle MACROSETTLE ns (ss_hot), 37611 um2 against 40000, no wrong pin |
 | signoff/grovix_core.toml | the drawn core: drc, lvs, extraction, its gain and two layout rules | 67.7 dB (ss_hot), lvs catches the quad fault |
-| signoff/grovix_prot.toml | the drawn protection: drc, lvs, extraction, its pad leakage at 85 C, pad from 0 V to VDD (100 pA) | 53.3 pA (ff_hot) |
-| signoff/grovix_tgate.toml | the drawn T switch: drc, lvs, extraction, its on-resistance over the input range (2 kOhm) | 1.70 kOhm (ss_hot), lvs catches the shunt drawn onto the pad side |
+| signoff/grovix_prot.toml | the drawn protection: drc, lvs, extraction, its pad leakage at 85 C, pad from 0 V to VDD (100 pA), and its n-well ring | 53.3 pA (ff_hot), every N+ area in the ring |
+| signoff/grovix_tgate.toml | the drawn T switch: drc, lvs, extraction, its on-resistance over the input range (2 kOhm), and the ties between a and b | 1.70 kOhm (ss_hot), no open pair, lvs catches the shunt drawn onto the pad side |
 | signoff/grovix_schematic.toml | saturation, offset, the model, the off current and injection_hold on the schematic, with the circuit faults | all four faults caught |
 
 The circuit faults of signoff/grovix_schematic.toml were caught with: saturation -694 mV at ss_hot with the vcn diode unscaled, off current 244 uA at ff_hot with en ignored, a fitted slew of 1.68 V/us at ss_hot with the vbp diode drawn five times too wide, and a mux node shift of 68 mV at ff_hot with the T switch's shunt back at its first-cut 2/0.6 um. The crossings and the mismatch runs outside CI are in doc/crossings.rst, from runs before this stage.
@@ -81,12 +81,21 @@ layout/grovix_core.py, layout/grovix_prot.py and layout/grovix_tgate.py draw the
 
 | cell | size | area | extracted wiring capacitance |
 |---|---|---|---|
-| grovix | 151.8 um by 240.5 um | 36505 um2 | 2194 fF |
+| grovix | 156.4 um by 240.5 um | 37611 um2 | 2253 fF |
 | grovix_core | 91.8 um by 240.5 um | 22084 um2 | 1145 fF |
-| grovix_prot | 27.0 um by 28.0 um | 756 um2 | 30.3 fF |
-| grovix_tgate | 25.7 um by 28.0 um | 718 um2 | 94.5 fF |
+| grovix_prot | 29.9 um by 28.0 um | 837 um2 | 36.5 fF |
+| grovix_tgate | 27.4 um by 28.0 um | 766 um2 | 96.0 fF |
 
-Areas and capacitances are CELL.area_um2 and CELL.wiring_fF of the runs at commit 02d1130. In the core the devices stand in rows with vertical fingers, the input quad is common-centroid in its own n-well, and the ports and every probed inner net are labelled on Metal2 in the top cell. layout_rules in signoff/grovix_core.toml measured 17.0 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and 0.06 um of margin beside a wide Metal2 line. In each protection the NMOS clamps stand in a ring of substrate ties and the PMOS clamp in an n-well ring of its own, so that injected carriers are collected before they reach the mux.
+Areas and capacitances are CELL.area_um2 and CELL.wiring_fF of the runs at commit CIRUN. In the core the devices stand in rows with vertical fingers, the input quad is common-centroid in its own n-well, and the ports and every probed inner net are labelled on Metal2 in the top cell. layout_rules in signoff/grovix_core.toml measured 17.0 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and 0.06 um of margin beside a wide Metal2 line. In each protection the NMOS clamps stand in a ring of substrate ties and the PMOS clamp in an n-well ring of its own, so that injected carriers are collected before they reach the mux.
+
+### Guards at the inputs
+
+A pad driven 2.5 mA past a rail puts its protection node 0.70 V to 0.76 V below vss or 0.80 V to 0.96 V above vdd, which forward-biases every diffusion on that node and injects minority carriers. Two guards keep them from the selected channel:
+
+- In grovix_prot the NMOS group (both clamps, the sense NMOS and the inverter NMOS) stands in a substrate-tie ring inside an n-well ring on vdd, both closed on four sides. The n-well collects the electrons that the NMOS drains inject with the node below vss, before they reach the N+ of the mirrored channel across the shared vss rail.
+- In grovix_tgate the pad-side and mux-side halves share no diffusion. The pad-side NMOS stands alone at the left edge with a substrate-tie stripe between it and the mux-side NMOS, and the pad-side PMOS sits in an n-well of its own inside an n-tie ring, so that the holes it injects into its well with a above vdd never reach the mux-side PMOS. The middle node stays on the outer stripes of both switches, held at vss by the shunt while the channel is off.
+
+bench/guards.py measures both on the GDS, as rows of the leaves' configurations: every N+ area of grovix_prot inside a closed n-well ring that holds a tie on vdd, and a tie crossed by every straight line from a diffusion on a to one on b in grovix_tgate (the closest pair is 3.28 um apart, against 1.96 um before). Substrate coupling is not simulated. The extraction is capacitance only and the simulator has no substrate, so the injection rows show the electrical path alone (below 1 uV), and the guards are judged by their geometry, not by a simulated current.
 
 ## Setting up
 
@@ -97,7 +106,7 @@ export PDK_ROOT=/opt/pdk
 python3 -m pip install numpy pytest klayout
 ```
 
-The project also needs `signoff`, the sign-off command of this workplace, which comes installed with the machine. The last line of its run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`.
+The project also needs `signoff`, the sign-off command of this workplace, which comes installed with the machine. The last line of its run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`. That list holds one row of our own, lef-pin-kinds, whose reason starts with 'tool:'. signoff's lef check does not read a pin's DIRECTION or USE (a LEF with out as INPUT and vdd as SIGNAL passed it), so the row lef_pin_kinds of signoff/grovix_macro.toml, read by bench/lef_pins.py, stands in for it.
 
 ## Running
 
