@@ -68,7 +68,7 @@ The listing comes from ``make listing`` at commit 6c4682c on the schematic (buil
 Performance
 -----------
 
-The table below holds every row of the six sign-off configurations, as judged in the runs of ``.ci/run`` on a clean clone of commit 02d1130, which ended SIGNOFF PASS for all six. Min and max are taken over the corners of the row, typ is the tt value, and "worst at" is the corner nearest to or furthest past the limit. The source column says which netlist made each figure:
+The table below holds every row of the six sign-off configurations, as judged in the runs of ``.ci/run`` on a clean clone of commit 0a15732, which ended SIGNOFF PASS for all six. Min and max are taken over the corners of the row, typ is the tt value, and "worst at" is the corner nearest to or furthest past the limit. The source column says which netlist made each figure:
 
 - extracted macro and leaves: testbenches of the whole channel simulate the extracted macro, and those of one block (ota_ac, sat, model, tgate_hold) its own extracted leaf (signoff/grovix.toml);
 - extracted macro, core, protection or T switch: that drawn cell alone (signoff/grovix_macro.toml, grovix_core.toml, grovix_prot.toml, grovix_tgate.toml);
@@ -142,7 +142,7 @@ Layout
 
 .. image:: grovix_layout.png
 
-The macro grovix measures 156.4 um by 240.5 um, 37611 um2 against the 40000 um2 budget, with 2253 fF of extracted wiring capacitance (grovix.area_um2 and grovix.wiring_fF of the signoff/grovix_macro.toml run at commit CIRUN, which passed DRC, LVS and the LEF check). The eight channels stand in a column on the left, each a protection and a T switch side by side, with every other row mirrored so that rails of the same net abut. Six vertical Metal3 lanes between the column and grovix_core carry vdd, vss, the mux node, out, en and ibias. The mux net carries 163 fF of wire, of which about 74 fF is inside the eight T switches and 54 fF inside the core.
+The macro grovix measures 156.4 um by 240.5 um, 37611 um2 against the 40000 um2 budget, with 2253 fF of extracted wiring capacitance (grovix.area_um2 and grovix.wiring_fF of the signoff/grovix_macro.toml run at commit 0a15732, which passed DRC, LVS and the LEF check). The eight channels stand in a column on the left, each a protection and a T switch side by side, with every other row mirrored so that rails of the same net abut. Six vertical Metal3 lanes between the column and grovix_core carry vdd, vss, the mux node, out, en and ibias. The mux net carries 163 fF of wire, of which about 74 fF is inside the eight T switches and 54 fF inside the core.
 
 ================ ========================== ========= ===========================
 cell             size                       area      extracted wiring
@@ -153,7 +153,7 @@ grovix_prot      29.9 um by 28.0 um         837 um2   36.5 fF
 grovix_tgate     27.4 um by 28.0 um         766 um2   96.0 fF
 ================ ========================== ========= ===========================
 
-The figures come from the runs of ``.ci/run`` at commit CIRUN. In grovix_core the input quad is common-centroid with dummies, the bottom NMOS pair and the PMOS sources are interdigitated, and guard rings hold every N+ area within 17.0 um of a substrate tie (LU.b, at most 20 um).
+The figures come from the runs of ``.ci/run`` at commit 0a15732. In grovix_core the input quad is common-centroid with dummies, the bottom NMOS pair and the PMOS sources are interdigitated, and guard rings hold every N+ area within 17.0 um of a substrate tie (LU.b, at most 20 um).
 
 The inputs are guarded against the minority carriers that a pad driven past a rail injects. With 2.5 mA the protection node sits 0.70 V to 0.76 V below vss or 0.80 V to 0.96 V above vdd, so every diffusion on it is forward-biased. In each protection the NMOS clamps, the sense NMOS and the inverter NMOS stand in a substrate-tie ring inside an n-well ring on vdd, both closed on four sides, so that the n-well collects the electrons injected below vss before they reach the neighbouring channel across the shared vss rail. The PMOS clamp with the pull-up and inverter PMOS has an n-well ring of its own, and the vertical PNP keeps its own base and collector rings. In each T switch the pad-side and mux-side halves share no diffusion: a substrate-tie stripe stands between the two switch NMOS, and the pad-side PMOS has an n-well and n-tie ring of its own. The closest diffusions on the pad side and on the mux node are 3.28 um apart, and every straight line between them crosses a tie. Both guards are rows on the drawn cells (bench/guards.py).
 
@@ -196,7 +196,7 @@ Disabled output
 
 With en low every bias current is cut and every inner node of grovix_core is held: the tail, the folding nodes and the mirror node are pulled to vss, and the PMOS source nodes and bias lines to vdd. Out is high-impedance, held only by the 5 pF load, so an ADC must not sample it while en is low. When en falls, the tail, which also carries the input pair's n-well, drops from about 1.9 V to vss, and about 6 % of that step couples into out through the input pair. In the undriven testbench, out starts at 1.0 V with en high, then en falls and the source drops to 0.55 V 1 us later. Out falls by 110 mV to 120 mV (ss_cold) when en falls and then holds within 0.011 mV/us. The 0.45 V input drop moves it by only 1.9 mV more, since the tail no longer floats.
 
-Through both en edges no inner node goes more than 0.122 V beyond a rail (en_edge_excursion, ss_cold, at most 0.3 V), where the PMOS source nodes went 0.32 V to 0.47 V above vdd before they were held. In the wake testbench of the sign-off run at commit 02d1130, out started at 0 V with the source at 1.0 V and stayed within 0.21 mV of 0 V (ff_hot) for the 2 us with en low, with no helper resistance on any node. After en rose, the output settled to 1 mV of the source in at most 315 ns.
+Through both en edges no inner node goes more than 0.122 V beyond a rail (en_edge_excursion, ss_cold, at most 0.3 V), where the PMOS source nodes went 0.32 V to 0.47 V above vdd before they were held. In the wake testbench of the sign-off run at commit 0a15732, out started at 0 V with the source at 1.0 V and stayed within 0.21 mV of 0 V (ff_hot) for the 2 us with en low, with no helper resistance on any node. After en rose, the output settled to 1 mV of the source in at most 315 ns.
 
 Off-pad overdrive
 ~~~~~~~~~~~~~~~~~
@@ -208,7 +208,7 @@ Injection
 
 An off pad may take 2.5 mA either way, the figure that microcontroller datasheets rate an analog pin for. Current pushed into the pad flows through the emitter-base junction of the protection's vertical PNP to vdd, and current drawn out of the pad through an active clamp to vss: a small sense NMOS sees the protection node fall below vss and an inverter turns on a 10/0.6 um NMOS, which sits at Vgs = 0 in normal operation and so adds no leakage. The T switch's 20/0.6 um shunt then keeps the middle node within 25 mV of vss.
 
-In the inject testbench channel 0 passes 1.0 V, and a current source draws 2.5 mA out of off pad 1 and then pushes 2.5 mA into it. The table gives the corner range of the sign-off run at commit 02d1130 (secondary alone, the pad's primary modelled as 1 pF) and of ``make notes`` at commit 6c4682c with the kit's pad-ring diodes (diodevdd_2kv and diodevss_2kv) at the pad:
+In the inject testbench channel 0 passes 1.0 V, and a current source draws 2.5 mA out of off pad 1 and then pushes 2.5 mA into it. The table gives the corner range of the sign-off run at commit 0a15732 (secondary alone, the pad's primary modelled as 1 pF) and of ``make notes`` at commit 6c4682c with the kit's pad-ring diodes (diodevdd_2kv and diodevss_2kv) at the pad:
 
 ============================================ ======================= =======================
 figure                                       secondary alone         with pad-ring diodes

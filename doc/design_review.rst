@@ -153,7 +153,7 @@ The plan for the drawn macro, the hardened inputs and the defined power-down was
 Review of the macro stage as built
 ----------------------------------
 
-The macro stage as built (commit 13a2d40) was reviewed, with four findings. B1, B3 and B4 are mended, and B2 (the clamp node's 45 mV of margin at ss_cold) stays a stated margin. Figures marked CI come from the clean-clone run of ``.ci/run`` at commit CIRUN.
+The macro stage as built (commit 13a2d40) was reviewed, with four findings. B1, B3 and B4 are mended, and B2 (the clamp node's 45 mV of margin at ss_cold) stays a stated margin. Figures marked CI come from the clean-clone run of ``.ci/run`` at commit 0a15732.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +183,7 @@ The macro stage as built (commit 13a2d40) was reviewed, with four findings. B1, 
      - CI grew from 324 s to 12 min 48 s on a clean clone in the review's run, and to 25 min in this project's run of commit 205a1d8. The OTA's operating point took about 490 Newton iterations of dynamic gmin stepping at every corner, and the extracted ota_ac deck's operating point alone took 52 s at ss_cold.
      - serious
      - The whole-channel benches and ota_ac start their operating points from nodesets (16 to 21 iterations on the channel at every corner), the transient benches let the solver choose its step under a cap of 2 ns (10 ns in the scan), ota_ac runs on the KLU solver, and `make test` runs the six configurations side by side.
-     - ``.ci/run`` on a clean clone of commit 02d1130: 2 min 24 s on 8 cores, every configuration SIGNOFF PASS. A pytest case checks that every nodeset names a net of the schematic hierarchy.
+     - ``.ci/run`` on a clean clone of commit 02d1130: 2 min 24 s on 8 cores, and of commit 0a15732, with the guards and the LEF row: 3 min 21 s, every configuration SIGNOFF PASS. A pytest case checks that every nodeset names a net of the schematic hierarchy.
 
 Review of the sixteen-channel plan
 ----------------------------------

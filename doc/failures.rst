@@ -127,4 +127,4 @@ After the macro stage `make test` took 28 min on 8 cores at commit 2d40feb, agai
 - Configurations side by side. `make test` runs the six configurations at once and the system shares the cores. Their run folders are outside the project, since a planted fault copies the project with its build/ folder.
 - Two layout faults built at once. With the configurations side by side, the layout faults of grovix_core and grovix_tgate rebuild their GDS at the same time. The kit's PCell library writes each PCell's preprocessed code to one fixed name in the temporary folder and deletes it after loading, so in the clean-clone CI run of commit da3d541 one script deleted the other's file, the T switch's fault build crashed and signoff/grovix_tgate.toml failed. The two earlier clean-clone runs had passed by chance. layout/common.py now loads the library in a temporary folder of its own, and six tgate scripts started at once all passed. The GDS of every cell is unchanged (KLayout's layout comparison).
 
-`.ci/run` on a clean clone of commit 02d1130 took 2 min 24 s on 8 cores (16 min of CPU time), with every configuration SIGNOFF PASS.
+`.ci/run` on a clean clone of commit 02d1130 took 2 min 24 s on 8 cores (16 min of CPU time), with every configuration SIGNOFF PASS, and on a clean clone of commit 0a15732, with the guards and the LEF row, 3 min 21 s (22 min of CPU time).

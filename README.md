@@ -32,7 +32,7 @@ With en low, the ibias current still flows, through a power-down switch to vss.
 
 ## Results
 
-The figures come from the runs of `.ci/run` on a clean clone of commit 02d1130, which ended SIGNOFF PASS for all six configurations. In signoff/grovix.toml the whole-channel benches simulate the extracted macro (capacitance only), so the mux wire is the drawn one, and the benches of one block (ota_ac, sat, model, tgate_hold) its own extracted leaf. The runs cover the corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C) and the crossing fs_cold_3v0 (fs, 3.0 V, -40 C). Where gives the corner of the worst case. doc/datasheet.rst has min, typical and max of every row of every configuration, the schematic's among them, with the plots and the application notes.
+The figures come from the runs of `.ci/run` on a clean clone of commit 0a15732, which ended SIGNOFF PASS for all six configurations. In signoff/grovix.toml the whole-channel benches simulate the extracted macro (capacitance only), so the mux wire is the drawn one, and the benches of one block (ota_ac, sat, model, tgate_hold) its own extracted leaf. The runs cover the corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C) and the crossing fs_cold_3v0 (fs, 3.0 V, -40 C). Where gives the corner of the worst case. doc/datasheet.rst has min, typical and max of every row of every configuration, the schematic's among them, with the plots and the application notes.
 
 | figure | specification | worst, extracted | where |
 |---|---|---|---|
@@ -40,13 +40,13 @@ The figures come from the runs of `.ci/run` on a clean clone of commit 02d1130, 
 | unity-gain frequency into 5 pF | 8 MHz or more | 14.3 MHz | ss_hot |
 | phase margin | 60 deg or more | 64.0 deg | ss_cold |
 | follower gain error, 100 mV windows | 0.2 % or less | 0.033 % | ss_hot |
-| offset, mean plus and minus 3 sigma, 30 samples | within 7 mV | -1.83 mV to 2.25 mV | tt |
+| offset, mean plus and minus 3 sigma, 30 samples | within 7 mV | -2.77 mV to 2.48 mV | tt |
 | settling of a 1 V step to 1 mV | 400 ns or less (300 ns stretch) | 162 ns | ss_hot |
 | supply current | 600 uA or less | 242 uA | tt |
 | off-channel pad leakage at 85 C (stretch) | 100 pA or less | 56.3 pA | ff_hot |
 | saturation margin of the OTA's signal path | 0 mV or more | 68.4 mV | fs_cold_3v0 |
 | channels passed by the scan | 8 | 8 | every corner |
-| Verilog-A model's 1 mV settling time against the transistors' | 15 % or less | 1.32 % | ff_hot |
+| Verilog-A model's 1 mV settling time against the transistors' | 15 % or less | 1.31 % | ff_hot |
 | start-up from en | 2000 ns or less | 315 ns | ss_hot |
 | supply current with en low | 1 uA or less | 0.042 uA | ff_hot |
 | output with en low | 50 mV or less | 0.21 mV | ff_hot |
@@ -60,12 +60,14 @@ The figures come from the runs of `.ci/run` on a clean clone of commit 02d1130, 
 
 The last nine rows are the project's own. Three hold the wake bench to the disabled state, so a channel that ignores en, or never starts, can't pass the start-up row. The overdrive row drives off pad 1 through its 1 kOhm to -0.5 V and to VDD+0.5 V while channel 0 passes 1.0 V, and the injection rows draw 2.5 mA out of that pad and push 2.5 mA into it. Their shifts are below the simulator's default voltage tolerance of 1 uV, so the table gives them as a bound. The tgate_hold row judges the T switch at the limit that the clamp row allows, and the en edge row every probed node of the core through 2 us with en low. The slew row holds the rising slew that the model bench fits. In the same run the scan bench printed a dip of out at a channel change of 11.7 mV to 14.4 mV (ff_hot), which lasts about 1 ns and has no row.
 
+The extracted channel's offset moved from -1.83 mV to 2.25 mV in the run of commit 02d1130 to -2.77 mV to 2.48 mV, although grovix_core is the same cell. The extracted macro holds 509 devices either way, but the redrawn protection and T switch changed the order in which the extraction lists them, and every one of the 113 core devices now stands at another place. With a fixed seed the 30 samples' draws follow that order, so we take this to be the cause: the same draws now fall on other devices. The schematic's offset, whose netlist did not change, is the same as before (-2.91 mV to 2.95 mV).
+
 The model, model/grovix_ota.va, is fitted at each corner by the model bench (bench/model.py) from runs of the core alone: gain, unity-gain frequency and phase margin from its loop gain, offset and output range from an open-loop sweep, and slew rates and overshoot from a step. It then runs the settle bench's stimulus on the channel with the transistors and with the model in place of grovix_core. The datasheet gives its equations and fitted parameters.
 
-| configuration | what it judges | run at commit 02d1130 |
+| configuration | what it judges | run at commit 0a15732 |
 |---|---|---|
 | signoff/grovix.toml | every row of the specification and the channel's own rows, on the extracted macro and leaves | 21 rows passed |
-| signoff/grovix_macro.toml | the drawn macro: drc, lvs, extraction, the LEF check, the LEF's pin directions and uses, settle on the macro alone and its area | settle MACROSETTLE ns (ss_hot), 37611 um2 against 40000, no wrong pin |
+| signoff/grovix_macro.toml | the drawn macro: drc, lvs, extraction, the LEF check, the LEF's pin directions and uses, settle on the macro alone and its area | settle 162 ns (ss_hot), 37611 um2 against 40000, no wrong pin |
 | signoff/grovix_core.toml | the drawn core: drc, lvs, extraction, its gain and two layout rules | 67.7 dB (ss_hot), lvs catches the quad fault |
 | signoff/grovix_prot.toml | the drawn protection: drc, lvs, extraction, its pad leakage at 85 C, pad from 0 V to VDD (100 pA), and its n-well ring | 53.3 pA (ff_hot), every N+ area in the ring |
 | signoff/grovix_tgate.toml | the drawn T switch: drc, lvs, extraction, its on-resistance over the input range (2 kOhm), and the ties between a and b | 1.70 kOhm (ss_hot), no open pair, lvs catches the shunt drawn onto the pad side |
@@ -86,7 +88,7 @@ layout/grovix_core.py, layout/grovix_prot.py and layout/grovix_tgate.py draw the
 | grovix_prot | 29.9 um by 28.0 um | 837 um2 | 36.5 fF |
 | grovix_tgate | 27.4 um by 28.0 um | 766 um2 | 96.0 fF |
 
-Areas and capacitances are CELL.area_um2 and CELL.wiring_fF of the runs at commit CIRUN. In the core the devices stand in rows with vertical fingers, the input quad is common-centroid in its own n-well, and the ports and every probed inner net are labelled on Metal2 in the top cell. layout_rules in signoff/grovix_core.toml measured 17.0 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and 0.06 um of margin beside a wide Metal2 line. In each protection the NMOS clamps stand in a ring of substrate ties and the PMOS clamp in an n-well ring of its own, so that injected carriers are collected before they reach the mux.
+Areas and capacitances are CELL.area_um2 and CELL.wiring_fF of the runs at commit 0a15732. In the core the devices stand in rows with vertical fingers, the input quad is common-centroid in its own n-well, and the ports and every probed inner net are labelled on Metal2 in the top cell. layout_rules in signoff/grovix_core.toml measured 17.0 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and 0.06 um of margin beside a wide Metal2 line. In each protection the NMOS clamps stand in a ring of substrate ties and the PMOS clamp in an n-well ring of its own, so that injected carriers are collected before they reach the mux.
 
 ### Guards at the inputs
 
@@ -125,7 +127,7 @@ The project also needs `signoff`, the sign-off command of this workplace, which 
 
 `make test` is the test command that `.ci/run` calls. It runs the Python tests, builds every GDS and the LEF from their scripts, and then runs the six configurations side by side, each with every core, so that the system shares the cores among their simulations. Each configuration's output is printed whole when it ends. Their run folders go to a temporary folder outside the project, which the line `sign-off runs in` names, because a planted fault runs on a copy of the project with its build/ folder, and that copy must not meet a folder that another configuration is still writing.
 
-`.ci/run` on a clean clone of commit 02d1130, with an empty HOME and ../shared beside it, took 2 min 24 s on 8 cores (16 min of CPU time) and passed: the venv set up, the Python tests (265 cases, 6 s), every GDS and the LEF built, the six sign-off runs, each SIGNOFF PASS, and the six planted faults. On a clean clone of commit cda47ae, which changed only documents, it took 2 min 53 s (20 min of CPU time) with the same figures. On a clean clone of commit da3d541 it failed, because the layout faults of two configurations built their GDS at once and the kit's PCell library deleted a temporary file under one of them (Design failures, section CI time). After the fix, `.ci/run` on a clean clone of commit 59a9860 took 3 min 13 s (21 min of CPU time) and passed with the same figures. At commit 205a1d8 it took 25 min (136 min of CPU time). Three changes brought it down, each described in Design failures, section CI time:
+`.ci/run` on a clean clone of commit 0a15732, with an empty HOME and ../shared beside it, took 3 min 21 s on 8 cores (22 min of CPU time) and passed: the venv set up, the Python tests (297 cases, 13 s), every GDS and the LEF built, the six sign-off runs, each SIGNOFF PASS, and the six planted faults. Earlier clean-clone runs took 2 min 24 s at commit 02d1130 (16 min of CPU time) and 3 min 13 s at commit 59a9860. On a clean clone of commit da3d541 it failed, because the layout faults of two configurations built their GDS at once and the kit's PCell library deleted a temporary file under one of them (Design failures, section CI time). At commit 205a1d8 it took 25 min (136 min of CPU time). Three changes brought it down, each described in Design failures, section CI time:
 
 - The whole-channel benches start their operating points from nodesets, in bench/start.inc, which bench/channel.inc includes, and with the same values in ota_ac. From a cold start the extracted channel took 180 to 2000 Newton iterations through gmin or source stepping at every corner. From the nodesets it takes 16 to 21, to the same solution. signoff renames the nets of a .nodeset line on the extracted macro as it renames probes: in the offset deck, v(xdut.xmux.xch1.shunt) became v(xdut.xmux_xch1_shunt), with the continuation lines joined.
 - The transient benches let the solver choose its step under a cap of 2 ns (10 ns in the scan) in place of 0.5 ns and 1 ns. This moved the settling times by under 0.4 ns and the start-up times by under 2 ns.
