@@ -138,10 +138,10 @@ The project also needs `signoff`, the sign-off command of this workplace, which 
 | folder | content |
 |---|---|
 | spice/ | one hand-written subcircuit a file: grovix_prot, grovix_tgate, grovix_mux8, grovix_bias, grovix_ota, grovix_core, grovix |
-| bench/ | the ngspice decks, their shared fixtures channel.inc (the channel with pads, load and supplies), start.inc (where its operating point starts) and select0.inc (channel 0 selected), the command benches sat, model, listing, layout_rules and sink_compare, and bench/extra.toml for the runs outside CI |
+| bench/ | the ngspice decks, their shared fixtures channel.inc (the channel with pads, load and supplies), start.inc (where its operating point starts) and select0.inc (channel 0 selected), the command benches sat, model, listing, sink_compare, the layout benches layout_rules and guards and the LEF pin check lef_pins, and bench/extra.toml for the runs outside CI |
 | layout/ | one klayout.db script a drawn cell and one for the macro, their shared module for the channel cells, the LEF script and the script that renders a picture |
 | model/ | the Verilog-A model of grovix_core; its fit is in bench/model.py and measure/model_fit.py |
-| measure/ | Python measurement code: raw file reader, settling time, saturation margin, loop gain and the model's fit |
+| measure/ | Python measurement code: the deck runner of the command benches, raw file reader, settling time, saturation margin, loop gain, the model's fit and the GDS reader of the layout benches |
 | tests/ | pytest cases, with inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the configurations, the copy of the locked limits and the open items |
 | doc/ | the datasheet with its plots and the scripts that make them and its tables, the design review, the design failures, and the crossings and mismatch runs |
