@@ -35,17 +35,26 @@ let enb = max(vecmax(v(xdut.xcore.enb) - top), vecmax(-v(xdut.xcore.enb)))
 
 * the worst of them
 echo "probed: tail foldl foldr mirror srcl srcr vbt vbp vcp vcn enb"
-let worst = tail
-set worst_node = tail
+* A node whose probe failed leaves excursion undefined, so it is not counted and
+* the figure is not printed.
+let worst = -1e30
+let measured = 0
+set worst_node = none
 foreach node tail foldl foldr mirror srcl srcr vbt vbp vcp vcn enb
+  unlet excursion
   let excursion = $node
+  let measured = measured + (excursion gt -1e30)
   echo "excursion of $node: $&excursion V"
   if excursion > worst
     let worst = excursion
     set worst_node = $node
   end
 end
-echo "largest excursion at $worst_node"
-echo "excursion_v = $&worst"
+if measured = 11
+  echo "largest excursion at $worst_node"
+  echo "excursion_v = $&worst"
+else
+  echo "en_edge: only $&measured of 11 nodes were measured"
+end
 .endc
 .end

@@ -30,21 +30,30 @@ tran 1n 8u 0 10n
 compose pads values 0.550000 0.692857 0.835714 0.978571 1.121429 1.264286 1.407143 1.550000
 
 * channels within 10 mV of their pad at the end of their slot
+* A failed meas leaves out_end undefined, so the lines that use it fail and the
+* slot goes uncounted in measured too.
 let ok = 0
+let measured = 0
 let channel = 0
 while channel < 8
   let slot_end = (channel + 0.995)*1e-6
   unlet out_end
   meas tran out_end find v(out) at=$&slot_end
   let ok = ok + (abs(out_end - pads[channel]) lt 0.01)
+  let measured = measured + (out_end gt -1e30)
   let channel = channel + 1
 end
-echo "channels_ok = $&ok"
+if measured = 8
+  echo "channels_ok = $&ok"
+else
+  echo "scan: only $&measured of 8 slots were measured"
+end
 
 * dip at each channel change
 * Charge from the opening switches and from the new channel's middle node, held at 0 V
 * until the edge, can pull out below the old channel's value for a few ns.
 let dip = 0
+let measured = 0
 let channel = 1
 while channel < 8
   let edge = channel*1e-6
@@ -53,9 +62,14 @@ while channel < 8
   meas tran out_edge find v(out) at=$&edge
   meas tran out_low min v(out) from=$&edge to=$&window
   let dip = max(dip, out_edge - out_low)
+  let measured = measured + ((out_edge - out_low) gt -1e30)
   let channel = channel + 1
 end
 let dip_mv = dip*1000
-echo "dip_mv = $&dip_mv"
+if measured = 7
+  echo "dip_mv = $&dip_mv"
+else
+  echo "scan: only $&measured of 7 channel changes were measured"
+end
 .endc
 .end
