@@ -55,6 +55,10 @@ UNIT_GAP = 0.8          # Activ to Activ between devices that share no stripe
 CHANNEL_Y = VSS_RAIL + 0.3 + TRACK_WIDTH / 2
 
 
+def snap(value):
+    return round(value / GRID) * GRID
+
+
 def um(text):
     return float(text.rstrip("u"))
 
@@ -119,7 +123,7 @@ class Drawing:
         self.cells = {}
 
     def shape(self, layer, box):
-        box = [round(value / GRID) * GRID for value in box]
+        box = [snap(value) for value in box]
         self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(*box))
 
     def pcell(self, name, params, x, y, rotation=0):
@@ -130,13 +134,13 @@ class Drawing:
 
     # Via pads match the 0.2 um Metal2 tracks, to avoid notches at their edges.
     def via1(self, x, y):
-        x, y = round(x / GRID) * GRID, round(y / GRID) * GRID
+        x, y = snap(x), snap(y)
         self.shape(VIA1, (x - 0.095, y - 0.095, x + 0.095, y + 0.095))
         self.shape(METAL1, (x - 0.11, y - 0.145, x + 0.11, y + 0.145))
         self.shape(METAL2, (x - 0.145, y - 0.1, x + 0.145, y + 0.1))
 
     def via2(self, x, y):
-        x, y = round(x / GRID) * GRID, round(y / GRID) * GRID
+        x, y = snap(x), snap(y)
         self.shape(VIA2, (x - 0.095, y - 0.095, x + 0.095, y + 0.095))
         self.shape(METAL2, (x - 0.145, y - 0.1, x + 0.145, y + 0.1))
         self.shape(METAL3, (x - 0.15, y - 0.145, x + 0.15, y + 0.145))

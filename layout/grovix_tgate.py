@@ -2,8 +2,8 @@
 
 import sys
 
-from common import (CHANNEL_Y, EDGE, GRID, HEIGHT, METAL1, METAL2, METAL3, NWELL, THICKGATEOX, TRACK_PITCH,
-                    TRACK_WIDTH, TRUNK_PITCH, TRUNK_WIDTH, VDD_RAIL, VSS_RAIL, Drawing, nmos, place, pmos)
+from common import (CHANNEL_Y, EDGE, HEIGHT, METAL1, METAL2, METAL3, NWELL, THICKGATEOX, TRACK_PITCH,
+                    TRACK_WIDTH, TRUNK_PITCH, TRUNK_WIDTH, VDD_RAIL, VSS_RAIL, Drawing, nmos, place, pmos, snap)
 
 # pad-side switch, in a column of its own at the left edge
 PAD_N = nmos("14u", "0.6u", "padn", "mid a mid")
@@ -81,10 +81,6 @@ def pack(spans, pinned):
         ends[row] = high
         rows[net] = row
     return rows, len(ends)
-
-
-def snap(value):
-    return round(value / GRID) * GRID
 
 
 class Tgate(Drawing):
