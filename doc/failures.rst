@@ -69,6 +69,8 @@ Bench figures found wrong on review
 - At the crossing fs_cold_3v0 the wake bench's operating point with en low failed, ngspice fell back to a transient operating point that ignored ``.ic v(out)=0``, and out started at 55.5 mV, which missed the 50 mV row. Most OTA nodes hang between off devices when en is low, and at -40 C their leakage is too small for the solver. The wake deck now sets rshunt, and fs_cold_3v0 is a corner of the channel's configuration.
 - The repair uses rshunt=1e12. A lighter 1e14 was tried on review, since 1e12 sets where the floating nodes start and moves the start-up time by about 7 % at tt (321 ns against 345 ns without it). With 1e14 the wake bench found no operating point at sf_cold_3v0 on the extracted core, and at fs_cold_3v0 on the schematic core it fell back to a transient operating point again with out at 47 mV, just under the row. 1e12 converged at every corner and crossing, so it stays. It adds about 2 nA to the off current (1.97 nA at ss_cold, where the devices themselves leak a few fA), well under the 1 uA row. The design-level fix, a power-down clamp on each node that floats with en low, is not made yet.
 - At fs_cold_3v0 the off current is a few fA (3e-6 uA), which signoff took for a figure missing its unit prefix, so the row read "not measured". The wake benches list their off figures in as_printed.
+- The scan and en_edge decks built their figures in a loop of meas and let lines. A meas that failed left its vector undefined once the bench cleared it, and ngspice then skipped every line that used it with an error and went on, so a slot, a channel change or a probed node could drop out of the figure and the figure was still printed. Both decks now count what was measured and print channels_ok, dip_mv and excursion_v only when the count is complete, so the row has no value otherwise. A copy of the en_edge deck with one probe renamed printed "only 10 of 11 nodes were measured" and no figure.
+- On its first run on the T switch, bench/guards.py crashed, because KLayout's convex decomposition returns simple polygons, which have no hull iterator. The parts are now turned into polygons first. Two of its first pytest expectations were wrong (a distance taken from the wrong stripe edge, and a case without a vdd net), and were corrected against the drawing.
 
 Overshoot of the model
 ----------------------
