@@ -81,7 +81,7 @@ The corners are tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.
 
 The plots below come from ``make plots`` at commit 4734b70, and each PNG names its run in its metadata (Description).
 
-The supply current is 242 uA at tt with en high, and 0.1 nA (tt) to 46 nA (ff_hot) with en low (wake_off_current). The channel-change dip, the drop of out for about 1 ns when the selects change, was 11.7 mV to 14.4 mV (worst at ff_hot) in the scan testbench of the same run. It has no row.
+The supply current is 242 uA at tt with en high, and 0.09 nA (tt) to 42 nA (ff_hot) with en low (wake_off_current). The channel-change dip, the drop of out for about 1 ns when the selects change, was 10.9 mV to 13.7 mV (worst at ff_hot) in the scan testbench of the same run, against 11.7 mV to 14.4 mV before the T switch's halves were parted (commit 02d1130). It has no row.
 
 Loop gain
 ~~~~~~~~~

@@ -58,7 +58,7 @@ The figures come from the runs of `.ci/run` on a clean clone of commit 0a15732, 
 | shift of the mux node, off T switch with its pad side 1.0 V beyond a rail | 0.25 mV or less | below 0.001 mV | ff_hot |
 | largest excursion of an inner core node beyond a rail, en edges | 0.3 V or less | 0.122 V | ss_cold |
 
-The last nine rows are the project's own. Three hold the wake bench to the disabled state, so a channel that ignores en, or never starts, can't pass the start-up row. The overdrive row drives off pad 1 through its 1 kOhm to -0.5 V and to VDD+0.5 V while channel 0 passes 1.0 V, and the injection rows draw 2.5 mA out of that pad and push 2.5 mA into it. Their shifts are below the simulator's default voltage tolerance of 1 uV, so the table gives them as a bound. The tgate_hold row judges the T switch at the limit that the clamp row allows, and the en edge row every probed node of the core through 2 us with en low. The slew row holds the rising slew that the model bench fits. In the same run the scan bench printed a dip of out at a channel change of 11.7 mV to 14.4 mV (ff_hot), which lasts about 1 ns and has no row.
+The last nine rows are the project's own. Three hold the wake bench to the disabled state, so a channel that ignores en, or never starts, can't pass the start-up row. The overdrive row drives off pad 1 through its 1 kOhm to -0.5 V and to VDD+0.5 V while channel 0 passes 1.0 V, and the injection rows draw 2.5 mA out of that pad and push 2.5 mA into it. Their shifts are below the simulator's default voltage tolerance of 1 uV, so the table gives them as a bound. The tgate_hold row judges the T switch at the limit that the clamp row allows, and the en edge row every probed node of the core through 2 us with en low. The slew row holds the rising slew that the model bench fits. In the same run the scan bench printed a dip of out at a channel change of 10.9 mV to 13.7 mV (ff_hot), against 11.7 mV to 14.4 mV in the run of commit 02d1130. It lasts about 1 ns and has no row.
 
 The extracted channel's offset moved from -1.83 mV to 2.25 mV in the run of commit 02d1130 to -2.77 mV to 2.48 mV, although grovix_core is the same cell. The extracted macro holds 509 devices either way, but the redrawn protection and T switch changed the order in which the extraction lists them, and every one of the 113 core devices now stands at another place. With a fixed seed the 30 samples' draws follow that order, so we take this to be the cause: the same draws now fall on other devices. The schematic's offset, whose netlist did not change, is the same as before (-2.91 mV to 2.95 mV).
 
