@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fit the Verilog-A OTA to grovix_core and compare the channel's 1 V settle with the transistors."""
+"""Fit the Verilog-A OTA to grovix_core and compare the channel's 1 V steps with the transistors."""
 
 import argparse
 import math
@@ -13,13 +13,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.deck import LEVELS, BenchError, run_deck, run_settings, write_spiceinit
 from measure.model_fit import (FitError, bisect, loop_figures, replace_subcircuit, second_pole,
-                               step_figures, sweep_figures, transconductance)
+                               step_figures, sweep_figures, transconductance, trim_step)
 from measure.raw import RawError, read_plot
 from measure.saturation import NetlistError, parse_subcircuit
-from measure.settling import SettlingError, settling_time, step_reference
+from measure.settling import SettlingError, crossing_time, settling_time
 
 MODEL = Path("model/grovix_ota.va")
 CELL = "grovix_core"
+PORTS = "inp inn out ibias en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd vss".split()
+# the trim pins at code 0
+CODE_ZERO = " ".join(["0"] * 7)
 LOAD = 5e-12
 SOURCE = "1.5k"
 BAND = 1e-3
@@ -48,6 +51,13 @@ EXCURSION_LEAST = 3
 EXCURSION_HIGH = 5.0
 EXCURSION_STEPS = 14
 
+# gate charge search, up to the load itself
+GATE_HIGH = LOAD
+GATE_STEPS = 14
+
+# trim codes of the step fit, the magnitude bits all high
+TRIM_CODE = 63
+
 
 def supplies():
     return ["Vsup vdd 0 {vdd}", "Ven en 0 {vdd}", "Vibsup ibsup 0 {vdd}", "Iib ibsup ibias 10u"]
@@ -59,7 +69,7 @@ def core_ac():
         ".subckt core_cut src inn out vdd",
         f"Rsrc src inp {SOURCE}",
         "Ven en 0 {vdd}", "Vibsup ibsup 0 {vdd}", "Iib ibsup ibias 10u",
-        f"Xcore inp inn out ibias en vdd 0 {CELL}",
+        f"Xcore inp inn out ibias en {CODE_ZERO} vdd 0 {CELL}",
         f"Cload out 0 {LOAD:g}",
         ".ends core_cut",
         "Vsup vdd 0 {vdd}",
@@ -80,7 +90,7 @@ def core_sweep():
     return supplies() + [
         f"Vinn inn 0 {REFERENCE:g}",
         "Vdiff inp inn 0",
-        f"Xcore inp inn out ibias en vdd 0 {CELL}",
+        f"Xcore inp inn out ibias en {CODE_ZERO} vdd 0 {CELL}",
         f"Cload out 0 {LOAD:g}",
         ".control",
         "save v(inp) v(inn) v(out)",
@@ -98,12 +108,30 @@ def core_step(name, cap):
     return supplies() + [
         f"Vsrc src 0 {edges}",
         f"Rsrc src inp {SOURCE}",
-        f"Xcore inp out out ibias en vdd 0 {CELL}",
+        f"Xcore inp out out ibias en {CODE_ZERO} vdd 0 {CELL}",
         f"Cload out 0 {LOAD:g}",
         ".control",
         "set filetype=binary",
         f"tran 0.1n {STEP_END:g} 0 {cap}",
         f"write {name}.raw v(src) v(out)",
+        ".endc",
+    ]
+
+
+def core_trim(vdd):
+    """The core as a follower at the reference with the magnitude bits high, swept over the
+    sign bit from code +63 to -63."""
+    magnitude = " ".join(["mag"] * 6)
+    return supplies() + [
+        f"Vin inp 0 {REFERENCE:g}",
+        "Vmag mag 0 {vdd}",
+        "Vsign sign 0 0",
+        f"Xcore inp out out ibias en {magnitude} sign vdd 0 {CELL}",
+        f"Cload out 0 {LOAD:g}",
+        ".control",
+        "save v(sign) v(out)",
+        f"dc Vsign 0 {vdd:g} {vdd:g}",
+        "write core_trim.raw",
         ".endc",
     ]
 
@@ -178,8 +206,30 @@ def settle_stimulus(root):
     return lines + [found["source"], found["enable"]], found["transient"]
 
 
-def channel_settle(root, name):
+def falling(source):
+    """A two-level pwl source line with its levels swapped, so that its step falls."""
+    found = re.match(r"^(\S+\s+\S+\s+\S+\s+)pwl\s*\(([^()]*)\)\s*$", source, re.IGNORECASE)
+    if not found:
+        raise BenchError(f"the source line {source!r} is not a pwl")
+    words = found[2].split()
+    if len(words) < 4 or len(words) % 2:
+        raise BenchError(f"the pwl of {source!r} is not a list of time and level pairs")
+    try:
+        levels = [float(word) for word in words[1::2]]
+    except ValueError:
+        raise BenchError(f"the levels of {source!r} are not plain numbers") from None
+    low, high = min(levels), max(levels)
+    if len(set(levels)) != 2 or levels[0] != low or levels[-1] != high:
+        raise BenchError(f"{source!r} is not one rising step between two levels")
+    pairs = [f"{time} {low + high - level:g}" for time, level in zip(words[0::2], levels)]
+    return f"{found[1]}pwl({' '.join(pairs)})"
+
+
+def channel_settle(root, name, fall=False):
     network, transient = settle_stimulus(root)
+    if fall:
+        network = [falling(line) if re.match(r"^\s*vsrc\s+src0\s", line, re.IGNORECASE) else line
+                   for line in network]
     return network + [
         ".control",
         "set filetype=binary",
@@ -191,9 +241,10 @@ def channel_settle(root, name):
 
 def model_card(parameters):
     values = " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
+    pins = " ".join(PORTS)
     return [f".model {CELL}_fit grovix_ota {values}",
-            f".subckt {CELL} inp inn out ibias en vdd vss",
-            f"Nota inp inn out ibias en vdd vss {CELL}_fit",
+            f".subckt {CELL} {pins}",
+            f"Nota {pins} {CELL}_fit",
             f".ends {CELL}"]
 
 
@@ -213,8 +264,11 @@ class Bench:
                          re.IGNORECASE | re.MULTILINE):
                 continue
             self.levels.append(file)
+        core = parse_subcircuit(self.transistors, CELL)
+        if [port.lower() for port in core.ports] != PORTS:
+            raise BenchError(f"{CELL} has the ports {' '.join(core.ports)}, not {' '.join(PORTS)}")
         # An extracted grovix_core is flat: its inner net xota.tail is named xota_tail.
-        self.flat_core = bool(parse_subcircuit(self.transistors, CELL).devices)
+        self.flat_core = bool(core.devices)
 
     def core_node(self, node, model):
         """A node of the fixture's .nodeset lines as named in this run's netlist, or None."""
@@ -268,9 +322,16 @@ def transient(raw, source):
     return vectors
 
 
+def step_settling(time, source, out):
+    """1 mV settling time of out after the source's step, rising or falling, from the
+    instant the source passes halfway."""
+    edge = "rise" if source[-1] > source[0] else "fall"
+    reference = crossing_time(time, source, (source[0] + source[-1]) / 2, edge)
+    return settling_time(time, out, BAND, reference)
+
+
 def settle_time(raw):
-    time, source, out = transient(raw, "v(src0)")
-    return settling_time(time, out, BAND, step_reference(time, source))
+    return step_settling(*transient(raw, "v(src0)"))
 
 
 def fit(bench, figures):
@@ -283,27 +344,46 @@ def fit(bench, figures):
     plot = read_plot(bench.run("core_sweep", core_sweep()), "v(out)")
     sweep = sweep_figures(plot["v(inp)"] - plot["v(inn)"], plot["v(out)"], REFERENCE)
 
+    plot = read_plot(bench.run("core_trim", core_trim(bench.vdd)), "v(sign)")
+    step = trim_step(plot["v(sign)"], plot["v(out)"], TRIM_CODE)
+
     cap = step_cap(settle_stimulus(bench.root)[1])
     time, _, out = transient(bench.run("core_step", core_step("core_step", cap)), "v(src)")
     rise = step_figures(time, out, RISE_AT, FALL_AT, LOW, HIGH)
     fall = step_figures(time, out, FALL_AT, STEP_END, HIGH, LOW)
 
-    # The falling slew is the tail's own limit, so the input pair is given the same current.
     parameters = {
-        "a0": loop.gain, "gm": gm, "tau2": tau2,
-        "itail": fall.slew * LOAD, "isource": rise.slew * LOAD, "isink": fall.slew * LOAD,
-        "vos": sweep.offset, "vref": REFERENCE,
+        "a0": loop.gain, "gm": gm, "tau2": tau2, "isource": rise.slew * LOAD,
+        "vos": sweep.offset, "vref": REFERENCE, "trim_step": step,
         "vlow": sweep.lowest, "vhigh": bench.vdd - sweep.highest,
     }
 
+    def model_step(trial):
+        name = "model_step"
+        time, _, out = transient(bench.run(name, core_step(name, cap), trial), "v(src)")
+        return (step_figures(time, out, RISE_AT, FALL_AT, LOW, HIGH),
+                step_figures(time, out, FALL_AT, STEP_END, HIGH, LOW))
+
+    # The tail current drives the load and the off side's gates while the output falls.
+    def with_gate(gate):
+        return dict(parameters, cgate=gate, itail=fall.slew * (LOAD + gate))
+
+    # Gate charge, from the time the falling step takes to its midpoint, with the folding
+    # node's clamp out of the way. More charge brings the midpoint sooner, so the search
+    # runs on the negated time.
+    def middle(gate):
+        return -model_step(dict(with_gate(gate), vfold=EXCURSION_HIGH))[1].middle
+
+    gate, _ = bisect(middle, -fall.middle, 0.0, GATE_HIGH, GATE_STEPS)
+    parameters = with_gate(gate)
+
     # folding node excursion, from the overshoot after the rising slew
     def overshoot(excursion):
-        name = "model_step"
-        time, _, out = transient(bench.run(name, core_step(name, cap), dict(parameters, vfold=excursion)), "v(src)")
-        return step_figures(time, out, RISE_AT, FALL_AT, LOW, HIGH).overshoot
+        return model_step(dict(parameters, vfold=excursion))[0].overshoot
 
     least = EXCURSION_LEAST * parameters["isource"] / gm
     parameters["vfold"], fitted = bisect(overshoot, rise.overshoot, least, EXCURSION_HIGH, EXCURSION_STEPS)
+    model_fall = model_step(parameters)[1]
 
     figures.update({
         "gain_db": 20 * math.log10(loop.gain), "ugb_mhz": loop.unity_hz / 1e6,
@@ -312,13 +392,17 @@ def fit(bench, figures):
         "overshoot_mv": rise.overshoot * 1e3, "model_overshoot_mv": fitted * 1e3,
         "vfold_v": parameters["vfold"], "vos_mv": sweep.offset * 1e3,
         "out_low_v": sweep.lowest, "out_high_v": sweep.highest,
+        "itail_ua": parameters["itail"] * 1e6, "cgate_pf": gate * 1e12,
+        "fall_middle_ns": fall.middle * 1e9, "model_fall_middle_ns": model_fall.middle * 1e9,
+        "undershoot_mv": fall.overshoot * 1e3, "model_undershoot_mv": model_fall.overshoot * 1e3,
+        "trim_step_uv": step * 1e6,
     })
     return parameters
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 bench/model.py",
-                                     description="Fit the Verilog-A OTA and compare the 1 V settle.")
+                                     description="Fit the Verilog-A OTA and compare the 1 V steps.")
     parser.parse_args(arguments)
 
     root = Path.cwd()
@@ -334,15 +418,21 @@ def main(arguments=None):
         bench = Bench(root, header, netlist, folder, vdd)
         parameters = fit(bench, figures)
 
-        transistors = settle_time(bench.run("settle_transistors", channel_settle(root, "settle_transistors")))
-        model = settle_time(bench.run("settle_model", channel_settle(root, "settle_model"), parameters))
+        # the settle bench's step, then the same step falling
+        settles = {}
+        for prefix, fall in (("", False), ("fall_", True)):
+            for kind, card in (("transistors", None), ("model", parameters)):
+                name = f"{prefix}settle_{kind}"
+                settles[name] = settle_time(bench.run(name, channel_settle(root, name, fall), card))
     except (BenchError, FitError, NetlistError, RawError, SettlingError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    figures["settle_transistors_ns"] = transistors * 1e9
-    figures["settle_model_ns"] = model * 1e9
-    figures["settle_err_pct"] = abs(model - transistors) / transistors * 100
+    for prefix in ("", "fall_"):
+        transistors, model = settles[f"{prefix}settle_transistors"], settles[f"{prefix}settle_model"]
+        figures[f"{prefix}settle_transistors_ns"] = transistors * 1e9
+        figures[f"{prefix}settle_model_ns"] = model * 1e9
+        figures[f"{prefix}settle_err_pct"] = abs(model - transistors) / transistors * 100
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     card = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())

@@ -37,6 +37,7 @@ class Step:
     slew: float
     overshoot: float
     final: float
+    middle: float
 
 
 def loop_figures(frequency, loop):
@@ -110,7 +111,8 @@ def sweep_figures(differential, out, reference):
 
 
 def step_figures(time, out, begin, end, start, stop):
-    """Slew rate and overshoot of one edge from start to stop volts, within begin to end seconds."""
+    """Slew rate, overshoot and the time from begin to the step's midpoint of one edge from
+    start to stop volts, within begin to end seconds."""
     time = np.asarray(time, dtype=float)
     out = np.asarray(out, dtype=float)
     if time.ndim != 1 or time.shape != out.shape:
@@ -130,6 +132,7 @@ def step_figures(time, out, begin, end, start, stop):
     edge = "rise" if stop > start else "fall"
     try:
         first = crossing_time(window_time, window_out, start + SLEW_FROM * (stop - start), edge)
+        middle = crossing_time(window_time, window_out, 0.5 * (start + stop), edge)
         second = crossing_time(window_time, window_out, start + SLEW_TO * (stop - start), edge)
     except SettlingError as error:
         raise FitError(f"the {edge} from {start:g} V to {stop:g} V is not complete: {error}") from None
@@ -137,7 +140,23 @@ def step_figures(time, out, begin, end, start, stop):
     final = window_out[-1]
     beyond = np.max(window_out) - final if edge == "rise" else final - np.min(window_out)
     return Step(slew=float((SLEW_TO - SLEW_FROM) * abs(stop - start) / (second - first)),
-                overshoot=float(max(beyond, 0.0)), final=float(final))
+                overshoot=float(max(beyond, 0.0)), final=float(final), middle=float(middle - begin))
+
+
+def trim_step(sign, out, code):
+    """Input offset per trim code from a sweep of the sign bit, its first point at +code
+    (sign bit low) and its last at -code (high)."""
+    sign = np.asarray(sign, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if sign.ndim != 1 or sign.shape != out.shape or sign.size < 2:
+        raise FitError(f"the sign and output of the trim run differ in shape ({sign.shape} and {out.shape})")
+    if not (np.all(np.isfinite(sign)) and np.all(np.isfinite(out))):
+        raise FitError("the trim run holds a value that is not finite")
+    if np.any(np.diff(sign) <= 0):
+        raise FitError("the trim run does not take the sign bit from low to high")
+    if code < 1:
+        raise FitError(f"the trim code must be positive, not {code}")
+    return float((out[0] - out[-1]) / (2 * code))
 
 
 def bisect(function, target, low, high, steps):

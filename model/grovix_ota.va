@@ -1,11 +1,11 @@
-// grovix_ota: behavioural model of grovix_core (bias and OTA) for OpenVAF
+// grovix_ota: behavioural model of grovix_core (bias, OTA and offset trim) for OpenVAF
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module grovix_ota(inp, inn, out, ibias, en, vdd, vss);
-    inout inp, inn, out, ibias, en, vdd, vss;
-    electrical inp, inn, out, ibias, en, vdd, vss;
+module grovix_ota(inp, inn, out, ibias, en, trim0, trim1, trim2, trim3, trim4, trim5, trim6, vdd, vss);
+    inout inp, inn, out, ibias, en, trim0, trim1, trim2, trim3, trim4, trim5, trim6, vdd, vss;
+    electrical inp, inn, out, ibias, en, trim0, trim1, trim2, trim3, trim4, trim5, trim6, vdd, vss;
     electrical fold;
 
     // small signal
@@ -14,9 +14,9 @@ module grovix_ota(inp, inn, out, ibias, en, vdd, vss);
     parameter real tau2 = 4e-9 from (0:inf);        // second pole, at the folding node, s
 
     // large signal
-    parameter real itail = 100e-6 from (0:inf);     // largest input pair current
+    parameter real itail = 100e-6 from (0:inf);     // input pair's tail current
     parameter real isource = 50e-6 from (0:inf);    // largest current into out
-    parameter real isink = 100e-6 from (0:inf);     // largest current out of out
+    parameter real cgate = 0 from [0:inf);          // gates of the pair's off side to the tail, F
     parameter real vfold = 1.0 from (0:inf);        // folding node excursion, input referred, V
     parameter real vlow = 0.2 from [0:inf);         // lowest output, above vss
     parameter real vhigh = 0.3 from [0:inf);        // highest output, below vdd
@@ -26,14 +26,15 @@ module grovix_ota(inp, inn, out, ibias, en, vdd, vss);
     // static
     parameter real vos = 0;                          // input offset with out at vref
     parameter real vref = 1.0;                       // output level at which vos holds
+    parameter real trim_step = 0;                    // input offset per trim code, V
     parameter real rbias = 100e3 from (0:inf);      // ibias pin, reference diode's V/I
-    parameter real ven = 0.5 from (0:1);            // en threshold, share of vdd
+    parameter real ven = 0.5 from (0:1);            // en and trim threshold, share of vdd
 
     localparam real gleak = 1e-12;
     localparam real stiffness = 100;                // folding node clamp slope, in units of gm
-    localparam real enknee = 0.05;                  // width of the en threshold, V
+    localparam real enknee = 0.05;                  // width of the logic threshold, V
 
-    real vid, input_current, output_current, enable, excursion, top;
+    real threshold, enable, magnitude, sign, code, vid, input_current, output_current, excursion, top;
 
     analog function real softplus;
         input x, knee;
@@ -57,17 +58,44 @@ module grovix_ota(inp, inn, out, ibias, en, vdd, vss);
         end
     endfunction
 
+    analog function real high;
+        input v, threshold, knee;
+        real v, threshold, knee;
+        begin
+            high = 0.5 * (1 + tanh((v - threshold) / knee));
+        end
+    endfunction
+
     analog begin
-        enable = 0.5 * (1 + tanh((V(en, vss) - ven * V(vdd, vss)) / enknee));
+        threshold = ven * V(vdd, vss);
+        enable = high(V(en, vss), threshold, enknee);
+
+        // trim code, trim6 the sign
+        magnitude = high(V(trim0, vss), threshold, enknee) + 2 * high(V(trim1, vss), threshold, enknee)
+            + 4 * high(V(trim2, vss), threshold, enknee) + 8 * high(V(trim3, vss), threshold, enknee)
+            + 16 * high(V(trim4, vss), threshold, enknee) + 32 * high(V(trim5, vss), threshold, enknee);
+        sign = 1 - 2 * high(V(trim6, vss), threshold, enknee);
+        code = sign * magnitude;
 
         // input pair, limited by the tail
-        vid = V(inp, inn) + vos;
+        vid = V(inp, inn) + vos + trim_step * code;
         input_current = enable * limit(gm * vid, itail, itail);
 
-        // Folding node, held as its input-referred voltage. Its cascode passes at most
-        // isource or isink, so a slewing input charges it well past its small-signal
-        // swing, and the output overshoots while it recovers.
-        output_current = limit(gm * V(fold), isource, isink);
+        // With inn more than itail/gm above inp, the inn side of the pair is off and its
+        // gates see the tail, which follows inp, through the accumulated channel. Their
+        // charge is taken from inn, so a falling step pulls out down at once and then
+        // loads it while it slews. Below that drive the charge is nil, so the small
+        // signal and the rising step are left alone.
+        I(inn, vss) <+ ddt(cgate * softplus(V(inn, inp) - itail / gm, vknee));
+
+        // Folding node, held as its input-referred voltage. Its output cascode passes at
+        // most isource, so a rising step charges it well past its small-signal swing,
+        // and the output overshoots while it recovers. The sink side follows the pair
+        // through the NMOS mirror and has no limit of its own.
+        if (V(fold) >= 0)
+            output_current = isource * tanh(gm * V(fold) / isource);
+        else
+            output_current = gm * V(fold);
         I(fold) <+ ddt(gm * tau2 * V(fold)) + output_current - input_current;
         excursion = softplus(V(fold) - vfold, vknee) - softplus(-vfold - V(fold), vknee);
         I(fold) <+ stiffness * gm * excursion;

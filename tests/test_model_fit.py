@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.model_fit import (FitError, bisect, loop_figures, replace_subcircuit, second_pole,
-                               step_figures, sweep_figures, transconductance)
+                               step_figures, sweep_figures, transconductance, trim_step)
 
 GAIN = 5000
 DOMINANT = 3e3
@@ -163,6 +163,16 @@ def test_falling_slew_and_undershoot():
     assert step.overshoot == pytest.approx(0.03, rel=0.05)
 
 
+@pytest.mark.parametrize("start, stop", [(0.55, 1.55), (1.55, 0.55)])
+def test_midpoint_of_either_edge(start, stop):
+    rate = 9.5e6
+    time, out = slewing_edge(rate, start=start, stop=stop)
+    step = step_figures(time, out, 1e-6, 3e-6, start, stop)
+
+    # the tanh edge passes its midpoint half its duration after it starts
+    assert step.middle == pytest.approx(0.5 / rate, rel=1e-3)
+
+
 def test_overshoot_of_a_rising_edge():
     time, out = slewing_edge(9.5e6, overshoot=0.085)
     step = step_figures(time, out, 1e-6, 3e-6, 0.55, 1.55)
@@ -180,6 +190,26 @@ def test_step_outside_the_record():
     time, out = slewing_edge(9.5e6)
     with pytest.raises(FitError, match="misses"):
         step_figures(time[: len(time) // 2], out[: len(time) // 2], 1e-6, 3e-6, 0.55, 1.55)
+
+
+def test_trim_step_from_both_signs():
+    # 100 uV a code around an offset of 0.3 mV: +63 at sign low, -63 at sign high
+    sign = np.linspace(0, 3.3, 11)
+    out = np.where(sign < 1.65, 1.0003 + 63 * 100e-6, 1.0003 - 63 * 100e-6)
+
+    assert trim_step(sign, out, 63) == pytest.approx(100e-6, rel=1e-9)
+    assert trim_step([0.0, 3.3], out[::-1][[0, -1]], 63) == pytest.approx(-100e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign, out, reason", [
+    ([0.0, 3.3], [1.0, 1.0, 1.0], "differ in shape"),
+    ([0.0], [1.0], "differ in shape"),
+    ([3.3, 0.0], [1.0, 1.0], "from low to high"),
+    ([0.0, 3.3], [1.0, np.nan], "not finite"),
+])
+def test_trim_step_refuses_a_wrong_run(sign, out, reason):
+    with pytest.raises(FitError, match=reason):
+        trim_step(sign, out, 63)
 
 
 def test_bisect_finds_a_known_root():
