@@ -1,15 +1,17 @@
 CONFIG := signoff/grovix.toml
-CONFIGS := signoff/grovix_core.toml signoff/grovix_prot.toml signoff/grovix_tgate.toml signoff/grovix_macro.toml \
-	signoff/grovix_schematic.toml signoff/grovix.toml
-BENCHES := ota_ac follower offset settle idd leak scan wake en_edge sat small_step overdrive inject tgate_hold model
+CONFIGS := signoff/grovix_core.toml signoff/grovix_prot.toml signoff/grovix_tgate.toml signoff/grovix_bypass.toml \
+	signoff/grovix_macro.toml signoff/grovix_schematic.toml signoff/grovix.toml
+BENCHES := ota_ac follower offset settle idd leak scan wake en_edge sat small_step overdrive inject tgate_hold model \
+	bypass_static bypass_settle bypass_mode trim_step trim_search
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CORE_GDS := build/gds/grovix_core.gds
-LEAF_GDS := $(CORE_GDS) build/gds/grovix_prot.gds build/gds/grovix_tgate.gds
+LEAF_GDS := $(CORE_GDS) build/gds/grovix_prot.gds build/gds/grovix_tgate.gds build/gds/grovix_bypass.gds
 MACRO_GDS := build/gds/grovix.gds
 MACRO_LEF := build/lef/grovix.lef
-MACRO_PORTS := in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en ibias out vdd vss
-MACRO_KINDS := --inputs "in* sel* en ibias" --outputs out --analog "in* ibias out" --power vdd --ground vss
+MACRO_PORTS := in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en byp \
+	trim0 trim1 trim2 trim3 trim4 trim5 trim6 ibias out vdd vss
+MACRO_KINDS := --inputs "in* sel* en byp trim* ibias" --outputs out --analog "in* ibias out" --power vdd --ground vss
 
 .PHONY: tt corner schematic layout pytest signoff test clean
 
@@ -37,6 +39,9 @@ build/gds/grovix_prot.gds: layout/grovix_prot.py layout/common.py
 
 build/gds/grovix_tgate.gds: layout/grovix_tgate.py layout/common.py
 	$(PYTHON) layout/grovix_tgate.py $@
+
+build/gds/grovix_bypass.gds: layout/grovix_bypass.py layout/common.py
+	$(PYTHON) layout/grovix_bypass.py $@
 
 $(MACRO_GDS): layout/grovix.py $(LEAF_GDS)
 	$(PYTHON) layout/grovix.py $@

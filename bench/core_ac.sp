@@ -8,7 +8,7 @@ Rsrc src inp 1.5k
 Ven en 0 {vdd}
 Vibsup ibsup 0 {vdd}
 Iib ibsup ibias 10u
-Xcore inp inn out ibias en vdd 0 grovix_core
+Xcore inp inn out ibias en 0 0 0 0 0 0 0 vdd 0 grovix_core
 Cload out 0 5p
 .ends core_cut
 

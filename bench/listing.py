@@ -159,7 +159,8 @@ def network(case, vdd):
     if case.hold_out:
         lines.append("Vhold out 0 0")
     pins = [f"in{index}" for index in range(8)] + [f"sel{index}" for index in range(8)]
-    lines.append(f"{PATH} {' '.join(pins)} en ibias out vdd 0 {TOP}")
+    # buffering (byp low) at trim code 0
+    lines.append(f"{PATH} {' '.join(pins)} en 0 {' '.join(['0'] * 7)} ibias out vdd 0 {TOP}")
     return lines
 
 

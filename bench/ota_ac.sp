@@ -11,6 +11,11 @@ Grovix ota_ac: follower loop gain through the channel's own source network
 * solver once its operating point starts from the nodesets below, with the same figures.
 .option klu
 
+* Once the trim was drawn, the extracted core's operating point failed at -40 C
+* through gmin and source stepping alike. 1 TOhm from every node to ground lets it
+* converge from the nodesets, and at tt every figure is the same to five digits.
+.option rshunt=1e12
+
 .subckt channel_front src mux ibias en vdd
 Rsrc src in0 1k
 Cpad0 in0 0 1p
@@ -100,9 +105,9 @@ Vtop stop 0 {vdd-1.4}
 Xlowv slow muxlowv iblowv enlowv vdd channel_front
 Xmidv smid muxmidv ibmidv enmidv vdd channel_front
 Xtopv stop muxtopv ibtopv entopv vdd channel_front
-Xcorelowv muxlowv innlowv outlowv iblowv enlowv vdd 0 grovix_core
-Xcoremidv muxmidv innmidv outmidv ibmidv enmidv vdd 0 grovix_core
-Xcoretopv muxtopv inntopv outtopv ibtopv entopv vdd 0 grovix_core
+Xcorelowv muxlowv innlowv outlowv iblowv enlowv 0 0 0 0 0 0 0 vdd 0 grovix_core
+Xcoremidv muxmidv innmidv outmidv ibmidv enmidv 0 0 0 0 0 0 0 vdd 0 grovix_core
+Xcoretopv muxtopv inntopv outtopv ibtopv entopv 0 0 0 0 0 0 0 vdd 0 grovix_core
 Cloadlowv outlowv 0 5p
 Cloadmidv outmidv 0 5p
 Cloadtopv outtopv 0 5p
@@ -116,22 +121,25 @@ Vptopv inntopv outtopv dc 0 ac 1
 + v(xcorelowv.vcn)=0.97 v(xcorelowv.enb)=0 v(xcorelowv.xota.tail)=1.25 v(xcorelowv.xota.foldl)=0.24
 + v(xcorelowv.xota.foldr)=0.24 v(xcorelowv.xota.mirror)=0.72 v(xcorelowv.xota.srcl)={vdd-0.75}
 + v(xcorelowv.xota.srcr)={vdd-0.75} v(muxlowv)=0.5 v(innlowv)=0.5 v(outlowv)=0.5
++ v(xcorelowv.xota.xtrim.ga)=0.9 v(xcorelowv.xota.xtrim.rs)=1.65 v(xcorelowv.xota.xtrim.unit)=0.61 v(xcorelowv.xota.xtrim.sum)=0.24
 .nodeset v(ibmidv)=0.88 v(xcoremidv.vbt)={vdd-1.05} v(xcoremidv.vbp)={vdd-1.27} v(xcoremidv.vcp)={vdd-1.9}
 + v(xcoremidv.vcn)=0.97 v(xcoremidv.enb)=0 v(xcoremidv.xota.tail)=1.75 v(xcoremidv.xota.foldl)=0.24
 + v(xcoremidv.xota.foldr)=0.24 v(xcoremidv.xota.mirror)=0.72 v(xcoremidv.xota.srcl)={vdd-0.75}
 + v(xcoremidv.xota.srcr)={vdd-0.75} v(muxmidv)=1.0 v(innmidv)=1.0 v(outmidv)=1.0
++ v(xcoremidv.xota.xtrim.ga)=0.9 v(xcoremidv.xota.xtrim.rs)=1.65 v(xcoremidv.xota.xtrim.unit)=0.61 v(xcoremidv.xota.xtrim.sum)=0.24
 .nodeset v(ibtopv)=0.88 v(xcoretopv.vbt)={vdd-1.05} v(xcoretopv.vbp)={vdd-1.27} v(xcoretopv.vcp)={vdd-1.9}
 + v(xcoretopv.vcn)=0.97 v(xcoretopv.enb)=0 v(xcoretopv.xota.tail)={vdd-0.65} v(xcoretopv.xota.foldl)=0.24
 + v(xcoretopv.xota.foldr)=0.24 v(xcoretopv.xota.mirror)=0.72 v(xcoretopv.xota.srcl)={vdd-0.75}
 + v(xcoretopv.xota.srcr)={vdd-0.75} v(muxtopv)={vdd-1.4} v(inntopv)={vdd-1.4} v(outtopv)={vdd-1.4}
++ v(xcoretopv.xota.xtrim.ga)=0.9 v(xcoretopv.xota.xtrim.rs)=1.65 v(xcoretopv.xota.xtrim.unit)=0.61 v(xcoretopv.xota.xtrim.sum)=0.24
 
 * current injection
 Xlowi slow muxlowi iblowi enlowi vdd channel_front
 Xmidi smid muxmidi ibmidi enmidi vdd channel_front
 Xtopi stop muxtopi ibtopi entopi vdd channel_front
-Xcorelowi muxlowi innlowi outlowi iblowi enlowi vdd 0 grovix_core
-Xcoremidi muxmidi innmidi outmidi ibmidi enmidi vdd 0 grovix_core
-Xcoretopi muxtopi inntopi outtopi ibtopi entopi vdd 0 grovix_core
+Xcorelowi muxlowi innlowi outlowi iblowi enlowi 0 0 0 0 0 0 0 vdd 0 grovix_core
+Xcoremidi muxmidi innmidi outmidi ibmidi enmidi 0 0 0 0 0 0 0 vdd 0 grovix_core
+Xcoretopi muxtopi inntopi outtopi ibtopi entopi 0 0 0 0 0 0 0 vdd 0 grovix_core
 Cloadlowi outlowi 0 5p
 Cloadmidi outmidi 0 5p
 Cloadtopi outtopi 0 5p
@@ -148,14 +156,17 @@ Iptopi 0 outtopi dc 0 ac 1
 + v(xcorelowi.vcn)=0.97 v(xcorelowi.enb)=0 v(xcorelowi.xota.tail)=1.25 v(xcorelowi.xota.foldl)=0.24
 + v(xcorelowi.xota.foldr)=0.24 v(xcorelowi.xota.mirror)=0.72 v(xcorelowi.xota.srcl)={vdd-0.75}
 + v(xcorelowi.xota.srcr)={vdd-0.75} v(muxlowi)=0.5 v(innlowi)=0.5 v(outlowi)=0.5
++ v(xcorelowi.xota.xtrim.ga)=0.9 v(xcorelowi.xota.xtrim.rs)=1.65 v(xcorelowi.xota.xtrim.unit)=0.61 v(xcorelowi.xota.xtrim.sum)=0.24
 .nodeset v(ibmidi)=0.88 v(xcoremidi.vbt)={vdd-1.05} v(xcoremidi.vbp)={vdd-1.27} v(xcoremidi.vcp)={vdd-1.9}
 + v(xcoremidi.vcn)=0.97 v(xcoremidi.enb)=0 v(xcoremidi.xota.tail)=1.75 v(xcoremidi.xota.foldl)=0.24
 + v(xcoremidi.xota.foldr)=0.24 v(xcoremidi.xota.mirror)=0.72 v(xcoremidi.xota.srcl)={vdd-0.75}
 + v(xcoremidi.xota.srcr)={vdd-0.75} v(muxmidi)=1.0 v(innmidi)=1.0 v(outmidi)=1.0
++ v(xcoremidi.xota.xtrim.ga)=0.9 v(xcoremidi.xota.xtrim.rs)=1.65 v(xcoremidi.xota.xtrim.unit)=0.61 v(xcoremidi.xota.xtrim.sum)=0.24
 .nodeset v(ibtopi)=0.88 v(xcoretopi.vbt)={vdd-1.05} v(xcoretopi.vbp)={vdd-1.27} v(xcoretopi.vcp)={vdd-1.9}
 + v(xcoretopi.vcn)=0.97 v(xcoretopi.enb)=0 v(xcoretopi.xota.tail)={vdd-0.65} v(xcoretopi.xota.foldl)=0.24
 + v(xcoretopi.xota.foldr)=0.24 v(xcoretopi.xota.mirror)=0.72 v(xcoretopi.xota.srcl)={vdd-0.75}
 + v(xcoretopi.xota.srcr)={vdd-0.75} v(muxtopi)={vdd-1.4} v(inntopi)={vdd-1.4} v(outtopi)={vdd-1.4}
++ v(xcoretopi.xota.xtrim.ga)=0.9 v(xcoretopi.xota.xtrim.rs)=1.65 v(xcoretopi.xota.xtrim.unit)=0.61 v(xcoretopi.xota.xtrim.sum)=0.24
 
 .control
 op

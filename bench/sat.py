@@ -35,7 +35,8 @@ def network():
     lines += ["Vsel0 sel0 0 {vdd}"] + [f"Vsel{index} sel{index} 0 0" for index in range(1, 8)]
     lines += ["Ven en 0 {vdd}", "Vibsup ibsup 0 {vdd}", "Iib ibsup ibias 10u", "Cload out 0 5p"]
     pins = [f"in{index}" for index in range(8)] + [f"sel{index}" for index in range(8)]
-    lines.append(f"Xdut {' '.join(pins)} en ibias out vdd 0 grovix")
+    # buffering (byp low) at trim code 0
+    lines.append(f"Xdut {' '.join(pins)} en 0 {' '.join(['0'] * 7)} ibias out vdd 0 grovix")
     return lines
 
 

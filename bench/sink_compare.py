@@ -188,7 +188,7 @@ def write_deck(folder, header, netlist, levels):
     for sink, cell in SINKS.items():
         lines += [f".subckt {sink}_cut src inn out vdd", "Rsrc src inp 1.5k", "Ven en 0 {vdd}",
                   "Vibsup ibsup 0 {vdd}", "Iib ibsup ibias 10u",
-                  f"Xcore inp inn out ibias en vdd 0 {cell}", "Cload out 0 5p", f".ends {sink}_cut", ""]
+                  f"Xcore inp inn out ibias en {' '.join(['0'] * 7)} vdd 0 {cell}", "Cload out 0 5p", f".ends {sink}_cut", ""]
 
     lines += ["Vsup vdd 0 {vdd}", f"Vlevel src 0 {levels[0]:g}"]
     for sink in SINKS:

@@ -14,6 +14,10 @@
 + v(xdut.xcore.xota.mirror)=0.72 v(xdut.xcore.xota.srcl)={vdd-0.75} v(xdut.xcore.xota.srcr)={vdd-0.75}
 + v(xdut.mux)=1.0 v(out)=1.0
 
+* the trim's replica, its unit diode and the summing node, which sits on foldl at code 0
+.nodeset v(xdut.xcore.xota.xtrim.ga)=0.9 v(xdut.xcore.xota.xtrim.rs)=1.65 v(xdut.xcore.xota.xtrim.unit)=0.61
++ v(xdut.xcore.xota.xtrim.sum)=0.24
+
 * T switches: channel 0 closed, the others open with their middle node shunted. The
 * closed channel's middle node follows its pad and is left free: held at 1.0 V, it
 * sent a pad at VDD-1.4 V back to source stepping at ff_hot. onp, muxpn, shuntp1 and shuntp2 lie

@@ -25,6 +25,7 @@ CONFIGURATIONS = {
     "grovix_core": "extracted core",
     "grovix_prot": "extracted protection",
     "grovix_tgate": "extracted T switch",
+    "grovix_bypass": "extracted bypass switch",
     "grovix_schematic": "schematic",
 }
 # Rows whose figure comes from the model bench, which fits the model to the

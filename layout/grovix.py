@@ -1,4 +1,4 @@
-"""Layout of grovix, the whole macro: eight channels in a column beside grovix_core."""
+"""Layout of grovix, the whole macro: eight channels and the bypass switch in a column beside grovix_core."""
 
 import sys
 from pathlib import Path
@@ -11,12 +11,13 @@ VIA2 = (29, 0)
 PIN = {METAL2: (10, 2), METAL3: (30, 2)}
 TEXT = {METAL2: (10, 25), METAL3: (30, 25)}
 
-LEAVES = ["grovix_core", "grovix_prot", "grovix_tgate"]
+LEAVES = ["grovix_core", "grovix_prot", "grovix_tgate", "grovix_bypass"]
 CHANNELS = 8
+TRIM_BITS = 7
 GRID = 0.005
 
 # lanes between the column and the core, left to right, with their Metal3 widths
-LANES = [("vdd", 1.2), ("vss", 1.2), ("mux", 0.3), ("out", 0.3), ("en", 0.3), ("ibias", 0.3)]
+LANES = [("vdd", 1.2), ("vss", 1.2), ("mux", 0.3), ("out", 0.3), ("en", 0.3), ("en_core", 0.3), ("ibias", 0.3)]
 LANE_SPACE = 0.5
 LANE_MARGIN = 0.6           # column and core to the nearest lane
 WIRE_SPACE = 0.3            # Metal2 between wires of different nets in the gap
@@ -24,7 +25,8 @@ VIA_PITCH = 0.5             # Via2 arrays, above the 0.29 um space of large arra
 COLUMN_STEP = 0.1
 
 # which lane each core port joins; inn is the follower connection to out
-CORE_LANES = {"vdd": "vdd", "vss": "vss", "inp": "mux", "out": "out", "inn": "out", "en": "en", "ibias": "ibias"}
+CORE_LANES = {"vdd": "vdd", "vss": "vss", "inp": "mux", "out": "out", "inn": "out", "en": "en_core", "ibias": "ibias"}
+BYPASS_LANES = {"vdd": "vdd", "vss": "vss", "mux": "mux", "out": "out", "en": "en", "en_core": "en_core"}
 
 
 def snap(value):
@@ -118,6 +120,19 @@ class Macro:
             taps += [self.tap(net, ports[net], ports[net].right) for net in ("vdd", "vss")]
         return taps
 
+    def bypass_place(self, bottom):
+        """On top of the column, against the lanes. The top channel is mirrored, so its
+        vss rail meets the bypass switch's."""
+        bypass = self.leaves["grovix_bypass"][0]
+        return placement(bypass, self.column_width - bypass.dbbox().width(), bottom + CHANNELS * self.row)
+
+    def bypass_taps(self, place):
+        ports = {net: place * box for net, box in self.leaves["grovix_bypass"][1].items()}
+        return [self.tap(lane, ports[net], ports[net].right) for net, lane in BYPASS_LANES.items()]
+
+    def column_taps(self, bottom):
+        return self.channel_taps(self.channel_places(bottom)) + self.bypass_taps(self.bypass_place(bottom))
+
     @staticmethod
     def clash(taps):
         for index, (net, box) in enumerate(taps):
@@ -134,7 +149,10 @@ class Macro:
         self.row, self.prot_width = prot.dbbox().height(), prot.dbbox().width()
         if abs(tgate.dbbox().height() - self.row) > 0.001:
             sys.exit("grovix: grovix_prot and grovix_tgate differ in height")
-        column = CHANNELS * self.row
+        if CHANNELS % 2 != 0:
+            sys.exit("grovix: the bypass switch needs a mirrored channel at the top of the column")
+        bypass, bypass_ports = self.leaves["grovix_bypass"]
+        column = CHANNELS * self.row + bypass.dbbox().height()
         height = max(core.dbbox().height(), column)
 
         # lanes in the gap between the column and the core
@@ -149,14 +167,28 @@ class Macro:
         ports = {net: core_place * box for net, box in core_ports.items()}
         core_taps = [self.tap(lane, ports[net], ports[net].left) for net, lane in CORE_LANES.items()]
 
+        # trim pins, on the core's own Metal3 lines at the bottom edge
+        for index in range(TRIM_BITS):
+            pin = ports[f"trim{index}"]
+            if pin.bottom > 0.001:
+                sys.exit(f"grovix: trim{index} of grovix_core does not reach the bottom edge")
+            self.label(f"trim{index}", METAL3, (pin.left, pin.bottom, pin.right, pin.top))
+
         # The column starts centred on the core and moves down until none of the
         # channels' wires in the gap meets one of the core's.
         bottom = (height - column) / 2
-        while self.clash(core_taps + self.channel_taps(self.channel_places(bottom))):
+        while self.clash(core_taps + self.column_taps(bottom)):
             bottom -= COLUMN_STEP
             if bottom < 0:
                 sys.exit("grovix: no place for the column beside the core")
         places = self.channel_places(bottom)
+        bypass_place = self.bypass_place(bottom)
+
+        # bypass switch, with byp at the left edge on Metal2 across the empty corner
+        self.top.insert(db.DCellInstArray(bypass.cell_index(), bypass_place))
+        byp = bypass_place * bypass_ports["byp"]
+        self.shape(METAL2, (0, byp.bottom, byp.right, byp.top))
+        self.label("byp", METAL2, (0, byp.bottom, byp.width(), byp.top))
 
         # channels, with the pads and selects at the left edge
         for index, (prot_place, tgate_place) in enumerate(places):
@@ -174,7 +206,7 @@ class Macro:
         ends = {}
         for lane in self.lanes:
             wires = db.Region([db.DBox(*box).to_itype(self.layout.dbu)
-                               for net, box in core_taps + self.channel_taps(places) if net == lane])
+                               for net, box in core_taps + self.column_taps(bottom) if net == lane])
             x, width = self.lanes[lane]
             for wire in wires.merged().each():
                 box = wire.bbox().to_dtype(self.layout.dbu)
@@ -194,7 +226,7 @@ class Macro:
                 self.label(net, METAL3, box)
                 continue
             self.shape(METAL3, box)
-            if net != "mux":
+            if net not in ("mux", "en_core"):
                 edge = (high - 0.6, high) if high == height else (low, low + 0.6)
                 self.label(net, METAL3, (box[0], edge[0], box[2], edge[1]))
 

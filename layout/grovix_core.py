@@ -1,4 +1,4 @@
-"""Layout of grovix_core, the OTA with its bias generator, drawn with the kit's PCells."""
+"""Layout of grovix_core, the OTA with its bias generator and offset trim, drawn with the kit's PCells."""
 
 import sys
 from pathlib import Path
@@ -18,12 +18,17 @@ VIA2 = (29, 0)
 NWELL = (31, 0)
 THICKGATEOX = (44, 0)
 
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
+
 PORTS = ["inp", "inn", "out", "ibias", "en", "vdd", "vss"]
+TRIMS = [f"trim{bit}" for bit in range(7)]
 
 # Inner nets that the benches probe, labelled so that they keep their names
 PROBED = {"tail": "xota_tail", "foldl": "xota_foldl", "foldr": "xota_foldr", "mirror": "xota_mirror",
           "srcl": "xota_srcl", "srcr": "xota_srcr",
-          "vbt": "vbt", "vbp": "vbp", "vcp": "vcp", "vcn": "vcn", "enb": "enb"}
+          "vbt": "vbt", "vbp": "vbp", "vcp": "vcp", "vcn": "vcn", "enb": "enb",
+          "unit": "xota_xtrim_unit", "ga": "xota_xtrim_ga", "rs": "xota_xtrim_rs", "sum": "xota_xtrim_sum"}
 
 POWER = {"vdd", "vss", "tail"}
 
@@ -38,6 +43,20 @@ WELL_SPACE = 4.5        # rows in wells of different nets (nBuLay to foreign NWe
 TRUNK_PITCH = 0.7
 TRUNK_WIDTH = 0.3
 POWER_TRUNK_WIDTH = 1.2
+
+# trim DAC
+# Its nets run on Metal3 lines over its own rows, one lane a net, so the left trunks
+# keep their count. The lanes sit over the middle of the rows that they join.
+LANES = ["vbt", "vbp", "ga", "gb", "rs", "signb", "vss", "unit", "n0", "n1", "n2", "n3", "n4", "n5"]
+LANE_START = 55.6
+WELL_TIE_SPACE = 1.5    # NWell edge to the next substrate tie or NMOS
+SINK_LEFT_SPACE = 1.7   # input quad's NWell to the sink array
+
+# Sink array: one pair of unit fingers a letter, sharing its drain, rows point-symmetric
+# about the centre. The centre row starts with the least significant finger and a dummy
+# on n0, the other rows with two dummies on vss.
+SINKS = {"A": "n5", "B": "n4", "C": "n3", "D": "n2", "E": "n1", "U": "unit"}
+SINK_ROWS = ["ABCA", "BAAU", "ACBA", "AUBA", "DUUD", "ABEA", "ABCA", "UAAB", "ACBA"]
 
 
 def um(text):
@@ -66,6 +85,98 @@ class Tie:
 
 def dummy(kind, w, l, net):
     return Mos(kind, w, l, 1, net, net, net, "dummy")
+
+
+class Strip:
+    """Fingers in one diffusion: the stripes between them named left to right, a gate net a finger."""
+
+    def __init__(self, kind, finger, l, stripes, gates, well=None):
+        self.kind, self.finger, self.l, self.well = kind, finger, l, well
+        self.stripes, self.gates = stripes.split(), gates.split()
+        self.ng = len(self.gates)
+        if len(self.stripes) != self.ng + 1:
+            raise ValueError(f"{stripes} does not fit {gates}")
+
+    @property
+    def pitch(self):
+        return um(self.l) + 0.38
+
+    @property
+    def width(self):
+        return self.ng * self.pitch + 0.30
+
+    def runs(self):
+        """(first, last, net) for each group of neighbouring fingers on one gate net."""
+        groups = []
+        for index, net in enumerate(self.gates):
+            if groups and groups[-1][2] == net:
+                groups[-1][1] = index
+            else:
+                groups.append([index, index, net])
+        return groups
+
+
+class Space:
+    def __init__(self, width):
+        self.width = width
+
+
+def sink_row(pattern, least):
+    stripes, gates = (["n0", "n0", "vss"], ["n0", "unit"]) if least else (["vss"] * 3, ["vss"] * 2)
+    for letter in pattern:
+        stripes += [SINKS[letter], "vss"]
+        gates += ["unit", "unit"]
+    return Strip("n", 1.0, "4u", " ".join(stripes + ["vss"]), " ".join(gates + ["vss"]))
+
+
+def well_tie(net, well):
+    tie = Tie("n", net)
+    tie.well = well
+    return tie
+
+
+def substrate_tie():
+    tie = Tie("p", "vss")
+    tie.well = None
+    return tie
+
+
+# trim DAC rows, placed in the empty ends of the main rows
+def trim_rows():
+    pmos = lambda *a: Strip("p", *a, well="vdd")
+    nmos = lambda *a: Strip("n", *a)
+    return {
+        # beside the PMOS cascodes, in the vdd well
+        "supply": [
+            well_tie("vdd", "vdd"),
+            pmos(4.0, "4u", "vdd ga vdd", "vbp vbp"),
+            pmos(5.0, "2u", "vdd rs", "vbt"),
+            pmos(2.0, "0.5u", "vdd signb", "trim6"),
+            well_tie("vdd", "vdd"),
+        ],
+        # replica pair in its own well on rs, then the gate-drop diode and the difference mirror
+        "replica": [
+            well_tie("rs", "rs"),
+            Strip("p", 10.0, "1u", "da rs unit", "ga gb", well="rs"),
+            well_tie("rs", "rs"),
+            Space(0.7 + WELL_TIE_SPACE - 2 * UNIT_GAP),
+            substrate_tie(),
+            nmos(5.0, "4u", "vss gb vss da vss unit vss vss", "gb gb da da da da vss"),
+            substrate_tie(),
+        ],
+        # beside the NMOS cascodes: bit and sign switches, power-down
+        "switches": [
+            substrate_tie(),
+            nmos(2.0, "0.6u", "unit vss", "enb"),
+            nmos(2.0, "0.6u", "rs vss ga", "enb enb"),
+            nmos(1.0, "0.6u", "signb vss", "trim6"),
+            nmos(1.0, "0.6u", "foldr sum foldl", "trim6 signb"),
+            nmos(1.0, "0.6u", "n0 sum n1", "trim0 trim1"),
+            nmos(1.0, "0.6u", "n2 sum n3", "trim2 trim3"),
+            nmos(1.0, "0.6u", "n4 sum n5", "trim4 trim5"),
+            substrate_tie(),
+        ],
+    }
 
 
 # device rows, top to bottom
@@ -171,6 +282,9 @@ class Drawing:
         self.cells = {}
         self.tracks = {}    # net -> list of (y, x_right, width)
         self.activ = []     # (well, box)
+        self.local = {}     # trim DAC tracks: net -> list of (y, x_left, x_right)
+        self.stacks = {}    # trim DAC gate via stacks: net -> list of (x, y)
+        self.ends = []      # main rows: (top, next row's top, x after the last item)
 
     def shape(self, layer, box):
         index = self.layout.layer(*layer)
@@ -272,6 +386,181 @@ class Drawing:
         self.via1(tap, centre)
         reach[(item.g, centre)] = max(reach.get((item.g, centre), 0), tap + 0.2)
 
+    # trim DAC rows: tracks local to the row, joined by Metal3 lines
+    def local_row(self, items, top, left, first=(), joins=(), stacked=None):
+        stacked = stacked or {}
+        strips = [item for item in items if isinstance(item, Strip)]
+        height = max(item.finger for item in strips)
+
+        sd_nets, gate_nets = list(first), []
+        for item in items:
+            if isinstance(item, Tie):
+                nets = [item.net]
+            elif isinstance(item, Strip):
+                nets = item.stripes
+                gate_nets += [net for _, _, net in item.runs()
+                              if net not in gate_nets and net not in item.stripes and net not in stacked]
+            else:
+                nets = []
+            sd_nets += [net for net in nets if net not in sd_nets]
+        sd_places, bottom_of_zone = self.zone(sd_nets, top, -1)
+        base = bottom_of_zone - ZONE_MARGIN + TRACK_SPACE - height
+        gate_places, end = self.zone(gate_nets, base - 0.49 - ZONE_MARGIN, -1)
+
+        x = left
+        for item in items:
+            if isinstance(item, Tie):
+                self.tie(item, x, base, height, sd_places, {})
+                self.activ.append((item.well, (x, base, x + item.width, base + height)))
+            elif isinstance(item, Strip):
+                self.strip(item, x, base, sd_places, gate_places, stacked)
+                self.activ.append((item.well, (x, base, x + item.width, base + item.finger)))
+            x += item.width + UNIT_GAP
+        right = x - UNIT_GAP
+
+        # Tracks span the row, so that a lane can land anywhere along it. Joined nets
+        # continue a main row's track at the same height.
+        for places in (sd_places, gate_places):
+            for net, (centre, width) in places.items():
+                start = left
+                if net in joins:
+                    main = [track for track in self.tracks[net] if abs(track[0] - centre) < 1e-6]
+                    start = main[0][1]
+                self.shape(METAL2, (start, centre - width / 2, right, centre + width / 2))
+                self.local.setdefault(net, []).append((centre, left, right))
+        return end + TRACK_SPACE - ROW_SPACE, right
+
+    def strip(self, item, x, base, sd_places, gate_places, stacked):
+        name = "nmosHV" if item.kind == "n" else "pmosHV"
+        self.pcell(name, {"w": f"{item.finger * item.ng:g}u", "l": item.l, "ng": str(item.ng)}, x, base)
+        length, pitch = um(item.l), item.pitch
+        stripes = [x + 0.15 + index * pitch for index in range(item.ng + 1)]
+
+        for stripe, net in zip(stripes, item.stripes):
+            centre, _ = sd_places[net]
+            self.shape(METAL1, (stripe - 0.11, base + item.finger - 0.3, stripe + 0.11, centre + 0.145))
+            self.via1(stripe, centre)
+
+        for first, last, net in item.runs():
+            self.shape(GATPOLY, (x + 0.34 + first * pitch, base - 0.56, x + 0.34 + last * pitch + length, base - 0.16))
+            contacts = [x + 0.34 + index * pitch + length / 2 for index in range(first, last + 1)]
+            for contact in contacts:
+                self.shape(CONT, (contact - 0.08, base - 0.44, contact + 0.08, base - 0.28))
+            reach = max(0.13, 0.18 - (contacts[-1] - contacts[0]) / 2)
+            band = [contacts[0] - reach, base - 0.49, contacts[-1] + reach, base - 0.23]
+
+            # diodes and dummies: gate strap up to a stripe of its own net, inside the
+            # group if there is one, else at the end of the strip
+            inner = [index for index in range(first + 1, last + 1) if item.stripes[index] == net]
+            outer = sorted((index for index in (first, last + 1) if item.stripes[index] == net),
+                           key=lambda index: index not in (0, item.ng))
+            if inner or outer:
+                stripe = stripes[(inner or outer)[0]]
+                band[0], band[2] = min(band[0], stripe - 0.11), max(band[2], stripe + 0.11)
+                self.shape(METAL1, (stripe - 0.11, base - 0.49, stripe + 0.11, base + 0.3))
+            elif net in stacked:
+                self.stack(net, stacked[net] or contacts[len(contacts) // 2], base - 0.36)
+            else:
+                tap = contacts[len(contacts) // 2]
+                centre, _ = gate_places[net]
+                self.shape(METAL1, (tap - 0.11, centre - 0.145, tap + 0.11, base - 0.3))
+                self.via1(tap, centre)
+            self.shape(METAL1, tuple(band))
+
+    # Via1 and Via2 on one Metal2 pad, for a Metal3 lane onto a Metal1 gate strap
+    # or resistor head
+    def stack(self, net, x, y):
+        self.via1(x, y)
+        self.shape(METAL2, (x - 0.19, y - 0.19, x + 0.19, y + 0.19))
+        self.via2(x, y)
+        self.stacks.setdefault(net, []).append((x, y))
+
+    def lane(self, net, x, high, low, edge=None):
+        """A Metal3 line at x with a via onto every track and stack of net between high and low."""
+        ys = {round(centre, 4) for centre, start, end in self.local.get(net, []) if start <= x <= end}
+        ys |= {round(centre, 4) for centre, end, _ in self.tracks.get(net, []) if x <= end}
+        ys = sorted(y for y in ys if low - 1e-6 <= y <= high + 1e-6)
+        ys_stacked = sorted(y for sx, y in self.stacks.get(net, [])
+                            if abs(sx - x) < 1e-6 and low - 1e-6 <= y <= high + 1e-6)
+        for y in ys:
+            self.via2(x, y)
+        ys += ys_stacked
+        bottom = edge if edge is not None else min(ys) - 0.2
+        self.shape(METAL3, (x - TRUNK_WIDTH / 2, bottom, x + TRUNK_WIDTH / 2, max(ys) + 0.2))
+
+    def extend(self, net, centre, x):
+        for track in self.tracks[net]:
+            if abs(track[0] - centre) < 1e-6:
+                track[1] = max(track[1], x)
+
+    def nearest(self, net, y, above):
+        centres = [centre for centre, _, _ in self.tracks[net] if (centre > y) == above]
+        return min(centres, key=lambda centre: abs(centre - y))
+
+    def trim(self):
+        rows_by_name = trim_rows()
+        lanes = {net: LANE_START + index * TRUNK_PITCH for index, net in enumerate(LANES)}
+        quad = max(box[2] for well, box in self.activ if well == "tail")
+        cascode_top, replica_top, _ = self.ends[2]
+        fold_top, _, fold_end = self.ends[5]
+
+        # supply row beside the PMOS cascodes, on their vdd track
+        self.local_row(rows_by_name["supply"], cascode_top, lanes["vbt"] - 0.6, first=["vdd"], joins=["vdd"])
+
+        # replica row below the vdd well, right of the input quad's well
+        replica_left = quad + 0.7 + WELL_SPACE + 0.7
+        top, _ = self.local_row(rows_by_name["replica"], replica_top, replica_left, first=["vss"])
+
+        # sink array, a substrate tie under the vss track of each row
+        sinks_left = quad + 0.7 + SINK_LEFT_SPACE
+        for index, pattern in enumerate(SINK_ROWS):
+            row = sink_row(pattern, index == len(SINK_ROWS) // 2)
+            self.pcell("ptap1", {"w": f"{row.width:.3f}u", "l": "0.6u"}, sinks_left, top - 0.6)
+            top, _ = self.local_row([row], top, sinks_left, first=["vss"], stacked={"unit": lanes["unit"]})
+
+        # switch row beside the NMOS cascodes, continuing their vss, foldl and foldr tracks
+        switches_end, _ = self.local_row(rows_by_name["switches"], fold_top, fold_end,
+                                         first=["vss", "foldl", "sum", "foldr"], joins=["vss", "foldl", "foldr"],
+                                         stacked={net: None for net in TRIMS[:6]})
+
+        # gate-drop resistor under the switches, its heads under the ga and gb lanes
+        resistor_x, resistor_y = lanes["ga"] - 0.8, switches_end - 1.0 - 15.61
+        self.pcell("rppd", {"w": "2u", "l": "15u"}, resistor_x, resistor_y)
+        self.stack("ga", lanes["ga"], resistor_y + 15.215)
+        self.stack("gb", lanes["gb"], resistor_y - 0.215)
+
+        # lanes; vbt and enb reach over from the nearest main track of their net
+        vbt = self.nearest("vbt", cascode_top, above=True)
+        vbp = self.nearest("vbp", cascode_top, above=True)
+        self.extend("vbt", vbt, lanes["vbt"] + 0.2)
+        for net, x in lanes.items():
+            self.lane(net, x, {"vbt": vbt, "vbp": vbp}.get(net, cascode_top), resistor_y - 1.0)
+        enb_lane = fold_end + 0.5
+        enb = self.nearest("enb", switches_end, above=False)
+        self.extend("enb", enb, enb_lane + 0.2)
+        self.lane("enb", enb_lane, fold_top, enb)
+
+        # trim inputs, drawn down to the bottom edge once the trunks are in
+        self.trim_lanes = {net: self.stacks[net][0] for net in TRIMS[:6]}
+        self.trim_lanes["trim6"] = (max(x for x, _ in self.trim_lanes.values()) + 1.0, cascode_top)
+
+    def trim_ports(self):
+        bottom = self.top.dbbox().bottom
+        for net, (x, high) in self.trim_lanes.items():
+            self.lane(net, x, high, bottom, edge=bottom)
+            box = (x - TRUNK_WIDTH / 2, bottom, x + TRUNK_WIDTH / 2, bottom + 0.6)
+            self.shape(METAL3_PIN, box)
+            text = db.DText(net, db.DTrans(x, bottom + 0.3))
+            self.top.shapes(self.layout.layer(*METAL3_TEXT)).insert(text)
+
+    def local_labels(self):
+        for net, tracks in self.local.items():
+            if net in PROBED and net not in self.tracks:
+                centre, left, _ = tracks[0]
+                self.shape(METAL2_PIN, (left, centre - 0.1, left + 0.6, centre + 0.1))
+                text = db.DText(PROBED[net], db.DTrans(left + 0.3, centre))
+                self.top.shapes(self.layout.layer(*METAL2_TEXT)).insert(text)
+
     def wells(self):
         # one n-well rectangle for each run of PMOS rows, named by its body net
         groups = {}
@@ -325,10 +614,15 @@ class Drawing:
         for well, items in rows():
             if previous != "start" and well != previous:
                 top -= WELL_SPACE
-            top, _ = self.row(well, items, top, left)
+            following, end = self.row(well, items, top, left)
+            self.ends.append((top, following, end))
+            top = following
             previous = well
+        self.trim()
         self.wells()
         self.trunks(left - 1.0)
+        self.local_labels()
+        self.trim_ports()
 
 
 def main():

@@ -7,9 +7,9 @@ class SettlingError(Exception):
     """The waveform does not allow the measurement to be decided."""
 
 
-def settling_time(time, signal, band, reference):
+def settling_time(time, signal, band, reference, final=None):
     """Time from the reference instant to the last exit of the signal from
-    a band of +-band around its final value (the last sample)."""
+    a band of +-band around its final value (the last sample, unless given)."""
     time, signal = _record(time, signal)
     if not band > 0:
         raise SettlingError(f"the band must be positive, not {band}")
@@ -17,7 +17,8 @@ def settling_time(time, signal, band, reference):
         raise SettlingError(f"reference instant {reference:.6g} s lies outside the record "
                             f"({time[0]:.6g} s to {time[-1]:.6g} s)")
 
-    final = signal[-1]
+    if final is None:
+        final = signal[-1]
     outside = np.flatnonzero(np.abs(signal - final) > band)
     if outside.size == 0:
         raise SettlingError("the signal never left the band, so no step was seen")

@@ -1,4 +1,4 @@
-"""Post script of the settle and wake benches."""
+"""Post script of the settle, wake and bypass benches."""
 
 import argparse
 import os
@@ -12,6 +12,7 @@ from measure.settling import SettlingError, crossing_time, settling_time, step_r
 
 BAND = 1e-3
 OFF_WINDOW = 500e-9
+EDGE_MARGIN = 2e-9          # a record cut before an edge ends this far ahead of its midpoint
 
 # The off window ends where en has made 0.1 % of its swing. The gate charge
 # of the en edge flows back into vdd from the very start of the ramp (about
@@ -50,6 +51,63 @@ def wake(folder, raw_name, source_name, supply, figures, notes):
     _settling(time, out, reference, figures, notes)
 
 
+def bypass(folder, stems, source_name, figures, notes):
+    """Settling after each edge of a 1 V pulse, one record a level."""
+    times = {}
+    for stem in stems:
+        plot = read_plot(folder / f"bypass_{stem}.raw", "time")
+        time, source, out = _vectors(plot, "time", source_name, "v(out)")
+        middle = (np.min(source) + np.max(source)) / 2
+        rise = crossing_time(time, source, middle, "rise")
+        fall = crossing_time(time, source, middle, "fall")
+        if fall <= rise:
+            raise SettlingError(f"bypass_{stem}.raw falls before it rises")
+
+        # The rising edge's record ends before the falling edge starts.
+        before = time < fall - EDGE_MARGIN
+        for name, part, reference in ((f"{stem}_rise_ns", before, rise), (f"{stem}_fall_ns", ~before, fall)):
+            try:
+                figures[name] = settling_time(time[part], out[part], BAND, reference) * 1e9
+                times[name] = figures[name]
+            except SettlingError as error:
+                notes.append(f"no settling time for {name}: {error}")
+    if len(times) == 2 * len(stems):
+        figures["t_ns"] = max(times.values())
+
+
+def mode(folder, raw_name, source_name, supply, figures, notes):
+    """Entering bypass (out within the band of the source) and leaving it (the buffer's start-up)."""
+    plot = read_plot(folder / raw_name, "time")
+    time, bypass_pin, source, out, current = _vectors(plot, "time", "v(byp)", source_name, "v(out)", supply)
+    middle = (np.min(bypass_pin) + np.max(bypass_pin)) / 2
+    enter = crossing_time(time, bypass_pin, middle, "rise")
+    leave = crossing_time(time, bypass_pin, middle, "fall")
+    if leave - OFF_WINDOW <= enter:
+        raise SettlingError(f"bypass lasts {(leave - enter) * 1e9:.6g} ns, less than the "
+                            f"{OFF_WINDOW * 1e9:.0f} ns current window")
+
+    inside = time < leave - EDGE_MARGIN
+    deviation = out[inside] - source[inside]
+    figures["enter_final_mv"] = abs(deviation[-1]) * 1e3
+    if np.max(np.abs(deviation[time[inside] > enter])) <= BAND:
+        figures["enter_ns"] = 0.0
+        notes.append("out stayed within the band of the source after byp rose")
+    else:
+        try:
+            figures["enter_ns"] = settling_time(time[inside], deviation, BAND, enter, final=0.0) * 1e9
+        except SettlingError as error:
+            notes.append(f"no settling time for enter_ns: {error}")
+
+    # current drawn in bypass, before byp falls
+    figures["idd_bypass_ua"] = abs(_mean(time, current, leave - OFF_WINDOW, leave - EDGE_MARGIN)) * 1e6
+
+    figures["leave_final_mv"] = _final_error(source, out)
+    try:
+        figures["leave_ns"] = settling_time(time[~inside], out[~inside], BAND, leave) * 1e9
+    except SettlingError as error:
+        notes.append(f"no settling time for leave_ns: {error}")
+
+
 def _vectors(plot, *names):
     vectors = [plot[name] for name in names]
     if any(np.iscomplexobj(vector) for vector in vectors):
@@ -79,13 +137,20 @@ def _mean(time, values, begin, end):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.step",
-                                     description="Settling figures of the settle and wake benches.")
+                                     description="Settling figures of the settle, wake and bypass benches.")
     benches = parser.add_subparsers(dest="bench", required=True)
     settle_parser = benches.add_parser("settle", help="source step through the channel")
     wake_parser = benches.add_parser("wake", help="start-up from en rising")
     wake_parser.add_argument("--supply", default="i(vdd)", help="branch current of the vdd source")
+    bypass_parser = benches.add_parser("bypass", help="1 V pulses through the bypass path")
+    bypass_parser.add_argument("--levels", default="low peak top",
+                               help="records bypass_LEVEL.raw in the run folder, one a level")
+    mode_parser = benches.add_parser("mode", help="entering bypass and leaving it")
+    mode_parser.add_argument("--supply", default="i(vdd)", help="branch current of the vdd source")
+    mode_parser.add_argument("--raw", default="bypass_mode.raw", help="raw file in the run folder")
     for name, bench in (("settle", settle_parser), ("wake", wake_parser)):
         bench.add_argument("--raw", default=f"{name}.raw", help="raw file in the run folder")
+    for bench in (settle_parser, wake_parser, bypass_parser, mode_parser):
         bench.add_argument("--source", default="v(src)", help="source voltage that out must follow")
     options = parser.parse_args(arguments)
 
@@ -99,8 +164,12 @@ def main(arguments=None):
     try:
         if options.bench == "settle":
             settle(folder, options.raw, options.source, figures, notes)
-        else:
+        elif options.bench == "wake":
             wake(folder, options.raw, options.source, options.supply, figures, notes)
+        elif options.bench == "bypass":
+            bypass(folder, options.levels.split(), options.source, figures, notes)
+        else:
+            mode(folder, options.raw, options.source, options.supply, figures, notes)
     except (RawError, SettlingError) as error:
         print(f"step {options.bench}: {error}", file=sys.stderr)
         return 1

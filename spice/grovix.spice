@@ -1,5 +1,6 @@
-* grovix: eight protected inputs, the 8:1 mux and the buffer in unity feedback
-.subckt grovix in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en ibias out vdd vss
+* grovix: eight protected inputs, the 8:1 mux and the buffer in unity feedback, with its bypass
+.subckt grovix in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en byp
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 ibias out vdd vss
 
 * secondary protection
 Xprot0 in0 p0 vdd vss grovix_prot
@@ -14,6 +15,9 @@ Xprot7 in7 p7 vdd vss grovix_prot
 * channel select
 Xmux p0 p1 p2 p3 p4 p5 p6 p7 mux sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd vss grovix_mux8
 
+* bypass switch, and the core's enable cut while it is closed
+Xbypass mux out en byp en_core vdd vss grovix_bypass
+
 * buffer, follower connection inn = out
-Xcore mux out out ibias en vdd vss grovix_core
+Xcore mux out out ibias en_core trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd vss grovix_core
 .ends grovix

@@ -1,5 +1,5 @@
 * grovix_ota: PMOS-input folded cascode with a wide-swing NMOS sink
-.subckt grovix_ota inp inn out vbt vbp vcp vcn en enb vdd vss
+.subckt grovix_ota inp inn out trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbt vbp vcp vcn en enb vdd vss
 
 * tail
 * 100 uA, ten times the vbt diode; vdsat 0.23 V to 0.30 V keeps the top of the input range
@@ -43,4 +43,7 @@ XMoffmirror mirror enb vss vss sg13_hv_nmos w=2u l=0.6u
 * PMOS source nodes to vdd, which the rising vbp and vcp lines would kick 0.3 V to 0.5 V above it
 XMoffsrcl srcl en vdd vdd sg13_hv_pmos w=2u l=0.5u
 XMoffsrcr srcr en vdd vdd sg13_hv_pmos w=2u l=0.5u
+
+* offset trim on the folding nodes
+Xtrim foldl foldr trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbt vbp enb vdd vss grovix_trim
 .ends grovix_ota

@@ -55,7 +55,8 @@ def test_deck(tmp_path):
     assert len(saved) == 10
     assert "dc Vsrc 0.5 1.9 0.01" in deck
     assert "Iib ibsup ibias 10u" in deck
-    assert "Xdut in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en ibias out vdd 0 grovix" in deck
+    assert ("Xdut in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en 0 0 0 0 0 0 0 0 "
+            "ibias out vdd 0 grovix") in deck
     assert (folder / ".spiceinit").is_file()
 
 

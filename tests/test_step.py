@@ -285,3 +285,96 @@ def test_other_vector_names(tmp_path, monkeypatch, capsys):
 
     code, figures, error = run(["wake", "--raw", "start.raw", "--source", "v(src0)"], tmp_path, monkeypatch, capsys)
     assert code == 1 and not figures and "i(vdd)" in error
+
+
+def pulse_waves(base, tau=TAU, points=30001):
+    """A 1 V pulse on base, rising over 2 ns at 1 us and falling at 2 us, through one RC."""
+    time = np.linspace(0, 3e-6, points)
+    up = np.clip((time - 1e-6) / 2e-9, 0, 1) - np.clip((time - 2e-6) / 2e-9, 0, 1)
+    rise = 1 - np.exp(-np.clip(time - 1.001e-6, 0, None) / tau)
+    fall = np.exp(-np.clip(time - 2.001e-6, 0, None) / tau)
+    out = base + np.where(time < 2.001e-6, rise, rise[np.searchsorted(time, 2.001e-6)] * fall)
+    return {"time": time, "v(src0)": base + up, "v(out)": out}
+
+
+def test_bypass_pulses(tmp_path, monkeypatch, capsys):
+    for stem, base, tau in (("low", 0.05, TAU), ("peak", 1.0, 1.1 * TAU), ("top", 2.25, TAU)):
+        write_raw(tmp_path / f"bypass_{stem}.raw", pulse_waves(base, tau))
+
+    code, figures, _ = run(["bypass", "--source", "v(src0)"], tmp_path, monkeypatch, capsys)
+
+    # each edge settles onto the last sample before the next edge, 998 ns on
+    def settled(tau_ns):
+        return -tau_ns * math.log(1e-3 + math.exp(-998 / tau_ns))
+
+    assert code == 0
+    assert figures["low_rise_ns"] == pytest.approx(settled(100), rel=2e-3)
+    assert figures["peak_rise_ns"] == pytest.approx(settled(110), rel=2e-3)
+    assert figures["top_fall_ns"] == pytest.approx(settled(100), rel=2e-3)
+    assert figures["t_ns"] == max(value for name, value in figures.items() if name != "t_ns")
+    assert figures["t_ns"] == pytest.approx(settled(110), rel=2e-3)
+    assert len(figures) == 7
+
+
+def test_bypass_missing_edge_leaves_no_worst(tmp_path, monkeypatch, capsys):
+    for stem in ("low", "peak", "top"):
+        write_raw(tmp_path / f"bypass_{stem}.raw", pulse_waves(0.05))
+    # out of the top record never comes back down
+    waves = pulse_waves(2.25)
+    waves["v(out)"] = np.where(waves["time"] > 1.5e-6, 3.25, waves["v(out)"])
+    write_raw(tmp_path / "bypass_top.raw", waves)
+
+    code, figures, error = run(["bypass", "--source", "v(src0)"], tmp_path, monkeypatch, capsys)
+
+    assert code == 0
+    assert "t_ns" not in figures and "top_fall_ns" not in figures
+    assert "no settling time for top_fall_ns" in error
+
+
+def mode_waves(kick=0.1, points=70001):
+    """byp high from 2 us to 4 us; out kicked down at each edge and back with tau."""
+    time = np.linspace(0, 7e-6, points)
+    bypass = 3.3 * (np.clip((time - 2e-6) / 2e-9, 0, 1) - np.clip((time - 4e-6) / 2e-9, 0, 1))
+    enter = kick * np.exp(-np.clip(time - 2.001e-6, 0, None) / TAU) * (time > 2.001e-6)
+    leave = kick * np.exp(-np.clip(time - 4.001e-6, 0, None) / TAU) * (time > 4.001e-6)
+    out = 1.0 - enter - leave
+    current = np.where(bypass > 1.65, -0.3e-6, -250e-6)
+    return {"time": time, "v(byp)": bypass, "v(src0)": np.full(points, 1.0), "v(out)": out, "i(vsup)": current}
+
+
+def test_mode_entering_and_leaving(tmp_path, monkeypatch, capsys):
+    write_raw(tmp_path / "bypass_mode.raw", mode_waves())
+
+    code, figures, _ = run(["mode", "--source", "v(src0)", "--supply", "i(vsup)"], tmp_path, monkeypatch, capsys)
+
+    assert code == 0
+    settled = 100 * math.log(100)
+    assert figures["enter_ns"] == pytest.approx(settled, rel=2e-3)
+    assert figures["leave_ns"] == pytest.approx(settled, rel=2e-3)
+    assert figures["idd_bypass_ua"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["enter_final_mv"] < 1e-3 and figures["leave_final_mv"] < 1e-3
+
+
+def test_mode_entering_inside_the_band(tmp_path, monkeypatch, capsys):
+    waves = mode_waves(kick=0.5e-3)
+    waves["v(out)"] = np.where(waves["time"] > 4e-6, 1.0 - 0.1 * np.exp(-np.clip(waves["time"] - 4.001e-6, 0, None)
+                                                                         / TAU), waves["v(out)"])
+    write_raw(tmp_path / "bypass_mode.raw", waves)
+
+    code, figures, error = run(["mode", "--source", "v(src0)", "--supply", "i(vsup)"], tmp_path, monkeypatch, capsys)
+
+    assert code == 0
+    assert figures["enter_ns"] == 0
+    assert "stayed within the band" in error
+
+
+def test_mode_entering_away_from_the_source(tmp_path, monkeypatch, capsys):
+    waves = mode_waves()
+    waves["v(out)"] = np.where((waves["time"] > 2.5e-6) & (waves["time"] < 4e-6), 1.005, waves["v(out)"])
+    write_raw(tmp_path / "bypass_mode.raw", waves)
+
+    code, figures, error = run(["mode", "--source", "v(src0)", "--supply", "i(vsup)"], tmp_path, monkeypatch, capsys)
+
+    assert code == 0
+    assert "enter_ns" not in figures
+    assert figures["enter_final_mv"] == pytest.approx(5, rel=1e-6)
