@@ -83,7 +83,7 @@ clean:
 EXTRA := bench/extra.toml
 EXTRA_JOBS ?= 2
 CROSSINGS := ff_cold_3v6,ff_hot_3v0,sf_cold_3v0,sf_hot_3v0,fs_cold_3v0,fs_hot_3v0,ss_hot_3v6,tt_wcs,tt_bcs
-CROSSING_BENCHES := ota_ac sat follower settle leak overdrive inject tgate_hold scan wake
+CROSSING_BENCHES := ota_ac sat follower settle leak overdrive inject tgate_hold scan wake trim_step bypass_settle
 
 .PHONY: crossings mismatch listing plots notes
 
@@ -110,7 +110,8 @@ notes: layout
 
 # Datasheet plots, each from its own run. The corners are those of the worst
 # figures in the last sign-off run: phase margin at ss_cold, the model's
-# settling error at ff_hot, and the bottom of the input range at ss_hot.
+# settling error at ff_hot, and the bottom of the input range at ss_hot. The trim
+# search runs on the extracted macro at tt, as in the sign-off run.
 PLOT_PYTHON ?= build/plotenv/bin/python
 LOOP_CORNER ?= ss_cold
 STEP_CORNER ?= ff_hot
@@ -124,9 +125,11 @@ plots: layout $(PLOT_PYTHON)
 	signoff sim $(CONFIG) model --corner $(STEP_CORNER) --out build/plots/step
 	signoff sim signoff/grovix_schematic.toml offset --corner tt --samples 30 -j $(EXTRA_JOBS) --out build/plots/offset
 	signoff sim $(EXTRA) sink_compare --corner ss_hot --schematic --out build/plots/sink
+	signoff sim $(CONFIG) trim_search --corner tt --samples 30 -j $(EXTRA_JOBS) --out build/plots/trim
 	$(PLOT_PYTHON) doc/plot_loop.py build/plots/loop --corner $(LOOP_CORNER)
 	$(PLOT_PYTHON) doc/plot_step.py build/plots/step --corner $(STEP_CORNER)
 	$(PLOT_PYTHON) doc/plot_offset.py build/plots/offset
+	$(PLOT_PYTHON) doc/plot_trim.py build/plots/trim
 	$(PLOT_PYTHON) doc/plot_sink.py build/plots/sink/spec/sink_compare/ss_hot/sink_gain.csv doc/sink_gain.png
 	$(PLOT_PYTHON) layout/plot.py $(CORE_GDS) doc/grovix_core_layout.png
 	$(PLOT_PYTHON) layout/plot.py $(MACRO_GDS) doc/grovix_layout.png
