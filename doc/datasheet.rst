@@ -1,20 +1,22 @@
 Grovix datasheet
 ================
 
-Grovix is an eight-channel analog input multiplexer with a unity-gain buffer, placed in front of the sampling capacitor of a microcontroller's on-chip ADC. It is built on IHP SG13G2 with the thick-oxide sg13_hv devices only, for VDD from 3.0 V to 3.6 V and -40 C to 85 C. Each pad passes a secondary protection stage (a 500 Ohm rppd resistor with NMOS and PMOS clamps behind it), an 8:1 multiplexer of T switches selects one channel, and a PMOS-input folded-cascode OTA in unity feedback drives the 5 pF sampling load. The OTA's NMOS sink is biased as a wide-swing cascode from one long, narrow diode, so it needs two overdrives of headroom rather than Vth plus two, and the gain holds at the bottom of the input range.
+Grovix is an eight-channel analog input multiplexer with a unity-gain buffer, placed in front of the sampling capacitor of a microcontroller's on-chip ADC. It is built on IHP SG13G2 with the thick-oxide sg13_hv devices only, for VDD from 3.0 V to 3.6 V and -40 C to 85 C. Each pad passes a secondary protection stage (a 500 Ohm rppd resistor with NMOS and PMOS clamps behind it), an 8:1 multiplexer of T switches selects one channel, and a PMOS-input folded-cascode OTA in unity feedback drives the 5 pF sampling load. A bypass switch can connect the mux node straight to out for sources that are low in impedance or outside the buffer's range, and a 7-bit trim DAC on the OTA's folding nodes takes the offset under a quarter of a 12-bit LSB. The OTA's NMOS sink is biased as a wide-swing cascode from one long, narrow diode, so it needs two overdrives of headroom rather than Vth plus two, and the gain holds at the bottom of the input range.
 
 ::
 
                 1 kOhm                                  sel0..sel7
    source0 --/\/\--+-- in0 -[grovix_prot]- p0 --+           |
-                   = 1 pF                       +-[grovix_mux8]-- mux --(+)
-     ...                                        |  8 x grovix_tgate      [grovix_ota]-- out --+-- 5 pF
-   source7 --/\/\--+-- in7 -[grovix_prot]- p7 --+                     +-(-)                 |
-                   =                                                  +---------------------+
-   ibias 10 uA --[grovix_bias]-- vbt vbp vcp vcn --> grovix_ota           en --> grovix_bias
-                 +------------- grovix_core ----------------+
+                   = 1 pF                       +-[grovix_mux8]-- mux --+--(+)
+     ...                                        |  8 x grovix_tgate     |     [grovix_ota]-- out --+--+-- 5 pF
+   source7 --/\/\--+-- in7 -[grovix_prot]- p7 --+                       |  +--(-)                  |  |
+                   =                                                    |  +-----------------------+  |
+                                                                        +------[grovix_bypass]--------+
+                                                                           byp, en --> en_core
+   ibias 10 uA --[grovix_bias]-- vbt vbp vcp vcn --> grovix_ota <--[grovix_trim]<-- trim0..trim6
+                 +----------------------- grovix_core -----------------------+     en_core --> grovix_core
 
-Every block is drawn. The macro grovix places the eight protections and T switches in a column beside grovix_core and wires them with straight Metal2 and Metal3 lanes. Its figures come from the extracted macro, so the mux wire is the real one.
+Every block is drawn. The macro grovix places the eight protections and T switches in a column beside grovix_core, with grovix_bypass on top of the column, and wires them with straight Metal2 and Metal3 lanes. Its figures come from the extracted macro, so the mux wire is the real one.
 
 Ports
 -----
@@ -26,11 +28,14 @@ vdd, vss      supply                3.0 V to 3.6 V, ground
 in0 .. in7    analog input          pads, usable range 0.5 V to VDD-1.4 V
 sel0 .. sel7  static logic input    one-hot channel select, high closes the channel
 en            static logic input    high enables the bias and the OTA, low cuts every bias current and holds every inner node
+byp           static logic input    high closes the bypass switch from the mux node to out and turns the OTA off, whatever en is
+trim0..trim5  static logic input    offset trim magnitude, trim0 the least significant bit
+trim6         static logic input    offset trim sign, high for a negative code, which lowers out
 ibias         analog input          10 uA reference current pushed into the pin
 out           analog output         buffered channel, drives 5 pF
 ============= ===================== =====================================================================
 
-With en low, the ibias current still flows to vss through a power-down switch, and out is high-impedance.
+With en low and byp low, the ibias current still flows to vss through a power-down switch, and out is high-impedance. With every trim pin low (code 0) the trim adds no current, and the channel is exactly the untrimmed one.
 
 Operating conditions
 --------------------
@@ -63,25 +68,25 @@ The largest values of both conditions come from the point above vdd, where the p
 
 At VDD = 3.6 V every device whose gate swings rail to rail sees 3.6 V from gate to source or drain, in either en state. These devices use L of 0.6 um (NMOS) and 0.5 um (PMOS), the lengths at which the kit rates VGS to 3.3 V, so the top of the supply range is 0.3 V above that rating. With en low and out at 0 V, the output-side PMOS cascode of the OTA (xmpcr) also sees 3.60 V from gate to drain, because vcp is pulled to vdd.
 
-The listing comes from ``make listing`` at commit 6c4682c on the schematic (build/listing/spec/listing/ff_hot, as listing.md and listing.csv). It gives every MOS device's largest gate-source, gate-drain and drain-source voltage with en high over the input range, with en low and out held at 0 V, at both overdrive points and at both injection points. The vertical PNP of each protection is not in the listing.
+The listing comes from ``make listing`` at commit 6c4682c on the schematic, before the bypass switch and the trim came in, so their devices are not in it (build/listing/spec/listing/ff_hot, as listing.md and listing.csv). It gives every MOS device's largest gate-source, gate-drain and drain-source voltage with en high over the input range, with en low and out held at 0 V, at both overdrive points and at both injection points. The vertical PNP of each protection is not in the listing.
 
 Performance
 -----------
 
-The table below holds every row of the six sign-off configurations, as judged in the runs of ``.ci/run`` on a clean clone of commit 0a15732, which ended SIGNOFF PASS for all six. Min and max are taken over the corners of the row, typ is the tt value, and "worst at" is the corner nearest to or furthest past the limit. The source column says which netlist made each figure:
+The table below holds every row of the seven sign-off configurations, as judged in the runs of ``.ci/run`` on a clean clone of commit a88d733, which ended SIGNOFF PASS for all seven. Min and max are taken over the corners of the row, typ is the tt value, and "worst at" is the corner nearest to or furthest past the limit. The source column says which netlist made each figure:
 
 - extracted macro and leaves: testbenches of the whole channel simulate the extracted macro, and those of one block (ota_ac, sat, model, tgate_hold) its own extracted leaf (signoff/grovix.toml);
-- extracted macro, core, protection or T switch: that drawn cell alone (signoff/grovix_macro.toml, grovix_core.toml, grovix_prot.toml, grovix_tgate.toml);
+- extracted macro, core, protection, T switch or bypass switch: that drawn cell alone (signoff/grovix_macro.toml, grovix_core.toml, grovix_prot.toml, grovix_tgate.toml, grovix_bypass.toml);
 - schematic: every block from its schematic (signoff/grovix_schematic.toml);
 - model against ...: the model bench, which fits the Verilog-A model to that core at each corner.
 
-The corners are tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C), and in signoff/grovix.toml also fs_cold_3v0 (fs, 3.0 V, -40 C). The passives follow the process (wcs at ss, bcs at ff). Offset rows give mean minus and plus three sigma of 30 fixed-seed mismatch samples at tt, and the leakage row is taken at 85 C at each corner. The overdrive and injection shifts are far below the simulator's 1 uV voltage tolerance, so their figures are a bound of under 1 uV and not a measurement. The own rows of this stage are injection_shift, clamp_node, injection_hold and en_edge_excursion in the channel's configuration, and one row on each drawn cell alone.
+The corners are tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C), and in signoff/grovix.toml also fs_cold_3v0 (fs, 3.0 V, -40 C). The passives follow the process (wcs at ss, bcs at ff). Offset rows give mean minus and plus three sigma of 30 fixed-seed mismatch samples at tt, and the leakage row is taken at 85 C at each corner. The overdrive and injection shifts are far below the simulator's 1 uV voltage tolerance, so their figures are a bound of under 1 uV and not a measurement. The own rows of the bypass and trim stage are the bypass, trim and model_fall rows of the channel's configuration, and bypass_on_resistance and bypass_gating on the bypass switch alone. The offset row's extracted figures moved from -1.83 mV to 2.25 mV (commit 02d1130) and -2.77 mV to 2.48 mV (commit 0a15732) to -2.62 mV to 2.78 mV, because the drawn trim changed the order in which the extraction lists the devices, and the fixed-seed draws follow that order. The schematic's offset, on a netlist whose OTA only gained the trim, is -2.57 mV to 2.38 mV against -2.91 mV to 2.95 mV before, since the trim's devices take mismatch draws of their own.
 
 .. include:: datasheet_table.rst
 
-The plots below come from ``make plots`` at commit 4734b70, and each PNG names its run in its metadata (Description).
+The plots below come from the runs of ``make plots`` at commit a88d733, and each PNG names its run in its metadata (Description). The target stopped at the trim histogram, whose script could not describe a run that holds only the macro's netlist. The script was mended and drew the histogram from the same runs, and the plots after it were drawn by hand with the target's own commands.
 
-The supply current is 242 uA at tt with en high, and 0.09 nA (tt) to 42 nA (ff_hot) with en low (wake_off_current). The channel-change dip, the drop of out for about 1 ns when the selects change, was 10.9 mV to 13.7 mV (worst at ff_hot) in the scan testbench of the same run, against 11.7 mV to 14.4 mV before the T switch's halves were parted (commit 02d1130). It has no row.
+The supply current is 257.6 uA at tt with en high, of which about 15 uA feeds the trim's replica, and 0.06 nA (ss_cold) to 46 nA (ff_hot) with en low (wake_off_current). The channel-change dip, the drop of out for about 1 ns when the selects change, was 10.6 mV to 13.3 mV (worst at ff_hot) in the scan testbench of the same run, against 11.7 mV to 14.4 mV before the T switch's halves were parted (commit 02d1130). It has no row.
 
 Loop gain
 ~~~~~~~~~
@@ -102,58 +107,133 @@ Offset
 
 .. image:: offset_histogram.png
 
-The 30 mismatch samples of the whole channel's offset at 1.0 V, tt, schematic core (offset in signoff/grovix_schematic.toml, ``make plots`` at commit 4734b70). The mean is -0.21 mV and sigma 0.76 mV, so mean minus and plus three sigma are -2.50 mV and 2.07 mV against the 7 mV limit. The power-down switches added since then take mismatch draws of their own, so the samples of the table above are different ones: -2.91 mV and 2.95 mV on the schematic, -1.83 mV and 2.25 mV on the extracted macro. The plot has not been rendered again. The runs outside CI at ss_cold and ff_hot are in the crossings and mismatch note.
+The 30 mismatch samples of the whole channel's offset at 1.0 V, tt, schematic core (offset in signoff/grovix_schematic.toml, ``make plots``). The mean is -0.10 mV and sigma 0.82 mV, so mean minus and plus three sigma are -2.57 mV and 2.38 mV against the 7 mV limit, as in the table above. The extracted macro's samples are in the Offset trim section, beside the same samples after the trim. The runs outside CI at ss_cold and ff_hot are in the crossings and mismatch note, from before the trim.
 
 Settling
 ~~~~~~~~
 
 .. image:: step_model.png
 
-The 1 V step from 0.55 V to 1.55 V through the whole channel at ff_hot, the corner where the model's settling time differs most from the transistors', with the extracted core and with the model in its place (model bench, ``make plots``). The output slews at about 9.5 V/us, overshoots by about 80 mV and settles to 1 mV in 157.8 ns. The model gives 159.6 ns.
+The 1 V step from 0.55 V to 1.55 V through the whole channel at ff_hot, the corner where the model's settling time differs most from the transistors', with the extracted core and with the model in its place (model bench, ``make plots``). The output slews at about 9.6 V/us, overshoots by about 80 mV and settles to 1 mV in 159.4 ns. The model gives 160.9 ns.
+
+Bypass
+------
+
+With byp high, grovix_bypass closes a transmission gate from the mux node to out and pulls en_core low, which turns the whole core off as en low would. The selected pad then drives the ADC's sampling capacitor through its own source, the rppd of the protection, the T switch and the bypass switch, from 0 V to VDD. The switch closes from byp alone, so bypass also works with en low, and the supply current is then only the core's off current. Bypass suits a source that is low in impedance, or one that must be converted outside the buffer's range of 0.5 V to VDD-1.4 V.
+
+The path's resistance peaks where both halves of each transmission gate are weakest, about 2.0 V to 2.7 V depending on the corner. The bypass switch is a 10/0.6 um NMOS beside a 24/0.5 um PMOS, 0.68 kOhm at worst over 0 V to VDD at ss_hot, so most of the path is the source, the rppd and the T switch. The bypass_settle testbench finds the peak at each corner by drawing 10 uA from out over a sweep of the source, and then steps the source by 1 V up and back down three times: from 0.05 V, from 1 V below the peak up to the peak, and from the top of the range, VDD-0.05 V. The table gives the worst of the six edges. The bypass_mode testbench holds the source at 1.0 V, enters bypass from the buffer at 2 us and leaves it at 4 us.
+
+=========== ============ ================ ================= ================ ================
+corner      path's peak  path at the peak 1 V step to 1 mV  entering bypass  leaving bypass
+=========== ============ ================ ================= ================ ================
+tt          2.33 V       5.85 kOhm        274.0 ns          80.8 ns          301.4 ns
+ss_cold     2.00 V       7.38 kOhm        335.6 ns          81.6 ns          302.9 ns
+ss_hot      2.06 V       8.18 kOhm        369.6 ns          97.9 ns          314.2 ns
+ff_hot      2.68 V       4.96 kOhm        233.6 ns          79.4 ns          298.6 ns
+fs_cold_3v0 2.07 V       6.37 kOhm        276.5 ns          76.7 ns          293.2 ns
+=========== ============ ================ ================= ================ ================
+
+The path's resistance includes the 1 kOhm source. At every corner the slowest edge is the fall from the top of the range, which ends at VDD-1.05 V, close to the path's peak. Entering bypass takes out within 1 mV of the source, and leaving it restarts the OTA as a wake from en does, to 1 mV of the source. With no load current, out stays within 2.4 uV of the source from 0.05 V to VDD-0.05 V (bypass_static, ff_hot), whether en is high or low. The figures come from the sign-off run of signoff/grovix.toml in ``.ci/run`` at commit a88d733, on the extracted macro, and their rows are in the performance table.
+
+The selects and the rules for the source stay as in the buffer's mode. Note that in bypass the ADC's sampling charge is taken from the source itself, so the source must settle the sampling capacitor through about 5 kOhm to 8 kOhm within the ADC's sampling time.
+
+Offset trim
+-----------
+
+The trim DAC, grovix_trim inside grovix_core, draws a binary-weighted current from one of the OTA's folding nodes. trim0 to trim5 set the magnitude in units of one LSB, and trim6 picks the node. With trim6 low the current is drawn from foldl and out rises, and with trim6 high it is drawn from foldr and out falls, so the code runs from -63 to +63 with trim6 as its sign. Code 0 draws no current.
+
+The LSB current comes from a replica of the OTA's tail and input pair at one twentieth of its current, whose gates sit 20 mV apart. Its difference current is the pair's gm times 20 mV over 20, so one LSB moves the input by about 0.1 mV at every corner and temperature, where a current taken from the fixed reference would move by about -15 % at -40 C and +12 % at 85 C. The replica and the DAC draw about 15 uA from vdd, and en low turns them off with the rest of the core.
+
+The trim_step testbench sweeps the code from -63 to +63 on the core as a follower at 1.0 V:
+
+=========== ========= ============= ============== ================
+corner      LSB       largest step  range upwards  range downwards
+=========== ========= ============= ============== ================
+tt          99.7 uV   0.100 mV      6.28 mV        6.28 mV
+ss_cold     105.1 uV  0.105 mV      6.62 mV        6.62 mV
+ss_hot      110.9 uV  0.111 mV      6.99 mV        6.98 mV
+ff_hot      93.5 uV   0.094 mV      5.89 mV        5.89 mV
+fs_cold_3v0 96.7 uV   0.097 mV      6.09 mV        6.09 mV
+=========== ========= ============= ============== ================
+
+These figures are from the extracted core in the same sign-off run, and the crossings are in the crossings note.
+
+Trim procedure
+~~~~~~~~~~~~~~
+
+The trim is meant for final test, once a part, at room temperature. We would run it like this:
+
+1. Hold en high and byp low, select a channel and drive its pad with a known level near 1.0 V from a low-impedance source. Set every trim pin low (code 0).
+2. Measure the offset, out minus the pad's level. With a 12-bit converter at 3.3 V the LSB is about 0.8 mV, so the offset has to be averaged over many conversions, or taken with the tester's own meter.
+3. Set trim6 high if the offset is positive and low if it is negative.
+4. For each of trim5 down to trim0, set the bit high and measure again. Keep the bit if the offset still has the sign it had at code 0, and set it low otherwise.
+5. Compare the offset of the code found with that of the next code up in magnitude, and keep the closer one.
+6. Store the seven bits in the microcontroller's nonvolatile memory and drive trim0 to trim6 from a register at every start-up. The pins are static, so the code must not change during a conversion.
+
+The trim_search testbench runs exactly this search on the extracted macro for each of the offset testbench's 30 mismatch samples at tt, and then measures the same code at -40 C and at 85 C in the same run:
+
+========================== ============================ ===========
+figure, 30 samples at tt   mean minus and plus 3 sigma  limit
+========================== ============================ ===========
+offset at code 0           -2.62 mV to 2.78 mV          7 mV
+offset at the code found   -0.089 mV to 0.094 mV        0.2 mV
+the same code at -40 C     -0.100 mV to 0.126 mV        0.5 mV
+the same code at 85 C      -0.112 mV to 0.092 mV        0.5 mV
+========================== ============================ ===========
+
+The codes found run from -17 to +16. The trimmed offset is under one LSB of the trim and under an eighth of a 12-bit LSB at 3.3 V. With the same code it stays under a sixth of that LSB from -40 C to 85 C, because the trim's LSB follows the pair's gm.
+
+.. image:: trim_histogram.png
+
+The same 30 samples at code 0 and at the code that the search found (trim_search in signoff/grovix.toml, extracted macro, tt). The plot comes from ``make plots`` at commit a88d733.
 
 Model
 -----
 
 model/grovix_ota.va is a behavioural model of grovix_core for OpenVAF, with the same pins. It is written as continuous equations, with no events, so ngspice's timestep control sees every edge:
 
-- input pair: :math:`i_{in} = i_{tail} \tanh\left(g_m (V_{inp} - V_{inn} + v_{os}) / i_{tail}\right)`
+- input pair: :math:`i_{in} = i_{tail} \tanh\left(g_m (V_{inp} - V_{inn} + v_{os} + s_{trim} n) / i_{tail}\right)`, where :math:`n` is the trim code from -63 to 63
+- gate charge of the pair's off side: :math:`q = c_{gate} \, \mathrm{softplus}(V_{inn} - V_{inp} - i_{tail}/g_m)`, taken from inn
 - folding node, held as an input-referred voltage :math:`u`: :math:`g_m \tau_2 \, du/dt = i_{in} - i_{out}`, with a soft clamp at :math:`\pm v_{fold}`
-- cascode: :math:`i_{out} = i_{source} \tanh(g_m u / i_{source})` for :math:`u \ge 0`, and the same with :math:`i_{sink}` below zero
+- cascode: :math:`i_{out} = i_{source} \tanh(g_m u / i_{source})` for :math:`u \ge 0`, and :math:`g_m u` below zero, where the sink follows the pair through the NMOS mirror
 - output: :math:`i_{out}` into out, less :math:`(g_m / a_0)(V_{out} - v_{ref})`, with soft limits at :math:`v_{low}` and :math:`V_{DD} - v_{high}`
 - en: a smooth switch at half of VDD on the input current and output conductance, and ibias loads the pin with :math:`r_{bias}`
 
-In small signal this is a one-pole OTA with a second pole :math:`\tau_2`. In large signal it slews at :math:`i_{source}` or :math:`i_{sink}` into the load, and the folding node winds up while the output slews, because the cascode passes at most the slew current. The overshoot after a rising step comes from that wind-up. In the transistors the right folding node charges from 0.24 V to about 2.2 V during the step, with the output-side cascode cut off, and must discharge before the output stops rising (see the design failures note).
+In small signal this is a one-pole OTA with a second pole :math:`\tau_2`. In large signal it slews up at :math:`i_{source}` and down at :math:`i_{tail}` into the load, and the folding node winds up while the output rises, because the cascode passes at most :math:`i_{source}`. The overshoot after a rising step comes from that wind-up. In the transistors the right folding node charges from 0.24 V to about 2.2 V during the step, with the output-side cascode cut off, and must discharge before the output stops rising (see the design failures note). On a falling step the inn side of the pair turns off, and its gates, which see the tail through the accumulated channel, take their charge from inn. That is the :math:`c_{gate}` term, which pulls out down at once and then loads it while it slews.
 
 The model bench (bench/model.py, in every configuration's run) fits each parameter at each corner from runs of the core alone, in unity feedback through 1.5 kOhm into 5 pF, on the same netlist that the configuration simulates:
 
 - a0, the unity-gain frequency and the phase margin from the loop gain at 1.0 V (Tian), then :math:`\tau_2 = \tan(90^\circ - PM) / (2\pi f_u)` and :math:`g_m = 2\pi f_u C_L \sqrt{1 + (2\pi f_u \tau_2)^2}`;
 - vos, vlow and vhigh from an open-loop dc sweep of plus and minus 20 mV around inn at 1.0 V;
-- isource and isink from the 20 % to 80 % slew of a step from 0.55 V to 1.55 V and back, with itail set equal to isink because the falling slew is the tail's own limit;
-- vfold by 14 halvings, so that the model's overshoot on that step matches the transistors'.
+- isource from the 20 % to 80 % slew of a step from 0.55 V to 1.55 V, and itail from the slew of the step back into the load and cgate;
+- cgate by 14 halvings, so that the model's falling step reaches its midpoint when the transistors' does;
+- vfold by 14 halvings, so that the model's overshoot on the rising step matches the transistors';
+- trim_step from the core as a follower at code +63 and -63.
 
-It then runs the channel's settle stimulus, taken from the settle testbench, once with the transistors and once with the model in place of grovix_core, and prints the error of the 1 mV settling time. The fitted parameters of the extracted core:
+It then runs the channel's settle stimulus, taken from the settle testbench, once with the transistors and once with the model in place of grovix_core, then the same step falling, and prints the error of the 1 mV settling time after each edge. The fitted parameters of the extracted core:
 
 .. include:: model_table.rst
 
-The model tracks the rising step within 1.4 % at every corner on the extracted core and within 1.6 % on the schematic. It is less good on the falling step, which no row judges: at tt it slews down at 16.7 V/us against 17.9 V/us and undershoots by 28 mV against 3.8 mV, so it settles to 1 mV in 102 ns against 83 ns (core step of the model bench in the run at commit 02d1130, last halving). The transistors' undershoot reads 3.2 mV with the 0.5 ns step cap that the bench used before, and their settling time 82.9 ns. It has no input capacitance, no input common-mode limit, no supply rejection, no noise and no start-up behaviour, so the wake and channel-change figures must come from the transistors.
+The model tracks the rising step within 0.92 % at every corner on the extracted core and within 1.17 % on the schematic, and the falling step within 1.42 % and 0.68 % (the rows model, model_schematic and model_fall). Before the gate charge was modelled it undershot by 28 mV on the falling step against the transistors' 3.2 mV at tt. Its undershoot after the core's falling step is still about 1.7 times the transistors' (5.2 mV to 8.3 mV against 3.0 mV to 4.9 mV), but it enters the 1 mV band of the channel within 1.3 ns of them. The undershoot columns come from the core's own step in the fit, and the settling columns from the whole channel. It has no input capacitance, no input common-mode limit, no supply rejection, no noise and no start-up behaviour, so the wake and channel-change figures must come from the transistors, and the bypass switch is not part of it.
 
 Layout
 ------
 
 .. image:: grovix_layout.png
 
-The macro grovix measures 156.4 um by 240.5 um, 37611 um2 against the 40000 um2 budget, with 2253 fF of extracted wiring capacitance (grovix.area_um2 and grovix.wiring_fF of the signoff/grovix_macro.toml run at commit 0a15732, which passed DRC, LVS and the LEF check). The eight channels stand in a column on the left, each a protection and a T switch side by side, with every other row mirrored so that rails of the same net abut. Six vertical Metal3 lanes between the column and grovix_core carry vdd, vss, the mux node, out, en and ibias. The mux net carries 163 fF of wire, of which about 74 fF is inside the eight T switches and 54 fF inside the core.
+The macro grovix measures 157.2 um by 240.5 um, 37803 um2 against the 40000 um2 budget, with 2915 fF of extracted wiring capacitance (grovix.area_um2 and grovix.wiring_fF of the signoff/grovix_macro.toml run at commit a88d733, which passed DRC, LVS and the LEF check). The eight channels stand in a column on the left, each a protection and a T switch side by side, with every other row mirrored so that rails of the same net abut, and grovix_bypass sits on top of the column. Seven vertical Metal3 lanes between the column and grovix_core carry vdd, vss, the mux node, out, en, en_core and ibias. The trim DAC fills space in the core that was empty before, so the core kept its size and its wiring grew from 1145 fF to 1765 fF.
 
 ================ ========================== ========= ===========================
 cell             size                       area      extracted wiring
 ================ ========================== ========= ===========================
-grovix           156.4 um by 240.5 um       37611 um2 2253 fF
-grovix_core      91.8 um by 240.5 um        22084 um2 1145 fF
+grovix           157.2 um by 240.5 um       37803 um2 2915 fF
+grovix_core      91.8 um by 240.5 um        22084 um2 1765 fF
 grovix_prot      29.9 um by 28.0 um         837 um2   36.5 fF
 grovix_tgate     27.4 um by 28.0 um         766 um2   96.0 fF
+grovix_bypass    21.4 um by 12.2 um         261 um2   36.2 fF
 ================ ========================== ========= ===========================
 
-The figures come from the runs of ``.ci/run`` at commit 0a15732. In grovix_core the input quad is common-centroid with dummies, the bottom NMOS pair and the PMOS sources are interdigitated, and guard rings hold every N+ area within 17.0 um of a substrate tie (LU.b, at most 20 um).
+The figures come from the runs of ``.ci/run`` at commit a88d733. In grovix_core the input quad is common-centroid with dummies, the bottom NMOS pair and the PMOS sources are interdigitated, and guard rings hold every N+ area within 17.0 um of a substrate tie (LU.b, at most 20 um).
 
 The inputs are guarded against the minority carriers that a pad driven past a rail injects. With 2.5 mA the protection node sits 0.70 V to 0.76 V below vss or 0.80 V to 0.96 V above vdd, so every diffusion on it is forward-biased. In each protection the NMOS clamps, the sense NMOS and the inverter NMOS stand in a substrate-tie ring inside an n-well ring on vdd, both closed on four sides, so that the n-well collects the electrons injected below vss before they reach the neighbouring channel across the shared vss rail. The PMOS clamp with the pull-up and inverter PMOS has an n-well ring of its own, and the vertical PNP keeps its own base and collector rings. In each T switch the pad-side and mux-side halves share no diffusion: a substrate-tie stripe stands between the two switch NMOS, and the pad-side PMOS has an n-well and n-tie ring of its own. The closest diffusions on the pad side and on the mux node are 3.28 um apart, and every straight line between them crosses a tie. Both guards are rows on the drawn cells (bench/guards.py).
 
@@ -168,6 +248,8 @@ in0 .. in7     Metal2   left edge, one a channel row        INPUT, ANALOG
 sel0 .. sel7   Metal3   left edge, one a channel row        INPUT, SIGNAL
 out            Metal3   top edge                            OUTPUT, ANALOG
 en             Metal3   top edge                            INPUT, SIGNAL
+byp            Metal2   left edge, above the channels       INPUT, SIGNAL
+trim0 .. trim6 Metal3   bottom edge                         INPUT, SIGNAL
 ibias          Metal3   bottom edge                         INPUT, ANALOG
 vdd, vss       Metal3   along their lanes                   INOUT, POWER and GROUND
 ============== ======== =================================== ========================
@@ -196,7 +278,7 @@ Disabled output
 
 With en low every bias current is cut and every inner node of grovix_core is held: the tail, the folding nodes and the mirror node are pulled to vss, and the PMOS source nodes and bias lines to vdd. Out is high-impedance, held only by the 5 pF load, so an ADC must not sample it while en is low. When en falls, the tail, which also carries the input pair's n-well, drops from about 1.9 V to vss, and about 6 % of that step couples into out through the input pair. In the undriven testbench, out starts at 1.0 V with en high, then en falls and the source drops to 0.55 V 1 us later. Out falls by 110 mV to 120 mV (ss_cold) when en falls and then holds within 0.011 mV/us. The 0.45 V input drop moves it by only 1.9 mV more, since the tail no longer floats.
 
-Through both en edges no inner node goes more than 0.122 V beyond a rail (en_edge_excursion, ss_cold, at most 0.3 V), where the PMOS source nodes went 0.32 V to 0.47 V above vdd before they were held. In the wake testbench of the sign-off run at commit 0a15732, out started at 0 V with the source at 1.0 V and stayed within 0.21 mV of 0 V (ff_hot) for the 2 us with en low, with no helper resistance on any node. After en rose, the output settled to 1 mV of the source in at most 315 ns.
+Through both en edges no inner node goes more than 0.124 V beyond a rail (en_edge_excursion, ss_cold, at most 0.3 V), where the PMOS source nodes went 0.32 V to 0.47 V above vdd before they were held. The probed nodes include the trim's replica source, its gate, its unit diode and its summing node. In the wake testbench of the sign-off run at commit a88d733, out started at 0 V with the source at 1.0 V and stayed within 0.24 mV of 0 V (ff_hot) for the 2 us with en low, with no helper resistance on any node. After en rose, the output settled to 1 mV of the source in at most 327 ns.
 
 Off-pad overdrive
 ~~~~~~~~~~~~~~~~~
@@ -208,7 +290,7 @@ Injection
 
 An off pad may take 2.5 mA either way, the figure that microcontroller datasheets rate an analog pin for. Current pushed into the pad flows through the emitter-base junction of the protection's vertical PNP to vdd, and current drawn out of the pad through an active clamp to vss: a small sense NMOS sees the protection node fall below vss and an inverter turns on a 10/0.6 um NMOS, which sits at Vgs = 0 in normal operation and so adds no leakage. The T switch's 20/0.6 um shunt then keeps the middle node within 25 mV of vss.
 
-In the inject testbench channel 0 passes 1.0 V, and a current source draws 2.5 mA out of off pad 1 and then pushes 2.5 mA into it. The table gives the corner range of the sign-off run at commit 0a15732 (secondary alone, the pad's primary modelled as 1 pF) and of ``make notes`` at commit 6c4682c with the kit's pad-ring diodes (diodevdd_2kv and diodevss_2kv) at the pad:
+In the inject testbench channel 0 passes 1.0 V, and a current source draws 2.5 mA out of off pad 1 and then pushes 2.5 mA into it. The table gives the corner range of the sign-off run at commit a88d733 (secondary alone, the pad's primary modelled as 1 pF) and of ``make notes`` at commit 6c4682c with the kit's pad-ring diodes (diodevdd_2kv and diodevss_2kv) at the pad:
 
 ============================================ ======================= =======================
 figure                                       secondary alone         with pad-ring diodes

@@ -133,7 +133,7 @@ The plan for the T switch, the overdrive row, the layout and the schematic confi
 Review of the macro stage
 -------------------------
 
-The plan for the drawn macro, the hardened inputs and the defined power-down was reviewed before it was built. W1 and W3 belong to the modes of the next stage and are not built yet. Figures marked CI come from the runs of ``make signoff`` at commit 2d40feb.
+The plan for the drawn macro, the hardened inputs and the defined power-down was reviewed before it was built. W1 and W3 belong to the bypass and trim modes, which came in the next stage. Figures marked CI come from the runs of ``make signoff`` at commit 2d40feb for W2, and from the clean-clone run of ``.ci/run`` at commit a88d733 for W1 and W3.
 
 .. list-table::
    :header-rows: 1
@@ -144,6 +144,16 @@ The plan for the drawn macro, the hardened inputs and the defined power-down was
      - severity
      - fix
      - test or run
+   * - W1
+     - A sign bit and five magnitude bits with a fixed LSB current cannot meet both trim rows. The output shift per uA drawn from a folding node runs from 1.35 mV (ff_cold_3v6) to 1.88 mV (ss_hot), so an LSB held to 0.15 mV at ss_hot reaches only 3.33 mV with 31 steps at ff_cold_3v6, against the 3.5 mV range. The same gm ratio moves a fixed-current trim by +12 % at 85 C and -15 % at -40 C.
+     - serious
+     - A sign bit and six magnitude bits (trim0..trim6) in grovix_trim. The LSB current comes from a replica of the tail and input pair at one twentieth, with 20 mV across its gates, so it follows the pair's gm over process and temperature. The LSB at the input is 93.5 uV (ff_hot) to 110.9 uV (ss_hot).
+     - The trim_step bench at every corner with the rows trim_step (0.15 mV) and trim_range (3.5 mV): 0.111 mV at ss_hot and 5.89 mV at ff_hot (CI), and 0.112 mV at ss_hot_3v6 and 5.59 mV at ff_cold_3v6 at the crossings (``make crossings`` at commit a88d733). The trim_search bench over the offset bench's 30 samples at tt, with the same codes at -40 C and 85 C in the same run: residual -0.089 mV to 0.094 mV (0.2 mV), -0.100 mV to 0.126 mV cold and -0.112 mV to 0.092 mV hot (0.5 mV), against -2.62 mV to 2.78 mV untrimmed (CI). The planted fault ``tests/faults/trim_bits_crossed.patch`` swaps the sinks of trim4 and trim5 and is caught by trim_step in ``signoff/grovix_schematic.toml``.
+   * - W3
+     - In bypass the path is the source, the rppd, the T switch and the bypass switch. The first three reach 7.5 kOhm at 2.0 V (ss_hot, VDD 3.0 V), where both halves of each transmission gate are weak, and a bypass switch of the mux gate's size would take a 1 V step near the 400 ns row.
+     - minor
+     - The bypass switch, 10/0.6 um NMOS beside 24/0.5 um PMOS, measures 0.68 kOhm at worst (ss_hot) over 0 V to VDD, against a budget of 1.8 kOhm. The bypass_settle bench finds the path's resistance peak at each corner with 10 uA drawn from out, and ends one step there.
+     - The row bypass_on_resistance of ``signoff/grovix_bypass.toml`` (1.8 kOhm, CI). bypass_settle at every corner with its row at 400 ns: the peak lies at 2.06 V at ss_hot, where the path reaches 8.18 kOhm and the step settles in 369.6 ns (CI), and at the crossings it settles in 315.8 ns at fs_hot_3v0 and 307.2 ns at sf_hot_3v0 (``make crossings`` at commit a88d733).
    * - W2
      - At +2.5 mA into an off pad with the secondary alone, the 4/1 um gate-tied PMOS clamp let the protection node rise to 5.29 V (tt) and 5.51 V (ff_hot, 3.6 V), which put 5.3 V to 5.5 V across the pad-side NMOS switch and the grounded-gate clamp, while the output moved by under 1 uV. A row on the shift alone would have signed off a condition far beyond the devices' rating.
      - serious
@@ -207,6 +217,6 @@ The plan for grovix16 and the repairs above were reviewed before they were built
    * - X6
      - The LEF repair left out trim0..trim6 and gave ibias no direction.
      - minor
-     - ibias DIRECTION INPUT and USE ANALOG. trim0..trim6 and byp will be INPUT once they exist.
-     - As B3.
+     - ibias DIRECTION INPUT and USE ANALOG, and byp and trim0..trim6 DIRECTION INPUT and USE SIGNAL since they came in.
+     - As B3, with the row lef_pin_kinds reading every pin of the macro, byp and trim0..trim6 among them (CI).
 

@@ -130,3 +130,23 @@ After the macro stage `make test` took 28 min on 8 cores at commit 2d40feb, agai
 - Two layout faults built at once. With the configurations side by side, the layout faults of grovix_core and grovix_tgate rebuild their GDS at the same time. The kit's PCell library writes each PCell's preprocessed code to one fixed name in the temporary folder and deletes it after loading, so in the clean-clone CI run of commit da3d541 one script deleted the other's file, the T switch's fault build crashed and signoff/grovix_tgate.toml failed. The two earlier clean-clone runs had passed by chance. layout/common.py now loads the library in a temporary folder of its own, and six tgate scripts started at once all passed. The GDS of every cell is unchanged (KLayout's layout comparison).
 
 `.ci/run` on a clean clone of commit 02d1130 took 2 min 24 s on 8 cores (16 min of CPU time), with every configuration SIGNOFF PASS, and on a clean clone of commit 0a15732, with the guards and the LEF row, 3 min 21 s (22 min of CPU time).
+
+Offset trim
+-----------
+
+- The first trim_step deck set each code with alter, ran an operating point and kept the output in a vector. Every operating point opens a new plot, so the vectors of the earlier codes were gone by the end of the loop, and a comparison written with ``<`` in the control section was read by ngspice as an input redirection. The deck now runs one dc sweep of a code voltage from -63 to 63, which B sources decode into the sign bit and the six magnitude bits, so that every code's output lies in one plot. Comparisons in the control sections are written with lt and gt.
+- The upper bits' sinks were first drawn as fingers 4 um wide beside the 1 um unit. Their narrow-width effect is not the unit's, so the step at the carry from code 31 to 32 was the largest of the sweep. Every sink is now a number of 1/4 um unit fingers, and in the sign-off run the largest step is within 0.2 % of the mean step at every corner.
+- The sign bit was first wired the other way round, so that a positive code lowered out, while the search takes a negative code for a positive offset. foldl now takes the current while trim6 is low, which raises out.
+- Two planted faults needed new context once the trim came in. The quad fault's patch of layout/grovix_core.py pointed at lines that the DAC's drawing had moved. The enable fault's patch ended its hunk on the ``.ends`` line of grovix_ota, which the trim's instance now precedes, and signoff reported the fault run as an error ("patch exited with 1"), not as a fault caught. Both patches now carry the new context.
+- The first ``make plots`` with the trim histogram stopped at doc/plot_trim.py, which took the netlist's name from the offset plot's helper. That helper looks for a grovix_core netlist, and a run of the whole channel holds only the macro's. The script now names the extracted macro itself.
+- With the DAC drawn, ota_ac on the extracted core found no operating point at ss_cold and fs_cold_3v0. Dynamic and true gmin stepping and source stepping failed in turn, and the transient operating point ended in NaN. The schematic core converged at once, and so did the extracted core alone as a follower and every whole-channel bench on the extracted macro. In scratch runs of one channel and one core at ss_cold, nodesets on every net of the trim, the default solver in place of KLU and 500 Newton iterations each failed the same way. With ``.option rshunt=1e12`` the deck converges from its nodesets at every corner without stepping, all five in 34 s, and at tt every figure is the same to five digits as in the run that converged through source stepping. We have not found the cause. The extracted core now holds one net with no DC path, the body of the trim's rppd resistor, which signoff ties to ground through 1e15 Ohm, as it does the protection's resistor body.
+
+Bypass
+------
+
+- The first bypass switch had half its present width and reached 1.36 kOhm near 1.9 V at ss_hot. On the schematic the step that ends at the path's resistance peak settled in 394 ns at ss_hot, against 346 ns with an ideal switch and the 400 ns row. The switch is now 10/0.6 um (NMOS) and 24/0.5 um (PMOS), 0.68 kOhm at worst, and the same step settles in 373 ns. The source, the rppd and the T switch set most of that time.
+
+Model of the falling step
+-------------------------
+
+- The model had set itail equal to the sink current fitted from the falling slew, and gave the sink side its own limit. On the falling step it then undershot by 28 mV against the transistors' 3.2 mV at tt and settled in 102 ns against 83 ns. In the transistors the falling input turns the pair's inn side off, and its gates, which see the tail through the accumulated channel, take their charge from inn, so out is pulled down at once and then loaded while it slews. The model now takes that charge from inn through cgate while inn is more than itail/gm above inp, the sink side follows the pair through the mirror with no limit of its own, and itail is fitted from the falling slew into the load and cgate. cgate is found by bisection so that the model's falling step reaches its midpoint when the transistors' does.

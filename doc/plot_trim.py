@@ -17,6 +17,14 @@ ROW = "trim_residual"
 UNTRIMMED = "vos_mv"
 
 
+def netlist_of(folder):
+    """The netlist of the run: the whole channel's deck simulates the extracted macro,
+    and signoff then writes only the macro's netlist."""
+    if (folder / "netlists" / "grovix.spice").is_file():
+        return "extracted macro grovix"
+    return netlist_text(folder)
+
+
 def panel(axes, values, bin_width, title, limits=()):
     mean, _, low, high = statistics(values)
     reach = max([abs(value) for value in list(limits) + [low, high]] + list(np.abs(values))) * 1.15
@@ -73,7 +81,7 @@ def main(arguments=None):
         untrimmed = sample_values(options.folder, bench, UNTRIMMED, options.corner, row["samples"])
         _, _, low, high = statistics(trimmed)
         check_recorded(options.folder, ROW, options.corner, row["samples"], low, high)
-        core = netlist_text(options.folder)
+        core = netlist_of(options.folder)
     except PlotError as error:
         print(f"plot_trim: {error}", file=sys.stderr)
         return 1

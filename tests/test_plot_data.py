@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).parent.parent / "doc"))
 
 import plot_loop
 import plot_offset
+import plot_trim
 from plot_loop import PlotError as LoopError
 from plot_offset import PlotError as OffsetError
 
@@ -251,3 +252,29 @@ def test_offset_main_fails_on_a_short_run(tmp_path, capsys):
     assert plot_offset.main([str(folder), "--output", str(tmp_path / "offset.png")]) == 1
     assert "holds 29 samples" in capsys.readouterr().err
     assert not (tmp_path / "offset.png").exists()
+
+
+# trim histogram
+
+
+def test_trim_names_the_extracted_macro(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "grovix.spice").write_text("* macro\n")
+    assert plot_trim.netlist_of(tmp_path) == "extracted macro grovix"
+
+
+def test_trim_falls_back_to_the_core(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "grovix_core.schematic.spice").write_text("* core\n")
+    assert plot_trim.netlist_of(tmp_path) == "schematic grovix_core"
+
+
+def test_trim_refuses_a_run_without_netlists(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    with pytest.raises(OffsetError):
+        plot_trim.netlist_of(tmp_path)
+
+
+def test_trim_row_is_a_mismatch_row():
+    row = plot_offset.row_of(ROOT / "signoff" / "grovix.toml", plot_trim.ROW)
+    assert row["samples"] == 30 and row["figure"] == "trim_search.residual_mv"

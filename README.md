@@ -1,6 +1,8 @@
 # Grovix
 
-Grovix is an eight-channel analog input multiplexer with a unity-gain buffer, placed in front of a microcontroller's on-chip ADC. It is built on IHP SG13G2 with the thick-oxide sg13_hv devices only, for VDD from 3.0 V to 3.6 V and -40 C to 85 C. Each pad passes a secondary protection stage, an 8:1 multiplexer of T switches picks one channel, and a PMOS-input folded-cascode OTA in unity feedback drives the 5 pF sampling capacitor of the ADC. Every block is drawn with the kit's PCells, and the macro grovix places the eight protected channels in a column beside grovix_core, the OTA with its bias generator. The channel is judged on the extracted macro, and a LEF abstract is built from its GDS.
+Grovix is an eight-channel analog input multiplexer with a unity-gain buffer, placed in front of a microcontroller's on-chip ADC. It is built on IHP SG13G2 with the thick-oxide sg13_hv devices only, for VDD from 3.0 V to 3.6 V and -40 C to 85 C. Each pad passes a secondary protection stage, an 8:1 multiplexer of T switches picks one channel, and a PMOS-input folded-cascode OTA in unity feedback drives the 5 pF sampling capacitor of the ADC. Every block is drawn with the kit's PCells, and the macro grovix places the eight protected channels in a column beside grovix_core, the OTA with its bias generator and offset trim. The channel is judged on the extracted macro, and a LEF abstract is built from its GDS.
+
+Two modes sit beside the buffer. With byp high a bypass switch connects the mux node straight to out and the core is turned off, so a low-impedance source anywhere from 0 V to VDD reaches the ADC. A 7-bit trim DAC (a sign bit and six magnitude bits) draws a binary-weighted current from one of the OTA's folding nodes, with an LSB of about 0.1 mV at the input, which a factory trim uses to take the offset under a quarter of a 12-bit LSB. The trim's LSB current comes from a small replica of the OTA's tail and input pair, so it follows the pair's gm over process and temperature.
 
 The OTA's NMOS sink is the point of the design. A classic cascode sink needs Vth plus two overdrives and drops into triode near the bottom of the range. We bias the NMOS cascodes from a long, narrow diode of about one fifth the W/L of the bottom devices at equal current density, so the sink needs two overdrives and a margin, and a saturation row holds that margin at every corner.
 
@@ -9,12 +11,14 @@ Each channel's T switch is two transmission gates in series whose middle node is
 ```
               1 kOhm                                 sel0..sel7
  source0 ──/\/\──┬── in0 ─[grovix_prot]─ p0 ──┐          │
-                 = 1 pF                       ├─[grovix_mux8]── mux ──(+)
-   ...                                        │   8 x grovix_tgate     [grovix_ota]── out ──┬── 5 pF
- source7 ──/\/\──┬── in7 ─[grovix_prot]─ p7 ──┘                    ┌─(-)               │
-                 =                                                 └───────────────────┘
- ibias 10 uA ──[grovix_bias]── vbt vbp vcp vcn ──> grovix_ota          en ──> grovix_bias
-               └──────────── grovix_core ─────────────┘
+                 = 1 pF                       ├─[grovix_mux8]── mux ──┬──(+)
+   ...                                        │   8 x grovix_tgate    │     [grovix_ota]── out ──┬──┬── 5 pF
+ source7 ──/\/\──┬── in7 ─[grovix_prot]─ p7 ──┘                       │  ┌──(-)                  │  │
+                 =                                                    │  └───────────────────────┘  │
+                                                                      └──────[grovix_bypass]────────┘
+                                                                         byp, en ──> en_core
+ ibias 10 uA ──[grovix_bias]── vbt vbp vcp vcn ──> grovix_ota <──[grovix_trim]<── trim0..trim6
+               └─────────────────────── grovix_core ───────────────────────┘     en_core ──> grovix_core
 ```
 
 ## Ports
@@ -22,73 +26,89 @@ Each channel's T switch is two transmission gates in series whose middle node is
 | port | kind | LEF direction and use | function |
 |---|---|---|---|
 | vdd, vss | supply | INOUT, POWER and GROUND | 3.0 V to 3.6 V, ground |
-| in0 .. in7 | analog input | INPUT, ANALOG | pads, usable range 0.5 V to VDD-1.4 V |
+| in0 .. in7 | analog input | INPUT, ANALOG | pads, usable range 0.5 V to VDD-1.4 V through the buffer and 0 V to VDD in bypass |
 | sel0 .. sel7 | static logic input | INPUT, SIGNAL | one-hot channel select, high closes the channel |
 | en | static logic input | INPUT, SIGNAL | high enables the bias and the OTA; low cuts every bias current, holds every inner node at a rail and leaves out high-impedance |
+| byp | static logic input | INPUT, SIGNAL | high closes the bypass switch from the mux node to out and turns the core off, whatever en is |
+| trim0 .. trim5 | static logic input | INPUT, SIGNAL | offset trim magnitude, trim0 the least significant bit, about 0.1 mV a step |
+| trim6 | static logic input | INPUT, SIGNAL | offset trim sign; low draws the trim current from foldl and raises out, high draws it from foldr and lowers out |
 | ibias | analog input | INPUT, ANALOG | 10 uA reference current pushed into the pin |
 | out | analog output | OUTPUT, ANALOG | buffered channel, drives 5 pF |
 
-With en low, the ibias current still flows, through a power-down switch to vss.
+With en low, the ibias current still flows, through a power-down switch to vss. With every trim pin low the trim adds no current.
 
 ## Results
 
-The figures come from the runs of `.ci/run` on a clean clone of commit 0a15732, which ended SIGNOFF PASS for all six configurations. In signoff/grovix.toml the whole-channel benches simulate the extracted macro (capacitance only), so the mux wire is the drawn one, and the benches of one block (ota_ac, sat, model, tgate_hold) its own extracted leaf. The runs cover the corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C) and the crossing fs_cold_3v0 (fs, 3.0 V, -40 C). Where gives the corner of the worst case. doc/datasheet.rst has min, typical and max of every row of every configuration, the schematic's among them, with the plots and the application notes.
+The figures come from the runs of `.ci/run` on a clean clone of commit a88d733, which ended SIGNOFF PASS for all seven configurations. In signoff/grovix.toml the whole-channel benches simulate the extracted macro (capacitance only), so the mux wire is the drawn one, and the benches of one block (ota_ac, sat, model, tgate_hold, trim_step) its own extracted leaf. The runs cover the corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C) and the crossing fs_cold_3v0 (fs, 3.0 V, -40 C). Where gives the corner of the worst case. doc/datasheet.rst has min, typical and max of every row of every configuration, the schematic's among them, with the plots and the application notes.
 
 | figure | specification | worst, extracted | where |
 |---|---|---|---|
 | open-loop gain, worst of inputs 0.5 V, 1.0 V, VDD-1.4 V | 62 dB or more | 67.7 dB | ss_hot, 0.5 V |
 | unity-gain frequency into 5 pF | 8 MHz or more | 14.3 MHz | ss_hot |
-| phase margin | 60 deg or more | 64.0 deg | ss_cold |
+| phase margin | 60 deg or more | 63.9 deg | ss_cold |
 | follower gain error, 100 mV windows | 0.2 % or less | 0.033 % | ss_hot |
-| offset, mean plus and minus 3 sigma, 30 samples | within 7 mV | -2.77 mV to 2.48 mV | tt |
-| settling of a 1 V step to 1 mV | 400 ns or less (300 ns stretch) | 162 ns | ss_hot |
-| supply current | 600 uA or less | 242 uA | tt |
+| offset, mean plus and minus 3 sigma, 30 samples | within 7 mV | -2.62 mV to 2.78 mV | tt |
+| settling of a 1 V step to 1 mV | 400 ns or less (300 ns stretch) | 163 ns | ss_hot |
+| supply current | 600 uA or less | 258 uA | tt |
 | off-channel pad leakage at 85 C (stretch) | 100 pA or less | 56.3 pA | ff_hot |
 | saturation margin of the OTA's signal path | 0 mV or more | 68.4 mV | fs_cold_3v0 |
 | channels passed by the scan | 8 | 8 | every corner |
-| Verilog-A model's 1 mV settling time against the transistors' | 15 % or less | 1.31 % | ff_hot |
-| start-up from en | 2000 ns or less | 315 ns | ss_hot |
-| supply current with en low | 1 uA or less | 0.042 uA | ff_hot |
-| output with en low | 50 mV or less | 0.21 mV | ff_hot |
+| Verilog-A model's 1 mV settling time against the transistors' | 15 % or less | 0.92 % | ff_hot |
+| start-up from en | 2000 ns or less | 327 ns | ss_hot |
+| supply current with en low | 1 uA or less | 0.046 uA | ff_hot |
+| output with en low | 50 mV or less | 0.24 mV | ff_hot |
 | output after the wake step | 10 mV or less | 0.077 mV | ff_hot |
 | shift of the selected output with an off pad overdriven | 0.4 mV or less | below 0.001 mV | ff_hot |
-| rising slew of the core, fitted for the model | 4 V/us or more | 9.49 V/us | ss_hot |
+| rising slew of the core, fitted for the model | 4 V/us or more | 9.51 V/us | ss_hot |
 | shift of the selected output with 2.5 mA into or out of an off pad | 0.25 mV or less | below 0.001 mV | ff_hot |
 | protection node beyond the rail it is pushed past, 2.5 mA | 1.0 V or less | 0.955 V | ss_cold |
 | shift of the mux node, off T switch with its pad side 1.0 V beyond a rail | 0.25 mV or less | below 0.001 mV | ff_hot |
-| largest excursion of an inner core node beyond a rail, en edges | 0.3 V or less | 0.122 V | ss_cold |
+| largest excursion of an inner core node beyond a rail, en edges | 0.3 V or less | 0.124 V | ss_cold |
+| bypass: out minus the source, 0.05 V to VDD-0.05 V | 0.1 mV or less | 0.0024 mV | ff_hot |
+| bypass: 1 V step settling to 1 mV, one step ending at the path's peak | 400 ns or less | 370 ns | ss_hot |
+| bypass: entering, out within 1 mV of the source | 400 ns or less | 98 ns | ss_hot |
+| bypass: supply current | 1 uA or less | 0.042 uA | ff_hot |
+| bypass: leaving, the OTA's start-up to 1 mV | 2000 ns or less | 314 ns | ss_hot |
+| bypass: output after leaving | 10 mV or less | 0.077 mV | ff_hot |
+| trim: largest step between codes | 0.15 mV or less | 0.111 mV | ss_hot |
+| trim: range either way | 3.5 mV or more | 5.89 mV | ff_hot |
+| trim: offset at the code found, mean plus and minus 3 sigma, 30 samples | within 0.2 mV | -0.089 mV to 0.094 mV | tt |
+| trim: the same codes at -40 C and at 85 C | within 0.5 mV | -0.112 mV to 0.126 mV | tt |
+| Verilog-A model's 1 mV settling time after the falling step | 15 % or less | 1.42 % | ff_hot |
 
-The last nine rows are the project's own. Three hold the wake bench to the disabled state, so a channel that ignores en, or never starts, can't pass the start-up row. The overdrive row drives off pad 1 through its 1 kOhm to -0.5 V and to VDD+0.5 V while channel 0 passes 1.0 V, and the injection rows draw 2.5 mA out of that pad and push 2.5 mA into it. Their shifts are below the simulator's default voltage tolerance of 1 uV, so the table gives them as a bound. The tgate_hold row judges the T switch at the limit that the clamp row allows, and the en edge row every probed node of the core through 2 us with en low. The slew row holds the rising slew that the model bench fits. In the same run the scan bench printed a dip of out at a channel change of 10.9 mV to 13.7 mV (ff_hot), against 11.7 mV to 14.4 mV in the run of commit 02d1130. It lasts about 1 ns and has no row.
+The rows after the start-up row are the project's own, from the stages beyond the specification. Three hold the wake bench to the disabled state, so a channel that ignores en, or never starts, can't pass the start-up row. The overdrive row drives off pad 1 through its 1 kOhm to -0.5 V and to VDD+0.5 V while channel 0 passes 1.0 V, and the injection rows draw 2.5 mA out of that pad and push 2.5 mA into it. Their shifts are below the simulator's default voltage tolerance of 1 uV, so the table gives them as a bound. The tgate_hold row judges the T switch at the limit that the clamp row allows, and the en edge row every probed node of the core through 2 us with en low. The slew row holds the rising slew that the model bench fits. The bypass rows run with byp high on the extracted macro, whose path is the source's 1 kOhm, the rppd, the T switch and the bypass switch, and the path's peak lies at 2.00 V to 2.68 V (8.18 kOhm at ss_hot). The trim rows sweep the code from -63 to 63 on the core, and search each mismatch sample's code on the channel as a factory trim would, then keep that code at -40 C and 85 C in the same run. In the same run the scan bench printed a dip of out at a channel change of 10.6 mV to 13.3 mV (ff_hot), against 11.7 mV to 14.4 mV in the run of commit 02d1130. It lasts about 1 ns and has no row.
 
-The extracted channel's offset moved from -1.83 mV to 2.25 mV in the run of commit 02d1130 to -2.77 mV to 2.48 mV, although grovix_core is the same cell. The extracted macro holds 509 devices either way, but the redrawn protection and T switch changed the order in which the extraction lists them, and every one of the 113 core devices now stands at another place. With a fixed seed the 30 samples' draws follow that order, so we take this to be the cause: the same draws now fall on other devices. The schematic's offset, whose netlist did not change, is the same as before (-2.91 mV to 2.95 mV).
+The extracted channel's offset moved from -2.77 mV to 2.48 mV in the run of commit 0a15732 to -2.62 mV to 2.78 mV. The drawn trim added devices to the core and changed the order in which the extraction lists them, and with a fixed seed the 30 samples' draws follow that order, as they did when the protection and T switch were redrawn (-1.83 mV to 2.25 mV at commit 02d1130). The schematic's offset moved from -2.91 mV to 2.95 mV to -2.57 mV to 2.38 mV, because the trim's devices take draws of their own.
 
-The model, model/grovix_ota.va, is fitted at each corner by the model bench (bench/model.py) from runs of the core alone: gain, unity-gain frequency and phase margin from its loop gain, offset and output range from an open-loop sweep, and slew rates and overshoot from a step. It then runs the settle bench's stimulus on the channel with the transistors and with the model in place of grovix_core. The datasheet gives its equations and fitted parameters.
+The model, model/grovix_ota.va, is fitted at each corner by the model bench (bench/model.py) from runs of the core alone: gain, unity-gain frequency and phase margin from its loop gain, offset and output range from an open-loop sweep, and slew rates, overshoot and the gate charge of the pair's off side from a step, and the trim's step from a sweep of the sign bit. It then runs the settle bench's stimulus on the channel, rising and falling, with the transistors and with the model in place of grovix_core. The datasheet gives its equations and fitted parameters.
 
-| configuration | what it judges | run at commit 0a15732 |
+| configuration | what it judges | run at commit a88d733 |
 |---|---|---|
-| signoff/grovix.toml | every row of the specification and the channel's own rows, on the extracted macro and leaves | 21 rows passed |
-| signoff/grovix_macro.toml | the drawn macro: drc, lvs, extraction, the LEF check, the LEF's pin directions and uses, settle on the macro alone and its area | settle 162 ns (ss_hot), 37611 um2 against 40000, no wrong pin |
+| signoff/grovix.toml | every row of the specification and the channel's own rows, on the extracted macro and leaves | 35 rows passed |
+| signoff/grovix_macro.toml | the drawn macro: drc, lvs, extraction, the LEF check, the LEF's pin directions and uses, settle on the macro alone and its area | settle 163 ns (ss_hot), 37803 um2 against 40000, no wrong pin of 29 |
 | signoff/grovix_core.toml | the drawn core: drc, lvs, extraction, its gain and two layout rules | 67.7 dB (ss_hot), lvs catches the quad fault |
 | signoff/grovix_prot.toml | the drawn protection: drc, lvs, extraction, its pad leakage at 85 C, pad from 0 V to VDD (100 pA), and its n-well ring | 53.3 pA (ff_hot), every N+ area in the ring |
 | signoff/grovix_tgate.toml | the drawn T switch: drc, lvs, extraction, its on-resistance over the input range (2 kOhm), and the ties between a and b | 1.70 kOhm (ss_hot), no open pair, lvs catches the shunt drawn onto the pad side |
-| signoff/grovix_schematic.toml | saturation, offset, the model, the off current and injection_hold on the schematic, with the circuit faults | all four faults caught |
+| signoff/grovix_bypass.toml | the drawn bypass switch: drc, lvs, extraction, its on-resistance from 0 V to VDD with byp high (1.8 kOhm), and en_core and the switch at the four settings of en and byp | 0.68 kOhm (ss_hot), no wrong setting |
+| signoff/grovix_schematic.toml | saturation, offset, the model, the off current, injection_hold and the trim's step and range on the schematic, with the circuit faults | all five faults caught |
 
-The circuit faults of signoff/grovix_schematic.toml were caught with: saturation -694 mV at ss_hot with the vcn diode unscaled, off current 244 uA at ff_hot with en ignored, a fitted slew of 1.68 V/us at ss_hot with the vbp diode drawn five times too wide, and a mux node shift of 68 mV at ff_hot with the T switch's shunt back at its first-cut 2/0.6 um. The crossings and the mismatch runs outside CI are in doc/crossings.rst, from runs before this stage.
+The circuit faults of signoff/grovix_schematic.toml were caught with: saturation -694 mV at ss_hot with the vcn diode unscaled, off current 260 uA at ff_hot with en ignored, a fitted slew of 1.68 V/us at ss_hot with the vbp diode drawn five times too wide, a mux node shift of 68 mV at ff_hot with the T switch's shunt back at its first-cut 2/0.6 um, and a trim step of 3.44 mV at ss_hot with the sinks of trim4 and trim5 swapped. The core's layout fault, the input quad's drains swapped, is caught by lvs in signoff/grovix_core.toml. The crossings outside CI are in doc/crossings.rst, from `make crossings` at commit a88d733, and the mismatch runs there are older than the trim.
 
 ## Layout
 
 ![grovix](doc/grovix_layout.png)
 
-layout/grovix_core.py, layout/grovix_prot.py and layout/grovix_tgate.py draw the three leaves with the kit's PCells in klayout.db, with a small shared module (layout/common.py) for the two channel cells. layout/grovix.py places the eight channels in a column beside the core, each a protection and a T switch side by side, with every other row mirrored so that rails of the same net abut, and joins them with six straight Metal3 lanes (vdd, vss, mux, out, en, ibias). layout/lef.py writes the macro's LEF from its GDS. `make layout` builds all of them into build/, and nothing there is committed. The picture is rendered from the GDS by layout/plot.py.
+layout/grovix_core.py, layout/grovix_prot.py, layout/grovix_tgate.py and layout/grovix_bypass.py draw the four leaves with the kit's PCells in klayout.db, with a small shared module (layout/common.py) for the cells of the column. layout/grovix.py places the eight channels in a column beside the core, each a protection and a T switch side by side, with every other row mirrored so that rails of the same net abut, puts the bypass switch on top of the column, and joins them with seven straight Metal3 lanes (vdd, vss, mux, out, en, en_core, ibias). The trim pins leave the core on Metal3 at the bottom edge, and byp crosses to the left edge on Metal2. layout/lef.py writes the macro's LEF from its GDS. `make layout` builds all of them into build/, and nothing there is committed. The picture is rendered from the GDS by layout/plot.py.
 
 | cell | size | area | extracted wiring capacitance |
 |---|---|---|---|
-| grovix | 156.4 um by 240.5 um | 37611 um2 | 2253 fF |
-| grovix_core | 91.8 um by 240.5 um | 22084 um2 | 1145 fF |
+| grovix | 157.2 um by 240.5 um | 37803 um2 | 2915 fF |
+| grovix_core | 91.8 um by 240.5 um | 22084 um2 | 1765 fF |
 | grovix_prot | 29.9 um by 28.0 um | 837 um2 | 36.5 fF |
 | grovix_tgate | 27.4 um by 28.0 um | 766 um2 | 96.0 fF |
+| grovix_bypass | 21.4 um by 12.2 um | 261 um2 | 36.2 fF |
 
-Areas and capacitances are CELL.area_um2 and CELL.wiring_fF of the runs at commit 0a15732. In the core the devices stand in rows with vertical fingers, the input quad is common-centroid in its own n-well, and the ports and every probed inner net are labelled on Metal2 in the top cell. layout_rules in signoff/grovix_core.toml measured 17.0 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and 0.06 um of margin beside a wide Metal2 line. In each protection the NMOS clamps stand in a ring of substrate ties and the PMOS clamp in an n-well ring of its own, so that injected carriers are collected before they reach the mux.
+Areas and capacitances are CELL.area_um2 and CELL.wiring_fF of the runs at commit a88d733. In the core the devices stand in rows with vertical fingers, the input quad is common-centroid in its own n-well, and the ports and every probed inner net are labelled on Metal2 in the top cell. The trim DAC fills space that was empty in the core, so the core kept its size. Its sinks are pairs of 1/4 um unit fingers in rows that are point-symmetric about the centre, with the least significant finger in the centre row. layout_rules in signoff/grovix_core.toml measured 17.0 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and 0.06 um of margin beside a wide Metal2 line. In each protection the NMOS clamps stand in a ring of substrate ties and the PMOS clamp in an n-well ring of its own, so that injected carriers are collected before they reach the mux.
 
 ### Guards at the inputs
 
@@ -118,16 +138,16 @@ The project also needs `signoff`, the sign-off command of this workplace, which 
 | `make corner BENCH=ota_ac CORNER=ss_cold` | one bench at one corner |
 | `make schematic` | every bench at every corner with the schematic core in place of the drawn one |
 | `make layout` | the GDS of every drawn cell and of the macro, and the macro's LEF |
-| `make test` | the CI check: the Python tests, then `signoff run` whole on the six configurations side by side |
+| `make test` | the CI check: the Python tests, then `signoff run` whole on the seven configurations side by side |
 | `make crossings` | the shortest benches at the crossings, outside CI (doc/crossings.rst) |
 | `make mismatch` | offset and saturation under 30 mismatch samples, outside CI (doc/crossings.rst) |
 | `make listing` | every device's largest terminal voltages at ff_hot, injection points included, outside CI |
 | `make notes` | the testbenches of the datasheet's notes, outside CI: overlap, undriven, injection with the kit's pad-ring diodes, no channel selected and ibias open |
 | `make plots` | the runs behind the datasheet plots, then the plots in doc/ |
 
-`make test` is the test command that `.ci/run` calls. It runs the Python tests, builds every GDS and the LEF from their scripts, and then runs the six configurations side by side, each with every core, so that the system shares the cores among their simulations. Each configuration's output is printed whole when it ends. Their run folders go to a temporary folder outside the project, which the line `sign-off runs in` names, because a planted fault runs on a copy of the project with its build/ folder, and that copy must not meet a folder that another configuration is still writing.
+`make test` is the test command that `.ci/run` calls. It runs the Python tests, builds every GDS and the LEF from their scripts, and then runs the seven configurations side by side, each with every core, so that the system shares the cores among their simulations. Each configuration's output is printed whole when it ends. Their run folders go to a temporary folder outside the project, which the line `sign-off runs in` names, because a planted fault runs on a copy of the project with its build/ folder, and that copy must not meet a folder that another configuration is still writing.
 
-`.ci/run` on a clean clone of commit 0a15732, with an empty HOME and ../shared beside it, took 3 min 21 s on 8 cores (22 min of CPU time) and passed: the venv set up, the Python tests (297 cases, 13 s), every GDS and the LEF built, the six sign-off runs, each SIGNOFF PASS, and the six planted faults. Earlier clean-clone runs took 2 min 24 s at commit 02d1130 (16 min of CPU time) and 3 min 13 s at commit 59a9860. On a clean clone of commit da3d541 it failed, because the layout faults of two configurations built their GDS at once and the kit's PCell library deleted a temporary file under one of them (Design failures, section CI time). At commit 205a1d8 it took 25 min (136 min of CPU time). Three changes brought it down, each described in Design failures, section CI time:
+`.ci/run` on a clean clone of commit a88d733, with an empty HOME and ../shared beside it, took 7 min 1 s on 8 cores (53 min of CPU time) and passed: the venv set up, the Python tests (325 cases, 14 s), every GDS and the LEF built, the seven sign-off runs, each SIGNOFF PASS, and the seven planted faults. The bypass and trim benches and the falling step of the model bench took it from 3 min 21 s at commit 0a15732 (22 min of CPU time), and earlier clean-clone runs took 2 min 24 s at commit 02d1130 and 3 min 13 s at commit 59a9860. On a clean clone of commit da3d541 it failed, because the layout faults of two configurations built their GDS at once and the kit's PCell library deleted a temporary file under one of them (Design failures, section CI time). At commit 205a1d8 it took 25 min (136 min of CPU time). Three changes brought it down, each described in Design failures, section CI time:
 
 - The whole-channel benches start their operating points from nodesets, in bench/start.inc, which bench/channel.inc includes, and with the same values in ota_ac. From a cold start the extracted channel took 180 to 2000 Newton iterations through gmin or source stepping at every corner. From the nodesets it takes 16 to 21, to the same solution. signoff renames the nets of a .nodeset line on the extracted macro as it renames probes: in the offset deck, v(xdut.xmux.xch1.shunt) became v(xdut.xmux_xch1_shunt), with the continuation lines joined.
 - The transient benches let the solver choose its step under a cap of 2 ns (10 ns in the scan) in place of 0.5 ns and 1 ns. This moved the settling times by under 0.4 ns and the start-up times by under 2 ns.
@@ -137,8 +157,8 @@ The project also needs `signoff`, the sign-off command of this workplace, which 
 
 | folder | content |
 |---|---|
-| spice/ | one hand-written subcircuit a file: grovix_prot, grovix_tgate, grovix_mux8, grovix_bias, grovix_ota, grovix_core, grovix |
-| bench/ | the ngspice decks, their shared fixtures channel.inc (the channel with pads, load and supplies), start.inc (where its operating point starts) and select0.inc (channel 0 selected), the command benches sat, model, listing, sink_compare, the layout benches layout_rules and guards and the LEF pin check lef_pins, and bench/extra.toml for the runs outside CI |
+| spice/ | one hand-written subcircuit a file: grovix_prot, grovix_tgate, grovix_mux8, grovix_bias, grovix_trim, grovix_ota, grovix_core, grovix_bypass, grovix |
+| bench/ | the ngspice decks, their shared fixtures grovix.inc (the macro with pads, load, supplies and trim code 0), channel.inc (the same with byp low), start.inc (where its operating point starts) and select0.inc (channel 0 selected), the command benches sat, model, listing, sink_compare, the layout benches layout_rules and guards and the LEF pin check lef_pins, and bench/extra.toml for the runs outside CI |
 | layout/ | one klayout.db script a drawn cell and one for the macro, their shared module for the channel cells, the LEF script and the script that renders a picture |
 | model/ | the Verilog-A model of grovix_core; its fit is in bench/model.py and measure/model_fit.py |
 | measure/ | Python measurement code: the deck runner of the command benches, raw file reader, settling time, saturation margin, loop gain, the model's fit and the GDS reader of the layout benches |
@@ -146,4 +166,4 @@ The project also needs `signoff`, the sign-off command of this workplace, which 
 | signoff/ | the configurations, the copy of the locked limits and the open items |
 | doc/ | the datasheet with its plots and the scripts that make them and its tables, the design review, the design failures, and the crossings and mismatch runs |
 
-The drawn leaves (grovix_prot, grovix_tgate and grovix_core) and, in signoff/grovix.toml and signoff/grovix_macro.toml, the drawn macro grovix are listed in the configurations, and the decks include the levels above the leaves.
+The drawn leaves (grovix_prot, grovix_tgate, grovix_bypass and grovix_core) and, in signoff/grovix.toml and signoff/grovix_macro.toml, the drawn macro grovix are listed in the configurations, and the decks include the levels above the leaves.
