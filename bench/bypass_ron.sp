@@ -23,22 +23,15 @@ let ron = 1m/abs(i(vdrop))
 let level = v(mux)
 
 * worst point and its level; a short sweep prints no figure
-let worst = 0
-let peak = -1
-let index = 0
-while index < length(ron)
-  if ron[index] > worst
-    let worst = ron[index]
-    let peak = level[index]
-  end
-  let index = index + 1
-end
-if length(ron) = $steps
+let worst = vecmax(ron)
+let peak = vecmax((ron ge worst)*level)
+let count = length(ron)
+if count eq $steps
   let kohm = worst/1k
   echo "kohm = $&kohm"
   echo "peak_v = $&peak"
 else
-  echo "bypass_ron: the sweep holds $&index of $steps levels"
+  echo "bypass_ron: the sweep holds $&count of $steps levels"
 end
 .endc
 .end

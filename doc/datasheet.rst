@@ -133,7 +133,7 @@ ff_hot      2.68 V       4.96 kOhm        233.6 ns          79.4 ns          298
 fs_cold_3v0 2.07 V       6.37 kOhm        276.5 ns          76.7 ns          293.2 ns
 =========== ============ ================ ================= ================ ================
 
-The path's resistance includes the 1 kOhm source. At every corner the slowest edge is the fall from the top of the range, which ends at VDD-1.05 V, close to the path's peak. Entering bypass takes out within 1 mV of the source, and leaving it restarts the OTA as a wake from en does, to 1 mV of the source. With no load current, out stays within 2.4 uV of the source from 0.05 V to VDD-0.05 V (bypass_static, ff_hot), whether en is high or low. The figures come from the sign-off run of signoff/grovix.toml in ``.ci/run`` at commit a88d733, on the extracted macro, and their rows are in the performance table.
+The path's resistance includes the 1 kOhm source. At every corner the slowest edge is the fall from the top of the range, which ends at VDD-1.05 V, close to the path's peak. Entering bypass takes out within 1 mV of the source, and leaving it restarts the OTA as a wake from en does, to 1 mV of the source. Both edges disturb out on the way. When byp rises, the core turns off with the same kick into out as when en falls, and out drops by 141 mV to 160 mV (ss_cold) for a few tens of ns before the switch pulls it back. When byp falls, the switch opens while the OTA starts, and the start-up drives out 587 mV to 619 mV (ss_cold) above the source for about 150 ns before the loop takes hold. An ADC must therefore not sample out within the leaving time of the table after byp falls. These excursions were read from the bypass_mode waveforms of the same run, and no row judges them. With no load current, out stays within 2.4 uV of the source from 0.05 V to VDD-0.05 V (bypass_static, ff_hot), whether en is high or low. The figures come from the sign-off run of signoff/grovix.toml in ``.ci/run`` at commit a88d733, on the extracted macro, and their rows are in the performance table.
 
 The selects and the rules for the source stay as in the buffer's mode. Note that in bypass the ADC's sampling charge is taken from the source itself, so the source must settle the sampling capacitor through about 5 kOhm to 8 kOhm within the ADC's sampling time.
 

@@ -113,35 +113,41 @@ def netlist_text(folder):
     raise PlotError(f"{netlists} holds no grovix_core netlist, so the run can't be described")
 
 
+def panel(axes, values, limits, bin_width, edge_step, digits, xlabel):
+    """A histogram of the samples with their mean, mean minus and plus three sigma and the
+    row's limits, on an axis symmetric about zero that ends on a multiple of edge_step."""
+    mean, _, low, high = statistics(values)
+    reach = max([abs(value) for value in list(limits) + [low, high]] + list(np.abs(values))) * 1.15
+    edge = np.ceil(reach / edge_step) * edge_step
+    bins = np.arange(-edge, edge + bin_width / 2, bin_width)
+
+    axes.hist(values, bins=bins, color="tab:blue", edgecolor="white", linewidth=0.5,
+              label=f"{len(values)} samples")
+    axes.axvline(mean, color="black", linewidth=1.2, label=f"mean {mean:.{digits}f} mV")
+    axes.axvline(low, color="black", linestyle="--", linewidth=1.0,
+                 label=f"mean \u2212 3\u03c3 {low:.{digits}f} mV")
+    axes.axvline(high, color="black", linestyle=":", linewidth=1.2,
+                 label=f"mean + 3\u03c3 {high:.{digits}f} mV")
+    for number, limit in enumerate(limits):
+        axes.axvspan(limit, np.sign(limit) * edge * 2, color="tab:red", alpha=0.15,
+                     label=f"limit \u00b1{abs(limit):g} mV" if number == 0 else None)
+
+    axes.set_xlim(-edge, edge)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel("samples")
+    axes.yaxis.get_major_locator().set_params(integer=True)
+    axes.set_ylim(0, np.histogram(values, bins=bins)[0].max() * 1.6)
+    axes.legend(fontsize=7, loc="upper right", framealpha=1)
+
+
 def draw(values, row, description, output):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    mean, sigma, low, high = statistics(values)
     limits = [row[key] for key in ("min", "max") if key in row]
-    reach = max([abs(value) for value in limits + [low, high]] + list(np.abs(values))) * 1.15
-    bins = np.arange(-np.ceil(reach), np.ceil(reach) + 0.25, 0.25)
-
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    axes.hist(values, bins=bins, color="tab:blue", edgecolor="white", linewidth=0.5,
-              label=f"{len(values)} samples")
-    axes.axvline(mean, color="black", linewidth=1.2, label=f"mean {mean:.2f} mV")
-    axes.axvline(low, color="black", linestyle="--", linewidth=1.0,
-                 label=f"mean \u2212 3\u03c3 {low:.2f} mV")
-    axes.axvline(high, color="black", linestyle=":", linewidth=1.2,
-                 label=f"mean + 3\u03c3 {high:.2f} mV")
-    for number, limit in enumerate(limits):
-        axes.axvspan(limit, np.sign(limit) * bins[-1] * 2, color="tab:red", alpha=0.15,
-                     label=f"limit \u00b1{abs(limit):g} mV" if number == 0 else None)
-
-    axes.set_xlim(bins[0], bins[-1])
-    axes.set_xlabel(f"offset at 1.0 V ({row.get('unit', 'mV')})")
-    axes.set_ylabel("samples")
-    axes.yaxis.get_major_locator().set_params(integer=True)
-    counts = np.histogram(values, bins=bins)[0]
-    axes.set_ylim(0, counts.max() * 1.6)
-    axes.legend(fontsize=7, loc="upper right", framealpha=1)
+    panel(axes, values, limits, 0.25, 1.0, 2, f"offset at 1.0 V ({row.get('unit', 'mV')})")
     figure.tight_layout()
     figure.savefig(output, metadata={"Description": description})
     plt.close(figure)

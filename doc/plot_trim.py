@@ -5,12 +5,11 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
 
-from plot_offset import PlotError, check_recorded, netlist_text, row_of, sample_values, statistics  # noqa: E402
+from plot_offset import (PlotError, check_recorded, netlist_text, panel, row_of, sample_values,  # noqa: E402
+                         statistics)
 
 OUTPUT = ROOT / "doc" / "trim_histogram.png"
 ROW = "trim_residual"
@@ -25,32 +24,6 @@ def netlist_of(folder):
     return netlist_text(folder)
 
 
-def panel(axes, values, bin_width, title, limits=()):
-    mean, _, low, high = statistics(values)
-    reach = max([abs(value) for value in list(limits) + [low, high]] + list(np.abs(values))) * 1.15
-    edge = np.ceil(reach / bin_width) * bin_width
-    bins = np.arange(-edge, edge + bin_width / 2, bin_width)
-
-    axes.hist(values, bins=bins, color="tab:blue", edgecolor="white", linewidth=0.5,
-              label=f"{len(values)} samples")
-    axes.axvline(mean, color="black", linewidth=1.2, label=f"mean {mean:.3f} mV")
-    axes.axvline(low, color="black", linestyle="--", linewidth=1.0,
-                 label=f"mean \u2212 3\u03c3 {low:.3f} mV")
-    axes.axvline(high, color="black", linestyle=":", linewidth=1.2,
-                 label=f"mean + 3\u03c3 {high:.3f} mV")
-    for number, limit in enumerate(limits):
-        axes.axvspan(limit, np.sign(limit) * edge * 2, color="tab:red", alpha=0.15,
-                     label=f"limit \u00b1{abs(limit):g} mV" if number == 0 else None)
-
-    axes.set_xlim(-edge, edge)
-    axes.set_title(title, fontsize=9)
-    axes.set_xlabel("offset at 1.0 V (mV)")
-    axes.set_ylabel("samples")
-    axes.yaxis.get_major_locator().set_params(integer=True)
-    axes.set_ylim(0, np.histogram(values, bins=bins)[0].max() * 1.7)
-    axes.legend(fontsize=6.5, loc="upper right", framealpha=1)
-
-
 def draw(untrimmed, trimmed, row, description, output):
     import matplotlib
     matplotlib.use("Agg")
@@ -58,8 +31,10 @@ def draw(untrimmed, trimmed, row, description, output):
 
     limits = [row[key] for key in ("min", "max") if key in row]
     figure, (left, right) = plt.subplots(1, 2, figsize=(9.6, 3.8), dpi=100)
-    panel(left, untrimmed, 0.25, "code 0")
-    panel(right, trimmed, 0.02, "code found by the search", limits)
+    panel(left, untrimmed, [], 0.25, 1.0, 3, "offset at 1.0 V (mV)")
+    left.set_title("code 0", fontsize=9)
+    panel(right, trimmed, limits, 0.02, 0.1, 3, "offset at 1.0 V (mV)")
+    right.set_title("code found by the search", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, metadata={"Description": description})
     plt.close(figure)

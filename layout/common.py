@@ -1,4 +1,4 @@
-"""The kit's PCells for the layout scripts, and drawing helpers shared by grovix_prot and grovix_tgate."""
+"""The kit's PCells for the layout scripts, and drawing helpers shared by the cells of the channel column."""
 
 import os
 import shutil
@@ -112,6 +112,51 @@ def place(devices, left):
         places.append(x)
         previous = device
     return places
+
+
+# Metal2 tracks: each zone of a cell holds one track a net, packed into rows
+
+def drop_lone_stripes(points):
+    """Leave out a net that only joins neighbours through their shared stripe."""
+    for zone in points:
+        for net in list(points[zone]):
+            if len(points[zone][net]) == 1 and sum(net in points[other] for other in points) == 1:
+                del points[zone][net]
+    return points
+
+
+def track_spans(points, trunks, ports, width):
+    """(low, high) of each net's track in each zone, over its stripes and its trunk. A port
+    runs out to the cell edge that PORTS names for it."""
+    spans = {zone: {} for zone in points}
+    for zone in points:
+        for net, xs in points[zone].items():
+            xs = list(xs) + ([trunks[net]] if net in trunks else [])
+            low, high = min(xs) - 0.25, max(xs) + 0.25
+            if high - low < 0.8:
+                low, high = (low + high) / 2 - 0.4, (low + high) / 2 + 0.4
+            if ports.get(net, (None,))[0] == zone:
+                low, high = (0.0, high) if ports[net][1] == "left" else (low, width)
+            spans[zone][net] = (low, high)
+    return spans
+
+
+def pack(spans, pinned=None):
+    """Rows for (net, low, high) spans, first fit from the left edge; pinned ones first."""
+    pinned = pinned or {}
+    rows, ends = {}, []
+    for net in sorted(spans, key=lambda net: (net not in pinned, spans[net][0])):
+        low, high = spans[net]
+        if net in pinned:
+            row = pinned[net]
+        else:
+            row = next((index for index, end in enumerate(ends)
+                        if end + 0.3 < low and index not in pinned.values()), len(ends))
+        while len(ends) <= row:
+            ends.append(-1e9)
+        ends[row] = high
+        rows[net] = row
+    return rows, len(ends)
 
 
 class Drawing:

@@ -3,7 +3,8 @@
 import sys
 
 from common import (EDGE, METAL1, METAL2, METAL3, NBULAY, NWELL, THICKGATEOX, TRACK_PITCH, TRACK_WIDTH,
-                    TRUNK_PITCH, TRUNK_WIDTH, UNIT_GAP, VDD_RAIL, VSS_RAIL, Drawing, nmos, place, pmos)
+                    TRUNK_PITCH, TRUNK_WIDTH, UNIT_GAP, VDD_RAIL, VSS_RAIL, Drawing, drop_lone_stripes, nmos, pack,
+                    place, pmos, track_spans)
 
 # columns left to right, each an NMOS group over vss and a PMOS group under vdd: byp
 # inverter, buffer inverter, switch, NAND, en_core inverter
@@ -36,17 +37,6 @@ WELL = 0.62                  # NWell beyond the PMOS Activ inside the oxide (NW.
 MAX_HEIGHT = 15.0
 
 
-def pack(spans):
-    """Rows for (net, low, high) spans, first fit from the left edge."""
-    rows, ends = {}, []
-    for net in sorted(spans, key=lambda net: spans[net][0]):
-        low, high = spans[net]
-        row = next((index for index, end in enumerate(ends) if end + 0.3 < low), len(ends))
-        ends[row:row + 1] = [high]
-        rows[net] = row
-    return rows, len(ends)
-
-
 class Bypass(Drawing):
     def __init__(self):
         super().__init__("grovix_bypass")
@@ -67,12 +57,7 @@ class Bypass(Drawing):
                         points[zone].setdefault(net, set()).add(round(stripe, 3))
                 points["g"].setdefault(device.gate, set()).add(round(device.tap(x), 3))
 
-        # a node that only joins neighbours through their shared stripe needs no track
-        for zone in ZONES:
-            for net in list(points[zone]):
-                if len(points[zone][net]) == 1 and sum(net in points[other] for other in ZONES) == 1:
-                    del points[zone][net]
-        return points
+        return drop_lone_stripes(points)
 
     def trunks(self, points):
         """One Metal3 column for each net on more than one zone."""
@@ -96,23 +81,10 @@ class Bypass(Drawing):
             columns[net] = (x, (zones[0], zones[-1]))
         return {net: x for net, (x, _) in columns.items()}
 
-    def spans(self, points, trunks):
-        spans = {zone: {} for zone in ZONES}
-        for zone in ZONES:
-            for net, xs in points[zone].items():
-                xs = list(xs) + ([trunks[net]] if net in trunks else [])
-                low, high = min(xs) - 0.25, max(xs) + 0.25
-                if high - low < 0.8:
-                    low, high = (low + high) / 2 - 0.4, (low + high) / 2 + 0.4
-                if PORTS.get(net, (None,))[0] == zone:
-                    low, high = (0.0, high) if PORTS[net][1] == "left" else (low, self.width)
-                spans[zone][net] = (low, high)
-        return spans
-
     def draw(self):
         points = self.connections()
         trunks = self.trunks(points)
-        spans = self.spans(points, trunks)
+        spans = track_spans(points, trunks, PORTS, self.width)
         rows, counts = {}, {}
         for zone in ZONES:
             rows[zone], counts[zone] = pack(spans[zone])

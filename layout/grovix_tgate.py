@@ -3,7 +3,8 @@
 import sys
 
 from common import (CHANNEL_Y, EDGE, HEIGHT, METAL1, METAL2, METAL3, NWELL, THICKGATEOX, TRACK_PITCH,
-                    TRACK_WIDTH, TRUNK_PITCH, TRUNK_WIDTH, VDD_RAIL, VSS_RAIL, Drawing, nmos, place, pmos, snap)
+                    TRACK_WIDTH, TRUNK_PITCH, TRUNK_WIDTH, VDD_RAIL, VSS_RAIL, Drawing, drop_lone_stripes, nmos, pack,
+                    place, pmos, snap, track_spans)
 
 # pad-side switch, in a column of its own at the left edge
 PAD_N = nmos("14u", "0.6u", "padn", "mid a mid")
@@ -66,23 +67,6 @@ RAIL_TIE = 0.9               # top of the vss rail's tie
 NBL_SPACE = 1.5              # nBuLay to nBuLay (NBL.b)
 
 
-def pack(spans, pinned):
-    """Rows for (net, low, high) spans, first fit from the left edge; pinned ones first."""
-    rows, ends = {}, []
-    for net in sorted(spans, key=lambda net: (net not in pinned, spans[net][0])):
-        low, high = spans[net]
-        if net in pinned:
-            row = pinned[net]
-        else:
-            row = next((index for index, end in enumerate(ends)
-                        if end + 0.3 < low and index not in pinned.values()), len(ends))
-        while len(ends) <= row:
-            ends.append(-1e9)
-        ends[row] = high
-        rows[net] = row
-    return rows, len(ends)
-
-
 class Tgate(Drawing):
     def __init__(self):
         super().__init__("grovix_tgate")
@@ -118,12 +102,7 @@ class Tgate(Drawing):
             points["r"].setdefault(net, set()).add(round(stripe, 3))
         points["r"].setdefault(PAD_P.gate, set()).add(round(PAD_P.tap(self.pad_p_x), 3))
 
-        # a node that only joins neighbours through their shared stripe needs no track
-        for zone in ZONES:
-            for net in list(points[zone]):
-                if len(points[zone][net]) == 1 and sum(net in points[other] for other in ZONES) == 1:
-                    del points[zone][net]
-        return points
+        return drop_lone_stripes(points)
 
     def trunks(self, points):
         """One Metal3 column for each net on more than one zone, inside its span if it can."""
@@ -145,23 +124,10 @@ class Tgate(Drawing):
             columns[net] = (x, (zones[0], zones[-1]))
         return {net: x for net, (x, _) in columns.items()}
 
-    def spans(self, points, trunks):
-        spans = {zone: {} for zone in ZONES}
-        for zone in ZONES:
-            for net, xs in points[zone].items():
-                xs = list(xs) + ([trunks[net]] if net in trunks else [])
-                low, high = min(xs) - 0.25, max(xs) + 0.25
-                if high - low < 0.8:
-                    low, high = (low + high) / 2 - 0.4, (low + high) / 2 + 0.4
-                if PORTS.get(net, (None,))[0] == zone:
-                    low, high = (0.0, high) if PORTS[net][1] == "left" else (low, self.width)
-                spans[zone][net] = (low, high)
-        return spans
-
     def draw(self):
         points = self.connections()
         trunks = self.trunks(points)
-        spans = self.spans(points, trunks)
+        spans = track_spans(points, trunks, PORTS, self.width)
         rows, counts = {}, {}
         for zone in ("p", "pg", "ng", "n"):
             pinned = {net: row for (where, net), row in PINNED.items() if where == zone}

@@ -86,16 +86,23 @@ def transconductance(unity_hz, tau2, load):
     return omega * load * math.hypot(1, omega * tau2)
 
 
+def swept_pair(swept, out, least, run, not_rising):
+    """The swept value and the output of a dc run as arrays, of one shape, finite, the
+    swept value rising, with at least least points."""
+    swept = np.asarray(swept, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if swept.ndim != 1 or swept.shape != out.shape or swept.size < least:
+        raise FitError(f"the swept value and output of {run} differ in shape ({swept.shape} and {out.shape})")
+    if not (np.all(np.isfinite(swept)) and np.all(np.isfinite(out))):
+        raise FitError(f"{run} holds a value that is not finite")
+    if np.any(np.diff(swept) <= 0):
+        raise FitError(not_rising)
+    return swept, out
+
+
 def sweep_figures(differential, out, reference):
     """Input offset at out = reference, and the output's range, from an open-loop dc sweep."""
-    differential = np.asarray(differential, dtype=float)
-    out = np.asarray(out, dtype=float)
-    if differential.ndim != 1 or differential.shape != out.shape or differential.size < 3:
-        raise FitError(f"input and output of the sweep differ in shape ({differential.shape} and {out.shape})")
-    if not (np.all(np.isfinite(differential)) and np.all(np.isfinite(out))):
-        raise FitError("the sweep holds a value that is not finite")
-    if np.any(np.diff(differential) <= 0):
-        raise FitError("the swept input does not increase")
+    differential, out = swept_pair(differential, out, 3, "the sweep", "the swept input does not increase")
 
     crossings = np.flatnonzero((out[:-1] < reference) != (out[1:] < reference))
     if crossings.size != 1:
@@ -146,14 +153,7 @@ def step_figures(time, out, begin, end, start, stop):
 def trim_step(sign, out, code):
     """Input offset per trim code from a sweep of the sign bit, its first point at +code
     (sign bit low) and its last at -code (high)."""
-    sign = np.asarray(sign, dtype=float)
-    out = np.asarray(out, dtype=float)
-    if sign.ndim != 1 or sign.shape != out.shape or sign.size < 2:
-        raise FitError(f"the sign and output of the trim run differ in shape ({sign.shape} and {out.shape})")
-    if not (np.all(np.isfinite(sign)) and np.all(np.isfinite(out))):
-        raise FitError("the trim run holds a value that is not finite")
-    if np.any(np.diff(sign) <= 0):
-        raise FitError("the trim run does not take the sign bit from low to high")
+    sign, out = swept_pair(sign, out, 2, "the trim run", "the trim run does not take the sign bit from low to high")
     if code < 1:
         raise FitError(f"the trim code must be positive, not {code}")
     return float((out[0] - out[-1]) / (2 * code))

@@ -16,15 +16,17 @@ XMrb unit gb rs rs sg13_hv_pmos w=10u l=1u ; the input devices' current density 
 * difference current into the unit diode
 XMla da da vss vss sg13_hv_nmos w=10u l=4u ng=2
 XMlb unit da vss vss sg13_hv_nmos w=10u l=4u ng=2
-XMu unit unit vss vss sg13_hv_nmos w=10u l=4u ng=10 ; ten unit fingers, 60 nA each at tt
+XMu unit unit vss vss sg13_hv_nmos w=10u l=4u ng=10 ; ten unit fingers, about 56 nA each at tt
 
-* magnitude, each bit a number of unit fingers switched at the drain
+* magnitude, each bit a number of unit fingers switched at the drain, so every
+* weight is an exact count of the unit
 XMs0 n0 unit vss vss sg13_hv_nmos w=1u l=4u ; 0.1 mV at the input at tt
 XMs1 n1 unit vss vss sg13_hv_nmos w=2u l=4u ng=2
 XMs2 n2 unit vss vss sg13_hv_nmos w=4u l=4u ng=4
 XMs3 n3 unit vss vss sg13_hv_nmos w=8u l=4u ng=8
 XMs4 n4 unit vss vss sg13_hv_nmos w=16u l=4u ng=16
 XMs5 n5 unit vss vss sg13_hv_nmos w=32u l=4u ng=32
+* drain switches at the rated length; the largest carries about 2 uA
 XMb0 sum trim0 n0 vss sg13_hv_nmos w=1u l=0.6u
 XMb1 sum trim1 n1 vss sg13_hv_nmos w=1u l=0.6u
 XMb2 sum trim2 n2 vss sg13_hv_nmos w=1u l=0.6u
@@ -33,12 +35,13 @@ XMb4 sum trim4 n4 vss sg13_hv_nmos w=1u l=0.6u
 XMb5 sum trim5 n5 vss sg13_hv_nmos w=1u l=0.6u
 
 * sign: current drawn from foldl raises out, from foldr lowers it
+* rail-driven gates at the rated length; the sign switches carry at most about 3.5 uA
 XMinvn signb trim6 vss vss sg13_hv_nmos w=1u l=0.6u
 XMinvp signb trim6 vdd vdd sg13_hv_pmos w=2u l=0.5u
 XMsl foldl signb sum vss sg13_hv_nmos w=1u l=0.6u
 XMsr foldr trim6 sum vss sg13_hv_nmos w=1u l=0.6u
 
-* power-down
+* power-down, small and rail-driven like the OTA's
 XMoffrs rs enb vss vss sg13_hv_nmos w=2u l=0.6u
 XMoffga ga enb vss vss sg13_hv_nmos w=2u l=0.6u
 XMoffunit unit enb vss vss sg13_hv_nmos w=2u l=0.6u
