@@ -128,7 +128,7 @@ export PDK_ROOT=/opt/pdk
 python3 -m pip install numpy pytest klayout
 ```
 
-The project also needs `signoff`, the sign-off command of this workplace, which comes installed with the machine. The last line of its run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`. That list holds one row of our own, lef-pin-kinds, whose reason starts with 'tool:'. signoff's lef check does not read a pin's DIRECTION or USE (a LEF with out as INPUT and vdd as SIGNAL passed it), so the row lef_pin_kinds of signoff/grovix_macro.toml, read by bench/lef_pins.py, stands in for it.
+The project also needs `signoff`, the sign-off command of this workplace, which comes installed with the machine. The last line of its run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`. That list holds one row of our own, lef-pin-kinds, whose reason starts with 'tool:', and grovix16, the sixteen-channel release that the specification allows, which is not built yet. signoff's lef check does not read a pin's DIRECTION or USE (a LEF with out as INPUT and vdd as SIGNAL passed it), so the row lef_pin_kinds of signoff/grovix_macro.toml, read by bench/lef_pins.py, stands in for it.
 
 ## Running
 
