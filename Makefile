@@ -1,6 +1,6 @@
 CONFIG := signoff/grovix.toml
 CONFIGS := signoff/grovix_core.toml signoff/grovix_prot.toml signoff/grovix_tgate.toml signoff/grovix_bypass.toml \
-	signoff/grovix_macro.toml signoff/grovix_schematic.toml signoff/grovix.toml
+	signoff/grovix_macro.toml signoff/grovix16.toml signoff/grovix_schematic.toml signoff/grovix.toml
 BENCHES := ota_ac follower offset settle idd leak scan wake en_edge sat small_step overdrive inject tgate_hold model \
 	bypass_static bypass_settle bypass_mode trim_step trim_search
 PYTHON ?= python3
@@ -12,6 +12,11 @@ MACRO_LEF := build/lef/grovix.lef
 MACRO_PORTS := in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en byp \
 	trim0 trim1 trim2 trim3 trim4 trim5 trim6 ibias out vdd vss
 MACRO_KINDS := --inputs "in* sel* en byp trim* ibias" --outputs out --analog "in* ibias out" --power vdd --ground vss
+MACRO16_GDS := build/gds/grovix16.gds
+MACRO16_LEF := build/lef/grovix16.lef
+MACRO16_PORTS := in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 \
+	sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 en byp \
+	trim0 trim1 trim2 trim3 trim4 trim5 trim6 ibias out vdd vss
 
 .PHONY: tt corner schematic layout pytest signoff test clean
 
@@ -29,7 +34,7 @@ schematic: layout
 corner: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-layout: $(LEAF_GDS) $(MACRO_GDS) $(MACRO_LEF)
+layout: $(LEAF_GDS) $(MACRO_GDS) $(MACRO_LEF) $(MACRO16_GDS) $(MACRO16_LEF)
 
 $(CORE_GDS): layout/grovix_core.py
 	$(PYTHON) layout/grovix_core.py $@
@@ -49,6 +54,13 @@ $(MACRO_GDS): layout/grovix.py $(LEAF_GDS)
 $(MACRO_LEF): layout/lef.py $(MACRO_GDS)
 	@mkdir -p $(@D)
 	$(PYTHON) layout/lef.py $(MACRO_GDS) $@ --ports "$(MACRO_PORTS)" $(MACRO_KINDS)
+
+$(MACRO16_GDS): layout/grovix16.py layout/grovix.py $(LEAF_GDS)
+	$(PYTHON) layout/grovix16.py $@
+
+$(MACRO16_LEF): layout/lef.py $(MACRO16_GDS)
+	@mkdir -p $(@D)
+	$(PYTHON) layout/lef.py $(MACRO16_GDS) $@ --ports "$(MACRO16_PORTS)" $(MACRO_KINDS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -133,3 +145,4 @@ plots: layout $(PLOT_PYTHON)
 	$(PLOT_PYTHON) doc/plot_sink.py build/plots/sink/spec/sink_compare/ss_hot/sink_gain.csv doc/sink_gain.png
 	$(PLOT_PYTHON) layout/plot.py $(CORE_GDS) doc/grovix_core_layout.png
 	$(PLOT_PYTHON) layout/plot.py $(MACRO_GDS) doc/grovix_layout.png
+	$(PLOT_PYTHON) layout/plot.py $(MACRO16_GDS) doc/grovix16_layout.png

@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.deck import LEVELS, BenchError, run_deck, run_settings, write_spiceinit
+from measure.deck import LEVELS, BenchError, fixture_lines, run_deck, run_settings, start_nodes, write_spiceinit
 from measure.model_fit import (FitError, bisect, loop_figures, replace_subcircuit, second_pole,
                                step_figures, sweep_figures, transconductance, trim_step)
 from measure.raw import RawError, read_plot
@@ -29,8 +29,6 @@ BAND = 1e-3
 
 # the core's inner nets in the channel fixture's .nodeset lines
 CORE_PATH = "xdut.xcore."
-NODESET_LINE = re.compile(r"^\s*\.nodeset\b", re.IGNORECASE)
-NODESET_ENTRY = re.compile(r"v\(([^()\s]+)\)\s*=\s*(\{[^{}]*\}|[^\s{}]+)", re.IGNORECASE)
 
 # core step, the settle bench's levels and edge, then back down
 LOW = 0.55
@@ -134,47 +132,6 @@ def core_trim(vdd):
         "write core_trim.raw",
         ".endc",
     ]
-
-
-def fixture_lines(root, name):
-    """A bench fixture with the fixtures that it includes written in, and the cells' includes left out."""
-    path = root / "bench" / name
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    lines = []
-    for line in text.splitlines():
-        included = re.match(r"^\s*\.include\s+\"?bench/([^\s\"]+)", line, re.IGNORECASE)
-        if included:
-            lines += fixture_lines(root, included[1])
-        elif not re.match(r"^\s*\.include\b", line, re.IGNORECASE):
-            lines.append(line)
-    return lines
-
-
-def start_nodes(lines, rename):
-    """The lines with each .nodeset's nodes passed through rename, which gives a node's name
-    in the simulated netlist, or None to leave it out."""
-    joined = []
-    for line in lines:
-        if line.lstrip().startswith("+") and joined and NODESET_LINE.match(joined[-1]):
-            joined[-1] = f"{joined[-1]} {line.lstrip()[1:].strip()}"
-        else:
-            joined.append(line)
-    result = []
-    for line in joined:
-        if not NODESET_LINE.match(line):
-            result.append(line)
-            continue
-        entries = NODESET_ENTRY.findall(line)
-        if len(entries) != line.lower().count("v("):
-            raise BenchError(f"cannot read every node of {line.strip()!r}")
-        renamed = [(rename(node), value) for node, value in entries]
-        kept = [f"v({node})={value}" for node, value in renamed if node is not None]
-        if kept:
-            result.append(".nodeset " + " ".join(kept))
-    return result
 
 
 def step_cap(transient):

@@ -22,6 +22,7 @@ TYPICAL = "tt"
 CONFIGURATIONS = {
     "grovix": "extracted macro and leaves",
     "grovix_macro": "extracted macro",
+    "grovix16": "extracted sixteen-channel macro",
     "grovix_core": "extracted core",
     "grovix_prot": "extracted protection",
     "grovix_tgate": "extracted T switch",

@@ -70,11 +70,11 @@ def placement(cell, x, y, mirror=False):
 
 
 class Macro:
-    def __init__(self, folder):
+    def __init__(self, folder, name="grovix"):
         self.layout = db.Layout()
         self.layout.technology_name = "sg13g2"
         self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("grovix")
+        self.top = self.layout.create_cell(name)
         self.leaves = {name: read(Path(folder) / f"{name}.gds", self.layout) for name in LEAVES}
 
     def shape(self, layer, box):
@@ -86,14 +86,14 @@ class Macro:
         x, y = snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)
         self.top.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(net, db.DTrans(x, y)))
 
-    def via_array(self, x0, x1, y0, y1):
+    def via_array(self, x0, x1, y0, y1, layer=VIA2):
         columns = max(1, int((x1 - x0 - 0.29) / VIA_PITCH) + 1)
         rows = max(1, int((y1 - y0 - 0.29) / VIA_PITCH) + 1)
         for column in range(columns):
             for row in range(rows):
                 x = (x0 + x1) / 2 + (column - (columns - 1) / 2) * VIA_PITCH
                 y = (y0 + y1) / 2 + (row - (rows - 1) / 2) * VIA_PITCH
-                self.shape(VIA2, (x - 0.095, y - 0.095, x + 0.095, y + 0.095))
+                self.shape(layer, (x - 0.095, y - 0.095, x + 0.095, y + 0.095))
 
     def tap(self, lane, pin, edge):
         """The Metal2 wire from a port's edge over to its lane, as (lane, box)."""
@@ -133,6 +133,23 @@ class Macro:
     def column_taps(self, bottom):
         return self.channel_taps(self.channel_places(bottom)) + self.bypass_taps(self.bypass_place(bottom))
 
+    def join(self, taps):
+        """Draw the wires onto the lanes with their vias, and return where they meet
+        each lane. The rails of two rows that abut make one wire."""
+        ends = {}
+        for lane in self.lanes:
+            wires = db.Region([db.DBox(*box).to_itype(self.layout.dbu) for net, box in taps if net == lane])
+            x, width = self.lanes[lane]
+            for wire in wires.merged().each():
+                box = wire.bbox().to_dtype(self.layout.dbu)
+                self.shape(METAL2, (box.left, box.bottom, box.right, box.top))
+                if box.height() < 0.29:
+                    y = box.center().y
+                    self.shape(METAL3, (x - width / 2, y - 0.145, x + width / 2, y + 0.145))
+                self.via_array(x - width / 2, x + width / 2, box.bottom, box.top)
+                ends.setdefault(lane, []).extend([box.bottom, box.top])
+        return ends
+
     @staticmethod
     def clash(taps):
         for index, (net, box) in enumerate(taps):
@@ -163,8 +180,9 @@ class Macro:
             self.lanes[net] = (x + width / 2, width)
             x += width + LANE_SPACE
         core_place = placement(core, x - LANE_SPACE + LANE_MARGIN, (height - core.dbbox().height()) / 2)
+        self.height, self.core_box = height, core_place * core.dbbox()
         self.top.insert(db.DCellInstArray(core.cell_index(), core_place))
-        ports = {net: core_place * box for net, box in core_ports.items()}
+        ports = self.core_ports = {net: core_place * box for net, box in core_ports.items()}
         core_taps = [self.tap(lane, ports[net], ports[net].left) for net, lane in CORE_LANES.items()]
 
         # trim pins, on the core's own Metal3 lines at the bottom edge
@@ -181,6 +199,7 @@ class Macro:
             bottom -= COLUMN_STEP
             if bottom < 0:
                 sys.exit("grovix: no place for the column beside the core")
+        self.bottom = bottom
         places = self.channel_places(bottom)
         bypass_place = self.bypass_place(bottom)
 
@@ -202,20 +221,7 @@ class Macro:
             self.shape(METAL3, (0, sel.bottom, sel.right, sel.top))
             self.label(f"sel{index}", METAL3, (0, sel.bottom, sel.width(), sel.top))
 
-        # wires onto the lanes; the rails of two rows that abut make one wire
-        ends = {}
-        for lane in self.lanes:
-            wires = db.Region([db.DBox(*box).to_itype(self.layout.dbu)
-                               for net, box in core_taps + self.column_taps(bottom) if net == lane])
-            x, width = self.lanes[lane]
-            for wire in wires.merged().each():
-                box = wire.bbox().to_dtype(self.layout.dbu)
-                self.shape(METAL2, (box.left, box.bottom, box.right, box.top))
-                if box.height() < 0.29:
-                    y = box.center().y
-                    self.shape(METAL3, (x - width / 2, y - 0.145, x + width / 2, y + 0.145))
-                self.via_array(x - width / 2, x + width / 2, box.bottom, box.top)
-                ends.setdefault(lane, []).extend([box.bottom, box.top])
+        ends = self.join(core_taps + self.column_taps(bottom))
 
         # lanes; out, en and vdd reach the top edge, ibias and vss the bottom edge
         for net, (x, width) in self.lanes.items():
@@ -231,10 +237,10 @@ class Macro:
                 self.label(net, METAL3, (box[0], edge[0], box[2], edge[1]))
 
 
-def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/grovix.gds")
+def main(kind=Macro, name="grovix"):
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else f"build/gds/{name}.gds")
     folder = Path(sys.argv[2] if len(sys.argv) > 2 else "build/gds")
-    macro = Macro(folder)
+    macro = kind(folder, name)
     macro.draw()
 
     # Plain cells only: the copies carry no PCell context to be rebuilt by a reader.

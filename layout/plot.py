@@ -9,8 +9,8 @@ import klayout.lay as lay
 
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
-# what a reader needs to see: devices, wells and the three metals
-SHOWN = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (10, 25), (30, 25)}
+# what a reader needs to see: devices, wells, the three metals and the Metal4 across a core
+SHOWN = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (10, 25), (30, 25)}
 
 
 def main():

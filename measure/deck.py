@@ -17,6 +17,11 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
                     re.IGNORECASE | re.MULTILINE)
 
 
+# a .nodeset line, and each of its entries as node and value
+NODESET_LINE = re.compile(r"^\s*\.nodeset\b", re.IGNORECASE)
+NODESET_ENTRY = re.compile(r"v\(([^()\s]+)\)\s*=\s*(\{[^{}]*\}|[^\s{}]+)", re.IGNORECASE)
+
+
 class BenchError(Exception):
     """The bench cannot produce a trustworthy figure."""
 
@@ -66,3 +71,44 @@ def run_deck(folder, name, minutes=MINUTES):
         raise BenchError(f"ngspice reported {line!r}, see {log}")
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode}, see {log}")
+
+
+def fixture_lines(root, name):
+    """A bench fixture with the fixtures that it includes written in, and the cells' includes left out."""
+    path = root / "bench" / name
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    lines = []
+    for line in text.splitlines():
+        included = re.match(r"^\s*\.include\s+\"?bench/([^\s\"]+)", line, re.IGNORECASE)
+        if included:
+            lines += fixture_lines(root, included[1])
+        elif not re.match(r"^\s*\.include\b", line, re.IGNORECASE):
+            lines.append(line)
+    return lines
+
+
+def start_nodes(lines, rename):
+    """The lines with each .nodeset's nodes passed through rename, which gives a node's name
+    in the simulated netlist, or None to leave it out."""
+    joined = []
+    for line in lines:
+        if line.lstrip().startswith("+") and joined and NODESET_LINE.match(joined[-1]):
+            joined[-1] = f"{joined[-1]} {line.lstrip()[1:].strip()}"
+        else:
+            joined.append(line)
+    result = []
+    for line in joined:
+        if not NODESET_LINE.match(line):
+            result.append(line)
+            continue
+        entries = NODESET_ENTRY.findall(line)
+        if len(entries) != line.lower().count("v("):
+            raise BenchError(f"cannot read every node of {line.strip()!r}")
+        renamed = [(rename(node), value) for node, value in entries]
+        kept = [f"v({node})={value}" for node, value in renamed if node is not None]
+        if kept:
+            result.append(".nodeset " + " ".join(kept))
+    return result

@@ -11,7 +11,7 @@ import model
 from measure.deck import BenchError
 
 PINS = "inp inn out ibias en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd vss"
-FIXTURES = ("channel.inc", "grovix.inc", "pads.inc", "start.inc", "select0.inc")
+FIXTURES = ("channel.inc", "grovix.inc", "pads.inc", "start.inc", "start_core.inc", "select0.inc")
 
 
 def test_settle_stimulus_is_the_settle_bench():

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
 from measure.saturation import logical_lines  # noqa: E402
-from model import NODESET_ENTRY, fixture_lines  # noqa: E402
+from measure.deck import NODESET_ENTRY, fixture_lines  # noqa: E402
 
 
 def definitions(text):
@@ -65,7 +65,7 @@ def missing(node, scope, cells):
     return None if net in {name.lower() for name in scope["nets"]} else net
 
 
-@pytest.mark.parametrize("deck", ["offset.sp", "scan.sp", "wake.sp", "en_edge.sp", "ota_ac.sp"])
+@pytest.mark.parametrize("deck", ["offset.sp", "scan.sp", "wake.sp", "en_edge.sp", "ota_ac.sp", "settle16.sp", "leak16.sp"])
 def test_every_nodeset_names_a_net(deck):
     cells = library()
     own, top = definitions(deck_text(deck))
