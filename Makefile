@@ -80,8 +80,13 @@ signoff: layout
 	@out=$$(mktemp -d "$${TMPDIR:-/tmp}/grovix-signoff.XXXXXX") && echo "sign-off runs in $$out" && \
 	$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) --output-sync=target SIGNOFF_OUT=$$out $(SIGNOFF_RUNS)
 
+# grovix16's scan starts sixteen simulations at once. It runs at a lower priority, so
+# that the channel's configuration, the longest, keeps the cores it needs and grovix16
+# takes the ones left idle.
+PRIORITY_grovix16 := nice -n 10
+
 $(SIGNOFF_RUNS): signoff-%:
-	signoff run signoff/$*.toml -j $(JOBS) --out $(SIGNOFF_OUT)/$*
+	$(PRIORITY_$*) signoff run signoff/$*.toml -j $(JOBS) --out $(SIGNOFF_OUT)/$*
 
 # the CI check
 test: pytest signoff

@@ -16,7 +16,7 @@ Grovix is an eight-channel analog input multiplexer with a unity-gain buffer, pl
    ibias 10 uA --[grovix_bias]-- vbt vbp vcp vcn --> grovix_ota <--[grovix_trim]<-- trim0..trim6
                  +----------------------- grovix_core -----------------------+     en_core --> grovix_core
 
-Every block is drawn. The macro grovix places the eight protections and T switches in a column beside grovix_core, with grovix_bypass on top of the column, and wires them with straight Metal2 and Metal3 lanes. Its figures come from the extracted macro, so the mux wire is the real one.
+grovix16, the second product, has sixteen pads and selects on the same leaves and is described in its own section below. Every block is drawn. The macro grovix places the eight protections and T switches in a column beside grovix_core, with grovix_bypass on top of the column, and wires them with straight Metal2 and Metal3 lanes. Its figures come from the extracted macro, so the mux wire is the real one.
 
 Ports
 -----
@@ -73,10 +73,11 @@ The listing comes from ``make listing`` at commit 6c4682c on the schematic, befo
 Performance
 -----------
 
-The table below holds every row of the seven sign-off configurations, as judged in the runs of ``.ci/run`` on a clean clone of commit a88d733, which ended SIGNOFF PASS for all seven. Min and max are taken over the corners of the row, typ is the tt value, and "worst at" is the corner nearest to or furthest past the limit. The source column says which netlist made each figure:
+The table below holds every row of the eight sign-off configurations, as judged in the runs of ``.ci/run`` on a clean clone of commit 4f82944, which ended SIGNOFF PASS for all eight. The rows of the seven configurations that were there before have the same figures as in the runs of commit a88d733. Min and max are taken over the corners of the row, typ is the tt value, and "worst at" is the corner nearest to or furthest past the limit. The source column says which netlist made each figure:
 
 - extracted macro and leaves: testbenches of the whole channel simulate the extracted macro, and those of one block (ota_ac, sat, model, tgate_hold) its own extracted leaf (signoff/grovix.toml);
 - extracted macro, core, protection, T switch or bypass switch: that drawn cell alone (signoff/grovix_macro.toml, grovix_core.toml, grovix_prot.toml, grovix_tgate.toml, grovix_bypass.toml);
+- extracted sixteen-channel macro: grovix16 drawn and extracted whole (signoff/grovix16.toml, see grovix16 below);
 - schematic: every block from its schematic (signoff/grovix_schematic.toml);
 - model against ...: the model bench, which fits the Verilog-A model to that core at each corner.
 
@@ -255,6 +256,49 @@ vdd, vss       Metal3   along their lanes                   INOUT, POWER and GRO
 ============== ======== =================================== ========================
 
 ``make layout`` builds the GDS of every drawn cell and the macro's LEF abstract (build/lef/grovix.lef) from the macro's GDS, with every pin on its own metal and every other piece of metal under OBS. Neither is committed.
+
+grovix16
+--------
+
+grovix16 is the sixteen-channel form of Grovix. It holds sixteen grovix_prot and grovix_tgate leaves (grovix_mux16 writes the sixteen T switches out), grovix_bypass and grovix_core, connected as in grovix with inn on out. Every pin of grovix carries over, and in8..in15 and sel8..sel15 are added. The selects are static and one-hot across all sixteen channels. Normal operation, the bypass, the trim and the power-down are exactly those of grovix.
+
+.. image:: grovix16_layout.png
+
+The left half is the macro grovix as drawn, with channels 0 to 7 and the bypass switch. A second column of eight channels stands on the right of grovix_core, mirrored left to right so that its pads and selects face the right edge, with channel 8 at the foot and channel 15 at the top. Between the core and that column three Metal3 lanes carry mux, vss and vdd, and three Metal4 wires cross the core to the lanes of the same nets on the left. The core is drawn on Metal1 to Metal3 alone, so Metal4 crosses it without meeting any of its wires. The mux wire crosses level with the core's inp, 97 um long, and the power wires, 2 um wide, run 3 um inside the bottom and top edges.
+
+The macro measures 219.3 um by 240.5 um, 52753 um2 against the 56000 um2 budget, with 4032 fF of extracted wiring capacitance (grovix16.area_um2 and grovix16.wiring_fF of the run of signoff/grovix16.toml at commit 4f82944, which passed DRC, LVS and the LEF check). ``make layout`` builds its LEF abstract, build/lef/grovix16.lef, from its GDS.
+
+============== ======== ========================================= ========================
+pins           layer    place                                     LEF direction and use
+============== ======== ========================================= ========================
+in0 .. in7     Metal2   left edge, one a channel row              INPUT, ANALOG
+in8 .. in15    Metal2   right edge, one a channel row             INPUT, ANALOG
+sel0 .. sel7   Metal3   left edge, one a channel row              INPUT, SIGNAL
+sel8 .. sel15  Metal3   right edge, one a channel row             INPUT, SIGNAL
+out            Metal3   top edge                                  OUTPUT, ANALOG
+en             Metal3   top edge                                  INPUT, SIGNAL
+byp            Metal2   left edge, above the channels             INPUT, SIGNAL
+trim0 .. trim6 Metal3   bottom edge                               INPUT, SIGNAL
+ibias          Metal3   bottom edge                               INPUT, ANALOG
+vdd, vss       Metal3   along their lanes left of the core        INOUT, POWER and GROUND
+============== ======== ========================================= ========================
+
+signoff/grovix16.toml judges the drawn macro on its own extraction, at the four corners of the locked limits, with the rows that the channel count can move: every channel passing its pad, settling on the farthest channel, the off-pad leakage at 85 C, the area and the LEF's pins (rows function16, settle_far, leakage16, macro_area and lef_pin_kinds of the table above). The other rows are those of grovix, whose core and leaves are the same cells. There is no injection row. The simulator has no substrate, so an injecting pad moves out by the same amount wherever it sits, and grovix's rows hold the electrical case.
+
+Channel 8 is the farthest from the core's inp along the mux wire, 137 um down its lane and 97 um across the core. With it the mux node carries 325 fF of extracted wiring against 195 fF in grovix (the capacitors on the net in the settle16 netlist at tt, commit 4f82944), and the 1 V step settles within 0.5 ns of channel 0 of grovix at every corner:
+
+=========== =================================== ===================================
+corner      grovix16, channel 8 (settle_far)    grovix, channel 0 (macro_settle)
+=========== =================================== ===================================
+tt          157.2 ns                            157.0 ns
+ss_cold     154.7 ns                            154.3 ns
+ss_hot      163.5 ns                            163.1 ns
+ff_hot      159.8 ns                            159.6 ns
+=========== =================================== ===================================
+
+The largest current into an off pad is the same as in grovix to the last printed digit (56.3 pA at ff_hot and 85 C), since each off pad sees the same protection and T switch at the same voltages. In the scan, each pad selected for 1 us in turn from 0.55 V at in0 to 1.55 V at in15, all sixteen channels came within 10 mV of their pads at every corner. The dip of out at a channel change was 8.0 mV (ss_cold) to 10.3 mV (ff_hot), less than grovix's 10.6 mV to 13.3 mV because the larger mux node takes the switches' charge. It has no row.
+
+The layout fault of the configuration labels each select of the right column with its neighbour's number (sel8 on channel 9, sel9 on channel 8, and so on up the column), and lvs finds the nets of the right column's switches wired differently.
 
 Application notes
 -----------------

@@ -198,7 +198,7 @@ The macro stage as built (commit 13a2d40) was reviewed, with four findings. B1, 
 Review of the sixteen-channel plan
 ----------------------------------
 
-The plan for grovix16 and the repairs above were reviewed before they were built. X3 and X6 belong to the repairs and are mended. X2 is B2 above, X1 and X5 belong to grovix16, which is not built yet, and X4 asks for no row.
+The plan for grovix16 and the repairs above were reviewed before they were built. X3 and X6 belong to the repairs and are mended, and X1, X4 and X5 belong to grovix16, which is now built. X2 is B2 above. Figures marked CI come from the runs of ``.ci/run`` on a clean clone of commit 4f82944.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +209,21 @@ The plan for grovix16 and the repairs above were reviewed before they were built
      - severity
      - fix
      - test or run
+   * - X1
+     - A scan of sixteen 1 us slots at a 1 ns step has twice the time points of grovix's scan on a macro of 861 extracted devices against 493, about 3.5 times its 87 s to 165 s a corner (estimate), in one single-threaded run that adds close to 10 min to a CI whose configurations run one after another.
+     - serious
+     - The configurations run side by side. The scan of grovix16 is one command bench, bench/scan16.py, that writes four decks of four slots and runs them side by side, one ngspice with one thread each, and adds up the channels that pass. Each deck starts from bench/start16.inc with its first channel closed (37 Newton iterations to the operating point at ss_cold). grovix16 runs at a lower priority, because its scan starts sixteen simulations at once and the channel's configuration is the longest.
+     - The row function16 of ``signoff/grovix16.toml``: 16 channels at every corner (CI). The four decks of a corner took 118 s to 135 s each while the other configurations ran beside them. ``.ci/run`` on a clean clone of commit 4f82944, with grovix16 at normal priority: 8 min 36 s on 8 cores (63 min of CPU time), every configuration SIGNOFF PASS. Its pytest cases count a channel off its pad and refuse a record cut short.
+   * - X4
+     - An injection row at the seam between the two columns describes a case that neither the floorplan (the columns stand 92 um apart across the core) nor the simulator (capacitance-only extraction, no substrate) has, so it cannot fail for the reason it gives.
+     - minor
+     - No injection row on grovix16. The datasheet states that substrate coupling is not simulated, and grovix's rows hold the electrical case.
+     - None needed. The injection rows of ``signoff/grovix.toml`` run on the same leaves (CI).
+   * - X5
+     - The core brings inp out on its left edge, so the right column's mux lane must cross the 92 um core or run around it, and its farthest channel has about 100 um more mux wire than any channel of grovix.
+     - minor
+     - The right column's mux lane reaches the left one on Metal4 straight across the core, level with its inp (97 um). The core uses Metal1 to Metal3 alone. The farthest channel is channel 8, at the foot of the right column, 137 um down its lane from the crossing.
+     - The row settle_far of ``signoff/grovix16.toml`` on channel 8 at every corner: 163.5 ns at ss_hot, within 0.5 ns of channel 0 of grovix at every corner, with 325 fF of wiring on the mux node against 195 fF (CI). drc, lvs and the LEF check clean, and lvs catches the right column's selects crossed.
    * - X3
      - In grovix_tgate the pad-side and mux-side halves shared their middle stripe, so the diffusion on a sat 1.96 um (NMOS) and 1.76 um (PMOS) from the diffusion on b with no tie between them, and the two PMOS shared one n-well. At +2.5 mA the pad-side PMOS drain is forward-biased into that well, and at -2.5 mA the pad-side NMOS drain injects into the substrate. The ring around the protection's clamps guards neither.
      - serious

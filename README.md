@@ -4,6 +4,8 @@ Grovix is an eight-channel analog input multiplexer with a unity-gain buffer, pl
 
 Two modes sit beside the buffer. With byp high a bypass switch connects the mux node straight to out and the core is turned off, so a low-impedance source anywhere from 0 V to VDD reaches the ADC. A 7-bit trim DAC (a sign bit and six magnitude bits) draws a binary-weighted current from one of the OTA's folding nodes, with an LSB of about 0.1 mV at the input, which a factory trim uses to take the offset under a quarter of a 12-bit LSB. The trim's LSB current comes from a small replica of the OTA's tail and input pair, so it follows the pair's gm over process and temperature.
 
+grovix16 is the second product, a sixteen-channel macro built from the same leaves. It carries every pin of grovix and adds in8..in15 and sel8..sel15. A second column of eight channels stands on the core's right, mirrored so that its pads face the right edge, and its mux wire reaches the core's input across the core on Metal4.
+
 The OTA's NMOS sink is the point of the design. A classic cascode sink needs Vth plus two overdrives and drops into triode near the bottom of the range. We bias the NMOS cascodes from a long, narrow diode of about one fifth the W/L of the bottom devices at equal current density, so the sink needs two overdrives and a margin, and a saturation row holds that margin at every corner.
 
 Each channel's T switch is two transmission gates in series whose middle node is shunted to vss while the channel is off. A pad driven past a rail then pushes its current into the shunt and not into the mux node, so the selected channel stays put. The select logic opens the shunt before either gate closes and closes it only after both have opened. Each protection holds its node within 1.0 V of the rails with 2.5 mA injected either way: a vertical PNP carries current pushed into the pad to vdd, and an active NMOS clamp, off at Vgs = 0 in normal operation, carries current drawn out of it to vss.
@@ -37,9 +39,11 @@ Each channel's T switch is two transmission gates in series whose middle node is
 
 With en low, the ibias current still flows, through a power-down switch to vss. With every trim pin low the trim adds no current.
 
+grovix16 has the same ports with sixteen pads and selects, in0..in15 and sel0..sel15, with the same LEF directions and uses. Its selects are one-hot across all sixteen, as in grovix.
+
 ## Results
 
-The figures come from the runs of `.ci/run` on a clean clone of commit a88d733, which ended SIGNOFF PASS for all seven configurations. In signoff/grovix.toml the whole-channel benches simulate the extracted macro (capacitance only), so the mux wire is the drawn one, and the benches of one block (ota_ac, sat, model, tgate_hold, trim_step) its own extracted leaf. The runs cover the corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C) and the crossing fs_cold_3v0 (fs, 3.0 V, -40 C). Where gives the corner of the worst case. doc/datasheet.rst has min, typical and max of every row of every configuration, the schematic's among them, with the plots and the application notes.
+The figures come from the runs of `.ci/run` on a clean clone of commit 4f82944, which ended SIGNOFF PASS for all eight configurations. Every figure of the seven configurations that were there before is the same as in the runs of commit a88d733. In signoff/grovix.toml the whole-channel benches simulate the extracted macro (capacitance only), so the mux wire is the drawn one, and the benches of one block (ota_ac, sat, model, tgate_hold, trim_step) its own extracted leaf. The runs cover the corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C) and the crossing fs_cold_3v0 (fs, 3.0 V, -40 C). Where gives the corner of the worst case. doc/datasheet.rst has min, typical and max of every row of every configuration, the schematic's among them, with the plots and the application notes.
 
 | figure | specification | worst, extracted | where |
 |---|---|---|---|
@@ -82,17 +86,33 @@ The extracted channel's offset moved from -2.77 mV to 2.48 mV in the run of comm
 
 The model, model/grovix_ota.va, is fitted at each corner by the model bench (bench/model.py) from runs of the core alone: gain, unity-gain frequency and phase margin from its loop gain, offset and output range from an open-loop sweep, and slew rates, overshoot and the gate charge of the pair's off side from a step, and the trim's step from a sweep of the sign bit. It then runs the settle bench's stimulus on the channel, rising and falling, with the transistors and with the model in place of grovix_core. The datasheet gives its equations and fitted parameters.
 
-| configuration | what it judges | run at commit a88d733 |
+| configuration | what it judges | run at commit 4f82944 |
 |---|---|---|
 | signoff/grovix.toml | every row of the specification and the channel's own rows, on the extracted macro and leaves | 35 rows passed |
 | signoff/grovix_macro.toml | the drawn macro: drc, lvs, extraction, the LEF check, the LEF's pin directions and uses, settle on the macro alone and its area | settle 163 ns (ss_hot), 37803 um2 against 40000, no wrong pin of 29 |
+| signoff/grovix16.toml | the drawn sixteen-channel macro: drc, lvs, extraction, the LEF check, the LEF's pin directions and uses, the scan of all sixteen channels, settle on channel 8, off-pad leakage at 85 C and its area | 16 channels at every corner, settle 164 ns (ss_hot), 56.3 pA (ff_hot), 52753 um2 against 56000, no wrong pin of 45, lvs catches the crossed selects |
 | signoff/grovix_core.toml | the drawn core: drc, lvs, extraction, its gain and two layout rules | 67.7 dB (ss_hot), lvs catches the quad fault |
 | signoff/grovix_prot.toml | the drawn protection: drc, lvs, extraction, its pad leakage at 85 C, pad from 0 V to VDD (100 pA), and its n-well ring | 53.3 pA (ff_hot), every N+ area in the ring |
 | signoff/grovix_tgate.toml | the drawn T switch: drc, lvs, extraction, its on-resistance over the input range (2 kOhm), and the ties between a and b | 1.70 kOhm (ss_hot), no open pair, lvs catches the shunt drawn onto the pad side |
 | signoff/grovix_bypass.toml | the drawn bypass switch: drc, lvs, extraction, its on-resistance from 0 V to VDD with byp high (1.8 kOhm), and en_core and the switch at the four settings of en and byp | 0.68 kOhm (ss_hot), no wrong setting |
 | signoff/grovix_schematic.toml | saturation, offset, the model, the off current, injection_hold and the trim's step and range on the schematic, with the circuit faults | all five faults caught |
 
-The circuit faults of signoff/grovix_schematic.toml were caught with: saturation -694 mV at ss_hot with the vcn diode unscaled, off current 260 uA at ff_hot with en ignored, a fitted slew of 1.68 V/us at ss_hot with the vbp diode drawn five times too wide, a mux node shift of 68 mV at ff_hot with the T switch's shunt back at its first-cut 2/0.6 um, and a trim step of 3.44 mV at ss_hot with the sinks of trim4 and trim5 swapped. The core's layout fault, the input quad's drains swapped, is caught by lvs in signoff/grovix_core.toml. The crossings outside CI are in doc/crossings.rst, from `make crossings` at commit a88d733, and the mismatch runs there are older than the trim.
+The circuit faults of signoff/grovix_schematic.toml were caught with: saturation -694 mV at ss_hot with the vcn diode unscaled, off current 260 uA at ff_hot with en ignored, a fitted slew of 1.68 V/us at ss_hot with the vbp diode drawn five times too wide, a mux node shift of 68 mV at ff_hot with the T switch's shunt back at its first-cut 2/0.6 um, and a trim step of 3.44 mV at ss_hot with the sinks of trim4 and trim5 swapped. The core's layout fault, the input quad's drains swapped, is caught by lvs in signoff/grovix_core.toml, and grovix16's, the right column's selects each labelled with its neighbour's number, by lvs in signoff/grovix16.toml. The crossings outside CI are in doc/crossings.rst, from `make crossings` at commit a88d733, and the mismatch runs there are older than the trim.
+
+### grovix16
+
+signoff/grovix16.toml judges the drawn sixteen-channel macro on its own extraction, with the rows that the channel count can move. Every other row of grovix holds for grovix16 too, because its core and leaves are the same cells. There is no injection row, since the simulator has no substrate and an injecting pad moves out by the same amount wherever it sits. The configuration has its own corners, the four of the locked limits, and its limits are its own.
+
+| figure | limit | worst, extracted | where |
+|---|---|---|---|
+| channels within 10 mV of their own pad, each selected for 1 us | 16 | 16 | every corner |
+| settling of a 1 V step from 0.55 V to 1.55 V to 1 mV on channel 8 | 400 ns or less | 163.5 ns | ss_hot |
+| current into an off pad at 85 C, off pads at 0.5 V and at VDD-1.4 V | 100 pA or less | 56.3 pA | ff_hot |
+| bounding box of the macro | 56000 um2 or less | 52753 um2 | |
+
+Channel 8, at the foot of the right column, is the farthest from the core's inp along the mux wire: 137 um down its lane and 97 um across the core. The mux node carries 325 fF of extracted wiring capacitance against 195 fF in grovix (the sum of the capacitors on the net in the settle16 netlist at tt), and channel 8 of grovix16 settles within 0.5 ns of channel 0 of grovix at every corner (163.5 ns against 163.1 ns at ss_hot). The off-pad leakage is the same as grovix's to the last printed digit, because each off pad sees the same protection and T switch at the same voltages. In the scan the dip of out at a channel change was 8.0 mV (ss_cold) to 10.3 mV (ff_hot), less than grovix's 10.6 mV to 13.3 mV, because the mux node carries more capacitance.
+
+The scan is one command bench, bench/scan16.py. It writes four decks of four 1 us slots each and runs them side by side, one ngspice with one thread each, in folders of their own, and adds up the channels that pass. Each deck starts from the nodesets of bench/start16.inc with its first channel closed. In the CI run above the four decks of a corner took 118 s to 135 s each while the other configurations ran beside them, and about 25 s each on an idle machine.
 
 ## Layout
 
@@ -108,7 +128,15 @@ layout/grovix_core.py, layout/grovix_prot.py, layout/grovix_tgate.py and layout/
 | grovix_tgate | 27.4 um by 28.0 um | 766 um2 | 96.0 fF |
 | grovix_bypass | 21.4 um by 12.2 um | 261 um2 | 36.2 fF |
 
-Areas and capacitances are CELL.area_um2 and CELL.wiring_fF of the runs at commit a88d733. In the core the devices stand in rows with vertical fingers, the input quad is common-centroid in its own n-well, and the ports and every probed inner net are labelled on Metal2 in the top cell. The trim DAC fills space that was empty in the core, so the core kept its size. Its sinks are pairs of 1/4 um unit fingers in rows that are point-symmetric about the centre, with the least significant finger in the centre row. layout_rules in signoff/grovix_core.toml measured 17.0 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and 0.06 um of margin beside a wide Metal2 line. In each protection the NMOS clamps stand in a ring of substrate ties and the PMOS clamp in an n-well ring of its own, so that injected carriers are collected before they reach the mux.
+layout/grovix16.py draws grovix16 from the same script: it places the macro grovix and adds a second column of eight channels on the core's right, mirrored left to right so that its pads and selects face the right edge, with channel 8 at the foot and channel 15 at the top. Three Metal3 lanes (mux, vss, vdd) run between the core and that column, and three Metal4 wires cross the core to the lanes of the same nets on the left, the mux wire level with the core's inp and the vss and vdd wires 3 um inside the bottom and top edges. The core is drawn on Metal1 to Metal3 alone, so nothing of it meets Metal4. The macro measures 219.3 um by 240.5 um, with 4032 fF of extracted wiring (grovix16.area_um2 and grovix16.wiring_fF of the run at commit 4f82944).
+
+![grovix16](doc/grovix16_layout.png)
+
+| cell | size | area | extracted wiring capacitance |
+|---|---|---|---|
+| grovix16 | 219.3 um by 240.5 um | 52753 um2 | 4032 fF |
+
+Areas and capacitances of the table above the picture are CELL.area_um2 and CELL.wiring_fF of the runs at commit a88d733, and the same in the runs at commit 4f82944. In the core the devices stand in rows with vertical fingers, the input quad is common-centroid in its own n-well, and the ports and every probed inner net are labelled on Metal2 in the top cell. The trim DAC fills space that was empty in the core, so the core kept its size. Its sinks are pairs of 1/4 um unit fingers in rows that are point-symmetric about the centre, with the least significant finger in the centre row. layout_rules in signoff/grovix_core.toml measured 17.0 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and 0.06 um of margin beside a wide Metal2 line. In each protection the NMOS clamps stand in a ring of substrate ties and the PMOS clamp in an n-well ring of its own, so that injected carriers are collected before they reach the mux.
 
 ### Guards at the inputs
 
@@ -128,7 +156,7 @@ export PDK_ROOT=/opt/pdk
 python3 -m pip install numpy pytest klayout
 ```
 
-The project also needs `signoff`, the sign-off command of this workplace, which comes installed with the machine. The last line of its run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`. That list holds one row of our own, lef-pin-kinds, whose reason starts with 'tool:', and grovix16, the sixteen-channel release that the specification allows, which is not built yet. signoff's lef check does not read a pin's DIRECTION or USE (a LEF with out as INPUT and vdd as SIGNAL passed it), so the row lef_pin_kinds of signoff/grovix_macro.toml, read by bench/lef_pins.py, stands in for it.
+The project also needs `signoff`, the sign-off command of this workplace, which comes installed with the machine. The last line of its run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`. That list holds one row of our own, lef-pin-kinds, whose reason starts with 'tool:'. signoff's lef check does not read a pin's DIRECTION or USE (a LEF with out as INPUT and vdd as SIGNAL passed it), so the rows lef_pin_kinds of signoff/grovix_macro.toml and signoff/grovix16.toml, read by bench/lef_pins.py, stand in for it.
 
 ## Running
 
@@ -137,17 +165,17 @@ The project also needs `signoff`, the sign-off command of this workplace, which 
 | `make` | every bench at tt, then the results table (build/tt/spec/table.md) |
 | `make corner BENCH=ota_ac CORNER=ss_cold` | one bench at one corner |
 | `make schematic` | every bench at every corner with the schematic core in place of the drawn one |
-| `make layout` | the GDS of every drawn cell and of the macro, and the macro's LEF |
-| `make test` | the CI check: the Python tests, then `signoff run` whole on the seven configurations side by side |
+| `make layout` | the GDS of every drawn cell and of both macros, and the macros' LEFs |
+| `make test` | the CI check: the Python tests, then `signoff run` whole on the eight configurations side by side |
 | `make crossings` | the shortest benches at the crossings, outside CI (doc/crossings.rst) |
 | `make mismatch` | offset and saturation under 30 mismatch samples, outside CI (doc/crossings.rst) |
 | `make listing` | every device's largest terminal voltages at ff_hot, injection points included, outside CI |
 | `make notes` | the testbenches of the datasheet's notes, outside CI: overlap, undriven, injection with the kit's pad-ring diodes, no channel selected and ibias open |
 | `make plots` | the runs behind the datasheet plots, then the plots in doc/ |
 
-`make test` is the test command that `.ci/run` calls. It runs the Python tests, builds every GDS and the LEF from their scripts, and then runs the seven configurations side by side, each with every core, so that the system shares the cores among their simulations. Each configuration's output is printed whole when it ends. Their run folders go to a temporary folder outside the project, which the line `sign-off runs in` names, because a planted fault runs on a copy of the project with its build/ folder, and that copy must not meet a folder that another configuration is still writing.
+`make test` is the test command that `.ci/run` calls. It runs the Python tests, builds every GDS and both LEFs from their scripts, and then runs the eight configurations side by side, each with every core, so that the system shares the cores among their simulations. grovix16 runs at a lower priority (nice 10), because its scan starts sixteen simulations at once and the channel's configuration is the longest. Each configuration's output is printed whole when it ends. Their run folders go to a temporary folder outside the project, which the line `sign-off runs in` names, because a planted fault runs on a copy of the project with its build/ folder, and that copy must not meet a folder that another configuration is still writing.
 
-`.ci/run` on a clean clone of commit a88d733, with an empty HOME and ../shared beside it, took 7 min 1 s on 8 cores (53 min of CPU time) and passed: the venv set up, the Python tests (325 cases, 14 s), every GDS and the LEF built, the seven sign-off runs, each SIGNOFF PASS, and the seven planted faults. The bypass and trim benches and the falling step of the model bench took it from 3 min 21 s at commit 0a15732 (22 min of CPU time), and earlier clean-clone runs took 2 min 24 s at commit 02d1130 and 3 min 13 s at commit 59a9860. On a clean clone of commit da3d541 it failed, because the layout faults of two configurations built their GDS at once and the kit's PCell library deleted a temporary file under one of them (Design failures, section CI time). At commit 205a1d8 it took 25 min (136 min of CPU time). Three changes brought it down, each described in Design failures, section CI time:
+`.ci/run` on a clean clone of commit 4f82944, with an empty HOME and ../shared beside it, took 8 min 36 s on 8 cores (63 min of CPU time) and passed: the venv set up, the Python tests (341 cases, 14 s), every GDS and both LEFs built, the eight sign-off runs, each SIGNOFF PASS, and the eight planted faults. grovix16 ran at normal priority in that run, and the rows of signoff/grovix.toml took 488 s in it, against 353 s in a run on a clean clone of commit b6c20d2, before grovix16. At commit a88d733, without grovix16, it took 7 min 1 s (53 min of CPU time). The bypass and trim benches and the falling step of the model bench took it from 3 min 21 s at commit 0a15732 (22 min of CPU time), and earlier clean-clone runs took 2 min 24 s at commit 02d1130 and 3 min 13 s at commit 59a9860. On a clean clone of commit da3d541 it failed, because the layout faults of two configurations built their GDS at once and the kit's PCell library deleted a temporary file under one of them (Design failures, section CI time). At commit 205a1d8 it took 25 min (136 min of CPU time). Three changes brought it down, each described in Design failures, section CI time:
 
 - The whole-channel benches start their operating points from nodesets, in bench/start.inc, which bench/channel.inc includes, and with the same values in ota_ac. From a cold start the extracted channel took 180 to 2000 Newton iterations through gmin or source stepping at every corner. From the nodesets it takes 16 to 21, to the same solution. signoff renames the nets of a .nodeset line on the extracted macro as it renames probes: in the offset deck, v(xdut.xmux.xch1.shunt) became v(xdut.xmux_xch1_shunt), with the continuation lines joined.
 - The transient benches let the solver choose its step under a cap of 2 ns (10 ns in the scan) in place of 0.5 ns and 1 ns. This moved the settling times by under 0.4 ns and the start-up times by under 2 ns.
@@ -157,13 +185,13 @@ The project also needs `signoff`, the sign-off command of this workplace, which 
 
 | folder | content |
 |---|---|
-| spice/ | one hand-written subcircuit a file: grovix_prot, grovix_tgate, grovix_mux8, grovix_bias, grovix_trim, grovix_ota, grovix_core, grovix_bypass, grovix |
-| bench/ | the ngspice decks, their shared fixtures grovix.inc (the macro with pads, load, supplies and trim code 0), channel.inc (the same with byp low), start.inc (where its operating point starts) and select0.inc (channel 0 selected), the command benches sat, model, listing, sink_compare, the layout benches layout_rules and guards and the LEF pin check lef_pins, and bench/extra.toml for the runs outside CI |
-| layout/ | one klayout.db script a drawn cell and one for the macro, their shared module for the channel cells, the LEF script and the script that renders a picture |
+| spice/ | one hand-written subcircuit a file: grovix_prot, grovix_tgate, grovix_mux8, grovix_bias, grovix_trim, grovix_ota, grovix_core, grovix_bypass, grovix, grovix_mux16 and grovix16 |
+| bench/ | the ngspice decks, their shared fixtures grovix.inc (the macro with pads, load, supplies and trim code 0), channel.inc (the same with byp low), start.inc (where its operating point starts, with start_core.inc for the core) and select0.inc (channel 0 selected), grovix16's fixtures grovix16.inc, pads16.inc and start16.inc, the command benches sat, model, listing, sink_compare, scan16, the layout benches layout_rules and guards and the LEF pin check lef_pins, and bench/extra.toml for the runs outside CI |
+| layout/ | one klayout.db script a drawn cell, one for the macro grovix and a short one for grovix16 that reuses it, their shared module for the channel cells, the LEF script and the script that renders a picture |
 | model/ | the Verilog-A model of grovix_core; its fit is in bench/model.py and measure/model_fit.py |
 | measure/ | Python measurement code: the deck runner of the command benches, raw file reader, settling time, saturation margin, loop gain, the model's fit and the GDS reader of the layout benches |
 | tests/ | pytest cases, with inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the configurations, the copy of the locked limits and the open items |
 | doc/ | the datasheet with its plots and the scripts that make them and its tables, the design review, the design failures, and the crossings and mismatch runs |
 
-The drawn leaves (grovix_prot, grovix_tgate, grovix_bypass and grovix_core) and, in signoff/grovix.toml and signoff/grovix_macro.toml, the drawn macro grovix are listed in the configurations, and the decks include the levels above the leaves.
+The drawn leaves (grovix_prot, grovix_tgate, grovix_bypass and grovix_core) and, in signoff/grovix.toml and signoff/grovix_macro.toml, the drawn macro grovix are listed in the configurations, and the decks include the levels above the leaves. signoff/grovix16.toml lists the drawn macro grovix16 alone.
