@@ -131,6 +131,8 @@ After the macro stage `make test` took 28 min on 8 cores at commit 2d40feb, agai
 
 `.ci/run` on a clean clone of commit 02d1130 took 2 min 24 s on 8 cores (16 min of CPU time), with every configuration SIGNOFF PASS, and on a clean clone of commit 0a15732, with the guards and the LEF row, 3 min 21 s (22 min of CPU time).
 
+With grovix16 in, its scan starts four decks a corner, sixteen simulations at once, at the start of the run. On a clean clone of commit 4f82944 that slowed the rows of signoff/grovix.toml, the longest configuration, from 353 s (commit b6c20d2, before grovix16) to 488 s, and `.ci/run` took 8 min 36 s. grovix16 now runs at nice 10, so it takes the cores that the others leave idle. At commit 5127144 the rows of signoff/grovix.toml took 425 s, grovix16 ended last, and `.ci/run` took 7 min 49 s.
+
 Offset trim
 -----------
 

@@ -112,7 +112,7 @@ signoff/grovix16.toml judges the drawn sixteen-channel macro on its own extracti
 
 Channel 8, at the foot of the right column, is the farthest from the core's inp along the mux wire: 137 um down its lane and 97 um across the core. The mux node carries 325 fF of extracted wiring capacitance against 195 fF in grovix (the sum of the capacitors on the net in the settle16 netlist at tt), and channel 8 of grovix16 settles within 0.5 ns of channel 0 of grovix at every corner (163.5 ns against 163.1 ns at ss_hot). The off-pad leakage is the same as grovix's to the last printed digit, because each off pad sees the same protection and T switch at the same voltages. In the scan the dip of out at a channel change was 8.0 mV (ss_cold) to 10.3 mV (ff_hot), less than grovix's 10.6 mV to 13.3 mV, because the mux node carries more capacitance.
 
-The scan is one command bench, bench/scan16.py. It writes four decks of four 1 us slots each and runs them side by side, one ngspice with one thread each, in folders of their own, and adds up the channels that pass. Each deck starts from the nodesets of bench/start16.inc with its first channel closed. In the CI run above the four decks of a corner took 118 s to 135 s each while the other configurations ran beside them, and about 25 s each on an idle machine.
+The scan is one command bench, bench/scan16.py. It writes four decks of four 1 us slots each and runs them side by side, one ngspice with one thread each, in folders of their own, and adds up the channels that pass. Each deck starts from the nodesets of bench/start16.inc with its first channel closed. In the CI run above the four decks of a corner took 118 s to 135 s each while the other configurations ran beside them.
 
 ## Layout
 
@@ -175,7 +175,7 @@ The project also needs `signoff`, the sign-off command of this workplace, which 
 
 `make test` is the test command that `.ci/run` calls. It runs the Python tests, builds every GDS and both LEFs from their scripts, and then runs the eight configurations side by side, each with every core, so that the system shares the cores among their simulations. grovix16 runs at a lower priority (nice 10), because its scan starts sixteen simulations at once and the channel's configuration is the longest. Each configuration's output is printed whole when it ends. Their run folders go to a temporary folder outside the project, which the line `sign-off runs in` names, because a planted fault runs on a copy of the project with its build/ folder, and that copy must not meet a folder that another configuration is still writing.
 
-`.ci/run` on a clean clone of commit 4f82944, with an empty HOME and ../shared beside it, took 8 min 36 s on 8 cores (63 min of CPU time) and passed: the venv set up, the Python tests (341 cases, 14 s), every GDS and both LEFs built, the eight sign-off runs, each SIGNOFF PASS, and the eight planted faults. grovix16 ran at normal priority in that run, and the rows of signoff/grovix.toml took 488 s in it, against 353 s in a run on a clean clone of commit b6c20d2, before grovix16. At commit a88d733, without grovix16, it took 7 min 1 s (53 min of CPU time). The bypass and trim benches and the falling step of the model bench took it from 3 min 21 s at commit 0a15732 (22 min of CPU time), and earlier clean-clone runs took 2 min 24 s at commit 02d1130 and 3 min 13 s at commit 59a9860. On a clean clone of commit da3d541 it failed, because the layout faults of two configurations built their GDS at once and the kit's PCell library deleted a temporary file under one of them (Design failures, section CI time). At commit 205a1d8 it took 25 min (136 min of CPU time). Three changes brought it down, each described in Design failures, section CI time:
+`.ci/run` on a clean clone of commit 5127144, with an empty HOME and ../shared beside it, took 7 min 49 s on 8 cores (58 min of CPU time) and passed: the venv set up, the Python tests (341 cases, 14 s), every GDS and both LEFs built, the eight sign-off runs, each SIGNOFF PASS, and the eight planted faults. grovix16 ended last, its rows after 437 s, and the rows of signoff/grovix.toml took 425 s. On a clean clone of commit 4f82944, where grovix16 still ran at normal priority, it took 8 min 36 s (63 min of CPU time), and the rows of signoff/grovix.toml took 488 s, against 353 s in a run on a clean clone of commit b6c20d2, before grovix16. At commit a88d733, without grovix16, it took 7 min 1 s (53 min of CPU time). The bypass and trim benches and the falling step of the model bench took it from 3 min 21 s at commit 0a15732 (22 min of CPU time), and earlier clean-clone runs took 2 min 24 s at commit 02d1130 and 3 min 13 s at commit 59a9860. On a clean clone of commit da3d541 it failed, because the layout faults of two configurations built their GDS at once and the kit's PCell library deleted a temporary file under one of them (Design failures, section CI time). At commit 205a1d8 it took 25 min (136 min of CPU time). Three changes brought it down, each described in Design failures, section CI time:
 
 - The whole-channel benches start their operating points from nodesets, in bench/start.inc, which bench/channel.inc includes, and with the same values in ota_ac. From a cold start the extracted channel took 180 to 2000 Newton iterations through gmin or source stepping at every corner. From the nodesets it takes 16 to 21, to the same solution. signoff renames the nets of a .nodeset line on the extracted macro as it renames probes: in the offset deck, v(xdut.xmux.xch1.shunt) became v(xdut.xmux_xch1_shunt), with the continuation lines joined.
 - The transient benches let the solver choose its step under a cap of 2 ns (10 ns in the scan) in place of 0.5 ns and 1 ns. This moved the settling times by under 0.4 ns and the start-up times by under 2 ns.
