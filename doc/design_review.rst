@@ -212,7 +212,7 @@ The plan for grovix16 and the repairs above were reviewed before they were built
    * - X1
      - A scan of sixteen 1 us slots at a 1 ns step has twice the time points of grovix's scan on a macro of 861 extracted devices against 493, about 3.5 times its 87 s to 165 s a corner (estimate), in one single-threaded run that adds close to 10 min to a CI whose configurations run one after another.
      - serious
-     - The configurations run side by side. The scan of grovix16 is one command bench, bench/scan16.py, that writes four decks of four slots and runs them side by side, one ngspice with one thread each, and adds up the channels that pass. Each deck starts from bench/start16.inc with its first channel closed (37 Newton iterations to the operating point at ss_cold). grovix16 runs at a lower priority, because its scan starts sixteen simulations at once and the channel's configuration is the longest.
+     - The configurations run side by side. The scan of grovix16 is one command bench, bench/scan16.py, that writes four decks of four slots and runs them side by side, one ngspice with one thread each, and adds up the channels that pass. Each deck starts from bench/start16.inc with its first channel closed (37 Newton iterations to the operating point at ss_cold, in a rerun with rusage of the deck of channels 8 to 11 from a run of signoff/grovix16.toml made while building it, with the nodesets of commit 4f82944, and the same with that channel's middle-node nodeset left out). grovix16 runs at a lower priority, because its scan starts sixteen simulations at once and the channel's configuration is the longest.
      - The row function16 of ``signoff/grovix16.toml``: 16 channels at every corner (CI). The four decks of a corner took 118 s to 135 s each while the other configurations ran beside them. ``.ci/run`` on a clean clone of commit 4f82944, with grovix16 at normal priority: 8 min 36 s on 8 cores (63 min of CPU time), and of commit 5127144, with grovix16 at the lower priority: 7 min 49 s (58 min of CPU time), every configuration SIGNOFF PASS in both. Its pytest cases count a channel off its pad and refuse a record cut short.
    * - X4
      - An injection row at the seam between the two columns describes a case that neither the floorplan (the columns stand 92 um apart across the core) nor the simulator (capacitance-only extraction, no substrate) has, so it cannot fail for the reason it gives.

@@ -63,7 +63,19 @@ def um(text):
     return float(text.rstrip("u"))
 
 
-class Mos:
+class Fingers:
+    """Pitch and Activ width of ng fingers of gate length l, as the kit's PCells draw them."""
+
+    @property
+    def pitch(self):
+        return um(self.l) + 0.38
+
+    @property
+    def width(self):
+        return self.ng * self.pitch + 0.30
+
+
+class Mos(Fingers):
     """A transistor with its source-drain stripes named left to right."""
 
     def __init__(self, kind, w, l, gate, stripes):
@@ -74,14 +86,6 @@ class Mos:
     @property
     def finger(self):
         return um(self.w) / self.ng
-
-    @property
-    def pitch(self):
-        return um(self.l) + 0.38
-
-    @property
-    def width(self):
-        return self.ng * self.pitch + 0.30
 
     def stripe_xs(self, x):
         return [x + 0.15 + index * self.pitch for index in range(self.ng + 1)]
@@ -115,6 +119,40 @@ def place(devices, left):
 
 
 # Metal2 tracks: each zone of a cell holds one track a net, packed into rows
+
+def add_stripes(points, devices, zone, gate_zone, rail=None):
+    """Record the x of each device's source-drain stripes in zone, those on the rail
+    left out, and of its gate tap in gate_zone."""
+    for device, x in devices:
+        for net, stripe in zip(device.stripes, device.stripe_xs(x)):
+            if net != rail:
+                points[zone].setdefault(net, set()).add(round(stripe, 3))
+        points[gate_zone].setdefault(device.gate, set()).add(round(device.tap(x), 3))
+
+
+def trunk_columns(points, zones, grid, order, near):
+    """One Metal3 column from grid for each net on more than one zone, as close as it can
+    stand to the middle of the net's stripes in the zones that near gives, and apart from
+    every column whose reach of zones overlaps its own. Nets take their places in the
+    order that order gives them."""
+    columns = {}
+    nets = sorted({net for zone in zones for net in points[zone]
+                   if sum(net in points[other] for other in zones) > 1})
+    for net in sorted(nets, key=order):
+        reach = [index for index, zone in enumerate(zones) if net in points[zone]]
+        middle = near(net)
+        low = max(min(points[zone][net]) for zone in middle)
+        high = min(max(points[zone][net]) for zone in middle)
+        centre = (low + high) / 2
+
+        def free(x):
+            return all(abs(x - other) > TRUNK_PITCH - 0.01 or span[1] < reach[0] or span[0] > reach[-1]
+                       for other, span in columns.values())
+
+        x = min((x for x in grid if free(x)), key=lambda x: abs(x - centre))
+        columns[net] = (x, (reach[0], reach[-1]))
+    return {net: x for net, (x, _) in columns.items()}
+
 
 def drop_lone_stripes(points):
     """Leave out a net that only joins neighbours through their shared stripe."""
@@ -221,7 +259,19 @@ class Drawing:
         self.shape(METAL1, (contacts[0] - reach, low, contacts[-1] + reach, high))
         return edge + side * 0.36
 
-    def rails(self, width, ptap=None, ntap=None):
+    def tracks(self, track_y, spans, trunks):
+        """Metal2 tracks at their heights (track_y by zone and net) over their spans, and
+        the Metal3 trunks that join a net's tracks in different zones."""
+        for (zone, net), y in track_y.items():
+            low, high = spans[zone][net]
+            self.shape(METAL2, (low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2))
+        for net, x in trunks.items():
+            ys = [y for (zone, other), y in track_y.items() if other == net]
+            for y in ys:
+                self.via2(x, y)
+            self.shape(METAL3, (x - TRUNK_WIDTH / 2, min(ys) - 0.2, x + TRUNK_WIDTH / 2, max(ys) + 0.2))
+
+    def rails(self, width, ptap=None, ntap=None, height=HEIGHT):
         """vss along the bottom edge with a substrate tie under it, vdd along the top edge
         with an n-well tie under it; each tie spans (x0, x1), by default the width. The
         caller draws the NWell."""
@@ -232,16 +282,16 @@ class Drawing:
 
         # NWell must enclose the tie by 0.62 um inside the oxide (NW.e1), so the tie
         # keeps that far below the top edge.
-        self.pcell("ntap1", {"w": f"{ntap[1] - ntap[0]:.3f}u", "l": "0.6u"}, ntap[0], HEIGHT - 1.22)
-        self.shape(METAL1, (ntap[0], HEIGHT - VDD_RAIL, ntap[1], HEIGHT))
+        self.pcell("ntap1", {"w": f"{ntap[1] - ntap[0]:.3f}u", "l": "0.6u"}, ntap[0], height - 1.22)
+        self.shape(METAL1, (ntap[0], height - VDD_RAIL, ntap[1], height))
 
         # The buried layer under the tie runs out to the edges of its well, so that it
         # joins the next cell's and the mirrored row's without a notch (NBL.b).
-        self.shape(NBULAY, (ntap[0] - 0.62, HEIGHT - 1.46, ntap[1] + 0.62, HEIGHT))
+        self.shape(NBULAY, (ntap[0] - 0.62, height - 1.46, ntap[1] + 0.62, height))
 
         self.label("vss", METAL2, (0, 0, width, VSS_RAIL))
-        self.label("vdd", METAL2, (0, HEIGHT - VDD_RAIL, width, HEIGHT))
-        for low, high, y in ((0, width, VSS_RAIL / 2), (ntap[0], ntap[1], HEIGHT - VDD_RAIL / 2)):
+        self.label("vdd", METAL2, (0, height - VDD_RAIL, width, height))
+        for low, high, y in ((0, width, VSS_RAIL / 2), (ntap[0], ntap[1], height - VDD_RAIL / 2)):
             count = int((high - low - 1.0) / 0.8)
             for index in range(count + 1):
                 self.via1(low + 0.5 + index * (high - low - 1.0) / count, y)

@@ -2,9 +2,9 @@
 
 import sys
 
-from common import (EDGE, METAL1, METAL2, METAL3, NBULAY, NWELL, THICKGATEOX, TRACK_PITCH, TRACK_WIDTH,
-                    TRUNK_PITCH, TRUNK_WIDTH, UNIT_GAP, VDD_RAIL, VSS_RAIL, Drawing, drop_lone_stripes, nmos, pack,
-                    place, pmos, track_spans)
+from common import (EDGE, METAL1, METAL2, NWELL, THICKGATEOX, TRACK_PITCH, TRACK_WIDTH, TRUNK_PITCH, UNIT_GAP,
+                    VDD_RAIL, VSS_RAIL, Drawing, add_stripes, drop_lone_stripes, nmos, pack, place, pmos, track_spans,
+                    trunk_columns)
 
 # columns left to right, each an NMOS group over vss and a PMOS group under vdd: byp
 # inverter, buffer inverter, switch, NAND, en_core inverter
@@ -50,36 +50,23 @@ class Bypass(Drawing):
 
     def connections(self):
         points = {zone: {} for zone in ZONES}
-        for zone, devices in (("n", self.n_devices), ("p", self.p_devices)):
-            for device, x in devices:
-                for net, stripe in zip(device.stripes, device.stripe_xs(x)):
-                    if net != RAILS[zone]:
-                        points[zone].setdefault(net, set()).add(round(stripe, 3))
-                points["g"].setdefault(device.gate, set()).add(round(device.tap(x), 3))
-
+        add_stripes(points, self.n_devices, "n", "g", RAILS["n"])
+        add_stripes(points, self.p_devices, "p", "g", RAILS["p"])
         return drop_lone_stripes(points)
 
     def trunks(self, points):
-        """One Metal3 column for each net on more than one zone."""
-        columns = {}
+        """One Metal3 column for each net on more than one zone. The gate zone has room,
+        so a drain's column stands by the drains."""
         grid = [1.0 + index * TRUNK_PITCH for index in range(int((self.width - 2.0) / TRUNK_PITCH))]
-        nets = sorted({net for zone in ZONES for net in points[zone]
-                       if sum(net in points[other] for other in ZONES) > 1})
-        for net in sorted(nets, key=lambda net: min(min(xs[net]) for xs in points.values() if net in xs)):
-            zones = [index for index, zone in enumerate(ZONES) if net in points[zone]]
-            # The gate zone has room, so a drain's column stands by the drains.
-            near = [zone for zone in ("n", "p") if net in points[zone]] or [ZONES[index] for index in zones]
-            low = max(min(points[zone][net]) for zone in near)
-            high = min(max(points[zone][net]) for zone in near)
-            centre = (low + high) / 2
 
-            def free(x):
-                return all(abs(x - other) > TRUNK_PITCH - 0.01 or reach[1] < zones[0] or reach[0] > zones[-1]
-                           for other, reach in columns.values())
+        def order(net):
+            return min(min(xs[net]) for xs in points.values() if net in xs)
 
-            x = min((x for x in grid if free(x)), key=lambda x: abs(x - centre))
-            columns[net] = (x, (zones[0], zones[-1]))
-        return {net: x for net, (x, _) in columns.items()}
+        def near(net):
+            return ([zone for zone in ("n", "p") if net in points[zone]]
+                    or [zone for zone in ZONES if net in points[zone]])
+
+        return trunk_columns(points, ZONES, grid, order, near)
 
     def draw(self):
         points = self.connections()
@@ -134,45 +121,17 @@ class Bypass(Drawing):
             if not any(abs(tap - other_tap) < 0.3 and end == other_end for _, _, other_tap, _, other_end in taps[:index]):
                 self.via1(tap, end)
 
-        # tracks and trunks
-        for (zone, net), y in track_y.items():
-            low, high = spans[zone][net]
-            self.shape(METAL2, (low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2))
-        for net, x in trunks.items():
-            ys = [y for (zone, other), y in track_y.items() if other == net]
-            for y in ys:
-                self.via2(x, y)
-            self.shape(METAL3, (x - TRUNK_WIDTH / 2, min(ys) - 0.2, x + TRUNK_WIDTH / 2, max(ys) + 0.2))
+        self.tracks(track_y, spans, trunks)
 
         for net, (zone, end) in PORTS.items():
             y = track_y[(zone, net)]
             x = 0 if end == "left" else self.width - 0.6
             self.label(net, METAL2, (x, y - TRACK_WIDTH / 2, x + 0.6, y + TRACK_WIDTH / 2))
 
-        self.rails()
+        self.rails(self.width, height=self.height)
         lowest = min(p_top - device.finger for device in P_ROW)
         self.shape(NWELL, (0, lowest - WELL, self.width, self.height))
         self.shape(THICKGATEOX, (0, 0, self.width, self.height))
-
-    def rails(self):
-        """vss along the bottom edge over a substrate tie, vdd along the top edge over an
-        n-well tie, both on Metal1 and Metal2 across the whole width."""
-        width, height = self.width, self.height
-        self.pcell("ptap1", {"w": f"{width - 2 * EDGE:.3f}u", "l": "0.6u"}, EDGE, 0.3)
-        self.shape(METAL1, (0, 0, width, VSS_RAIL))
-
-        # NWell encloses the tie by 0.62 um inside the oxide (NW.e1), and the buried
-        # layer under the tie runs out to the edges of the well (NBL.b).
-        self.pcell("ntap1", {"w": f"{width - 2 * EDGE:.3f}u", "l": "0.6u"}, EDGE, height - 1.22)
-        self.shape(METAL1, (EDGE, height - VDD_RAIL, width - EDGE, height))
-        self.shape(NBULAY, (0, height - 1.46, width, height))
-
-        self.label("vss", METAL2, (0, 0, width, VSS_RAIL))
-        self.label("vdd", METAL2, (0, height - VDD_RAIL, width, height))
-        for low, high, y in ((0, width, VSS_RAIL / 2), (EDGE, width - EDGE, height - VDD_RAIL / 2)):
-            count = int((high - low - 1.0) / 0.8)
-            for index in range(count + 1):
-                self.via1(low + 0.5 + index * (high - low - 1.0) / count, y)
 
 
 def main():

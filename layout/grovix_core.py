@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from common import db  # the kit's PCells, loaded once for every layout script
+from common import Fingers, db, um  # the kit's PCells, loaded once for every layout script
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -59,11 +59,7 @@ SINKS = {"A": "n5", "B": "n4", "C": "n3", "D": "n2", "E": "n1", "U": "unit"}
 SINK_ROWS = ["ABCA", "BAAU", "ACBA", "AUBA", "DUUD", "ABEA", "ABCA", "UAAB", "ACBA"]
 
 
-def um(text):
-    return float(text.rstrip("u"))
-
-
-class Mos:
+class Mos(Fingers):
     def __init__(self, kind, w, l, ng, d, g, s, name=""):
         self.kind, self.w, self.l, self.ng = kind, w, l, ng
         self.d, self.g, self.s, self.name = d, g, s, name
@@ -71,10 +67,6 @@ class Mos:
     @property
     def finger(self):
         return um(self.w) / self.ng
-
-    @property
-    def width(self):
-        return self.ng * (um(self.l) + 0.38) + 0.30
 
 
 class Tie:
@@ -87,7 +79,7 @@ def dummy(kind, w, l, net):
     return Mos(kind, w, l, 1, net, net, net, "dummy")
 
 
-class Strip:
+class Strip(Fingers):
     """Fingers in one diffusion: the stripes between them named left to right, a gate net a finger."""
 
     def __init__(self, kind, finger, l, stripes, gates, well=None):
@@ -96,14 +88,6 @@ class Strip:
         self.ng = len(self.gates)
         if len(self.stripes) != self.ng + 1:
             raise ValueError(f"{stripes} does not fit {gates}")
-
-    @property
-    def pitch(self):
-        return um(self.l) + 0.38
-
-    @property
-    def width(self):
-        return self.ng * self.pitch + 0.30
 
     def runs(self):
         """(first, last, net) for each group of neighbouring fingers on one gate net."""

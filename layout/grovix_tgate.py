@@ -2,9 +2,9 @@
 
 import sys
 
-from common import (CHANNEL_Y, EDGE, HEIGHT, METAL1, METAL2, METAL3, NWELL, THICKGATEOX, TRACK_PITCH,
-                    TRACK_WIDTH, TRUNK_PITCH, TRUNK_WIDTH, VDD_RAIL, VSS_RAIL, Drawing, drop_lone_stripes, nmos, pack,
-                    place, pmos, snap, track_spans)
+from common import (CHANNEL_Y, EDGE, HEIGHT, METAL1, METAL2, METAL3, NWELL, THICKGATEOX, TRACK_PITCH, TRACK_WIDTH,
+                    TRUNK_PITCH, VDD_RAIL, VSS_RAIL, Drawing, add_stripes, drop_lone_stripes, nmos, pack, place, pmos,
+                    snap, track_spans, trunk_columns)
 
 # pad-side switch, in a column of its own at the left edge
 PAD_N = nmos("14u", "0.6u", "padn", "mid a mid")
@@ -92,37 +92,22 @@ class Tgate(Drawing):
 
     def connections(self):
         points = {zone: {} for zone in ZONES}
-        for zone, devices in (("p", self.p_devices), ("n", self.n_devices)):
-            for device, x in devices:
-                for net, stripe in zip(device.stripes, device.stripe_xs(x)):
-                    if net != RAILS[zone]:
-                        points[zone].setdefault(net, set()).add(round(stripe, 3))
-                points[zone + "g"].setdefault(device.gate, set()).add(round(device.tap(x), 3))
-        for net, stripe in zip(PAD_P.stripes, PAD_P.stripe_xs(self.pad_p_x)):
-            points["r"].setdefault(net, set()).add(round(stripe, 3))
-        points["r"].setdefault(PAD_P.gate, set()).add(round(PAD_P.tap(self.pad_p_x), 3))
-
+        add_stripes(points, self.p_devices, "p", "pg", RAILS["p"])
+        add_stripes(points, self.n_devices, "n", "ng", RAILS["n"])
+        add_stripes(points, [(PAD_P, self.pad_p_x)], "r", "r")
         return drop_lone_stripes(points)
 
     def trunks(self, points):
         """One Metal3 column for each net on more than one zone, inside its span if it can."""
-        columns = {}
-        nets = sorted({net for zone in ZONES for net in points[zone]
-                       if sum(net in points[other] for other in ZONES) > 1})
         grid = [1.2 + index * TRUNK_PITCH for index in range(int((self.width - 1.6) / TRUNK_PITCH))]
-        for net in sorted(nets, key=lambda net: max(min(xs[net]) for xs in points.values() if net in xs)):
-            zones = [index for index, zone in enumerate(ZONES) if net in points[zone]]
-            low = max(min(points[ZONES[index]][net]) for index in zones)
-            high = min(max(points[ZONES[index]][net]) for index in zones)
-            centre = (low + high) / 2
 
-            def free(x):
-                return all(abs(x - other) > TRUNK_PITCH - 0.01 or reach[1] < zones[0] or reach[0] > zones[-1]
-                           for other, reach in columns.values())
+        def order(net):
+            return max(min(xs[net]) for xs in points.values() if net in xs)
 
-            x = min((x for x in grid if free(x)), key=lambda x: abs(x - centre))
-            columns[net] = (x, (zones[0], zones[-1]))
-        return {net: x for net, (x, _) in columns.items()}
+        def near(net):
+            return [zone for zone in ZONES if net in points[zone]]
+
+        return trunk_columns(points, ZONES, grid, order, near)
 
     def draw(self):
         points = self.connections()
@@ -199,15 +184,7 @@ class Tgate(Drawing):
             self.via1(stripe, track_y[("r", net)])
         self.via1(PAD_P.tap(self.pad_p_x), track_y[("r", PAD_P.gate)])
 
-        # tracks and trunks
-        for (zone, net), y in track_y.items():
-            low, high = spans[zone][net]
-            self.shape(METAL2, (low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2))
-        for net, x in trunks.items():
-            ys = [y for (zone, other), y in track_y.items() if other == net]
-            for y in ys:
-                self.via2(x, y)
-            self.shape(METAL3, (x - TRUNK_WIDTH / 2, min(ys) - 0.2, x + TRUNK_WIDTH / 2, max(ys) + 0.2))
+        self.tracks(track_y, spans, trunks)
 
         # ports
         for net, (zone, end) in PORTS.items():

@@ -4,7 +4,6 @@ import os
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"

@@ -19,7 +19,7 @@ xencp en_core gate vdd vdd sg13_hv_pmos w=2u l=0.5u ; static load, the core's en
 * switch
 * The worst point lies near 1.9 V at ss, 3.0 V, where the NMOS is nearly off and the
 * PMOS carries almost all of the current, so the PMOS takes most of the width.
-xswn out bypn mux vss sg13_hv_nmos w=10u l=0.6u ng=8 ; lower half of the range
+xswn out bypn mux vss sg13_hv_nmos w=10u l=0.6u ng=8 ; the lower half of the range, widened with the PMOS from the 1.36 kOhm first cut
 xswp out bypb mux vdd sg13_hv_pmos w=24u l=0.5u ng=12 ; 0.68 kOhm worst near 1.9 V at ss, 3.0 V, 85 C, for the 400 ns step
 
 .ends grovix_bypass

@@ -14,8 +14,8 @@ XMra da ga rs rs sg13_hv_pmos w=10u l=1u ; the input devices' current density an
 XMrb unit gb rs rs sg13_hv_pmos w=10u l=1u ; the input devices' current density and L
 
 * difference current into the unit diode
-XMla da da vss vss sg13_hv_nmos w=10u l=4u ng=2
-XMlb unit da vss vss sg13_hv_nmos w=10u l=4u ng=2
+XMla da da vss vss sg13_hv_nmos w=10u l=4u ng=2 ; 2.5 uA, 4 um long because its mismatch adds straight to the 0.56 uA difference
+XMlb unit da vss vss sg13_hv_nmos w=10u l=4u ng=2 ; 2.5 uA, 4 um long because its mismatch adds straight to the 0.56 uA difference
 XMu unit unit vss vss sg13_hv_nmos w=10u l=4u ng=10 ; ten unit fingers, about 56 nA each at tt
 
 * magnitude, each bit a number of unit fingers switched at the drain, so every

@@ -118,7 +118,7 @@ The scan is one command bench, bench/scan16.py. It writes four decks of four 1 u
 
 ![grovix](doc/grovix_layout.png)
 
-layout/grovix_core.py, layout/grovix_prot.py, layout/grovix_tgate.py and layout/grovix_bypass.py draw the four leaves with the kit's PCells in klayout.db, with a small shared module (layout/common.py) for the cells of the column. layout/grovix.py places the eight channels in a column beside the core, each a protection and a T switch side by side, with every other row mirrored so that rails of the same net abut, puts the bypass switch on top of the column, and joins them with seven straight Metal3 lanes (vdd, vss, mux, out, en, en_core, ibias). The trim pins leave the core on Metal3 at the bottom edge, and byp crosses to the left edge on Metal2. layout/lef.py writes the macro's LEF from its GDS. `make layout` builds all of them into build/, and nothing there is committed. The picture is rendered from the GDS by layout/plot.py.
+layout/grovix_core.py, layout/grovix_prot.py, layout/grovix_tgate.py and layout/grovix_bypass.py draw the four leaves with the kit's PCells in klayout.db, with a small shared module (layout/common.py) that loads the kit's PCells and holds what the cells share: the finger geometry of the devices, and the Metal2 tracks, Metal3 trunks and rails of the cells of the column. layout/grovix.py places the eight channels in a column beside the core, each a protection and a T switch side by side, with every other row mirrored so that rails of the same net abut, puts the bypass switch on top of the column, and joins them with seven straight Metal3 lanes (vdd, vss, mux, out, en, en_core, ibias). The trim pins leave the core on Metal3 at the bottom edge, and byp crosses to the left edge on Metal2. layout/lef.py writes the macro's LEF from its GDS. `make layout` builds all of them into build/, and nothing there is committed. The picture is rendered from the GDS by layout/plot.py.
 
 | cell | size | area | extracted wiring capacitance |
 |---|---|---|---|
@@ -187,7 +187,7 @@ The project also needs `signoff`, the sign-off command of this workplace, which 
 |---|---|
 | spice/ | one hand-written subcircuit a file: grovix_prot, grovix_tgate, grovix_mux8, grovix_bias, grovix_trim, grovix_ota, grovix_core, grovix_bypass, grovix, grovix_mux16 and grovix16 |
 | bench/ | the ngspice decks, their shared fixtures grovix.inc (the macro with pads, load, supplies and trim code 0), channel.inc (the same with byp low), start.inc (where its operating point starts, with start_core.inc for the core) and select0.inc (channel 0 selected), grovix16's fixtures grovix16.inc, pads16.inc and start16.inc, the command benches sat, model, listing, sink_compare, scan16, the layout benches layout_rules and guards and the LEF pin check lef_pins, and bench/extra.toml for the runs outside CI |
-| layout/ | one klayout.db script a drawn cell, one for the macro grovix and a short one for grovix16 that reuses it, their shared module for the channel cells, the LEF script and the script that renders a picture |
+| layout/ | one klayout.db script a drawn cell, one for the macro grovix and a short one for grovix16 that reuses it, their shared module, the LEF script and the script that renders a picture |
 | model/ | the Verilog-A model of grovix_core; its fit is in bench/model.py and measure/model_fit.py |
 | measure/ | Python measurement code: the deck runner of the command benches, raw file reader, settling time, saturation margin, loop gain, the model's fit and the GDS reader of the layout benches |
 | tests/ | pytest cases, with inputs in tests/cases and planted faults in tests/faults |
