@@ -35,7 +35,11 @@ INJECTION = 2.5e-3
 INJECTION_STEP = 0.25e-3
 MINUTES = 10
 
-STATES = ("enabled", "disabled", "overdrive", "injection")
+# the nets on grovix's ports, in their order
+TOP_NETS = ([f"in{index}" for index in range(8)] + [f"sel{index}" for index in range(8)] + ["en", "byp"]
+            + [f"trim{bit}" for bit in range(7)] + ["ibias", "out", "vdd", "0"])
+
+STATES = ("enabled", "disabled", "overdrive", "injection", "bypass", "trim")
 QUANTITIES = ("vgs", "vgd", "vds")
 
 
@@ -76,6 +80,8 @@ class Case:
     stop: float
     step: float
     ends_only: bool
+    bypass: bool = False
+    code: int = 0           # trim code, -63 to 63
 
 
 # netlist
@@ -158,9 +164,11 @@ def network(case, vdd):
     lines += [f"Ven en 0 {case.enable}", "Vibsup ibsup 0 {vdd}", "Iib ibsup ibias 10u", "Cload out 0 5p"]
     if case.hold_out:
         lines.append("Vhold out 0 0")
-    pins = [f"in{index}" for index in range(8)] + [f"sel{index}" for index in range(8)]
-    # buffering (byp low) at trim code 0
-    lines.append(f"{PATH} {' '.join(pins)} en 0 {' '.join(['0'] * 7)} ibias out vdd 0 {TOP}")
+    lines.append(f"Vbyp byp 0 {'{vdd}' if case.bypass else 0}")
+    # trim6 is the sign, high for a negative code
+    bits = [(abs(case.code) >> bit) & 1 for bit in range(6)] + [int(case.code < 0)]
+    lines += [f"Vtrim{bit} trim{bit} 0 {'{vdd}' if level else 0}" for bit, level in enumerate(bits)]
+    lines.append(f"{PATH} {' '.join(TOP_NETS[:-1])} 0 {TOP}")
     return lines
 
 
@@ -168,6 +176,7 @@ def cases(vdd):
     top = round(vdd - HEADROOM, 6)
     high = round(vdd + OVERDRIVE, 6)
     range_sweep = dict(sweep="Vsrc", start=SWEEP_START, stop=top, step=SWEEP_STEP, ends_only=False)
+    rail_sweep = dict(sweep="Vsrc", start=0.0, stop=round(vdd, 6), step=SWEEP_STEP, ends_only=False, bypass=True)
     return [
         # off pads at either end of the range while the selected pad sweeps it
         Case("enabled_low", "enabled", "{vdd}", False,
@@ -183,6 +192,16 @@ def cases(vdd):
         # the same for a current source at pad 1, out of the pad and into it
         Case("injection", "injection", "{vdd}", False, {"src0": 1.0, "rest": 1.0},
              sweep="Iinj", start=-INJECTION, stop=INJECTION, step=INJECTION_STEP, ends_only=True),
+
+        # bypass with en high: channel 0 from 0 V to VDD, the off pads at either rail
+        Case("bypass_low", "bypass", "{vdd}", False, {"src0": 1.0, "src1": 0.0, "rest": 0.0}, **rail_sweep),
+        Case("bypass_high", "bypass", "{vdd}", False, {"src0": 1.0, "src1": round(vdd, 6), "rest": round(vdd, 6)},
+             **rail_sweep),
+
+        # the trim at its two end codes, buffering over the range
+        Case("trim_up", "trim", "{vdd}", False, {"src0": 1.0, "src1": SWEEP_START, "rest": SWEEP_START},
+             **range_sweep, code=63),
+        Case("trim_down", "trim", "{vdd}", False, {"src0": 1.0, "src1": top, "rest": top}, **range_sweep, code=-63),
     ]
 
 
@@ -261,7 +280,10 @@ def write_table(folder, transistors, worst, corner, vdd, temp):
              f"| overdrive | en high, channel 0 at 1.0 V, off pad 1 driven through 1 kOhm to "
              f"-{OVERDRIVE:g} V and to VDD+{OVERDRIVE:g} V |",
              f"| injection | en high, channel 0 at 1.0 V, {INJECTION * 1e3:g} mA drawn out of off pad 1 "
-             "and pushed into it by a current source |", ""]
+             "and pushed into it by a current source |",
+             "| bypass | byp and en high, channel 0 swept from 0 V to VDD, the off pads at 0 V and at VDD |",
+             f"| trim | en high, trim code 63 with the off pads at {SWEEP_START:g} V and code -63 with them at "
+             f"VDD-{HEADROOM:g} V, channel 0 swept as in enabled |", ""]
     heading = ["device", "model"] + [f"{state} {quantity}" for state in STATES for quantity in QUANTITIES]
     lines += ["| " + " | ".join(heading) + " |", "|" + "---|" * len(heading)]
     for device in transistors:
@@ -295,11 +317,9 @@ def main(arguments=None):
         if TOP not in subcircuits:
             raise BenchError(f"no subcircuit {TOP} in the netlist or in {', '.join(LEVELS)}")
         ports = subcircuits[TOP].ports
-        if len(ports) != 21:
-            raise BenchError(f"{TOP} has {len(ports)} ports, the bench connects 21")
-        top_nets = [f"in{index}" for index in range(8)] + [f"sel{index}" for index in range(8)]
-        top_nets += ["en", "ibias", "out", "vdd", "0"]
-        transistors = flatten(subcircuits, TOP, PATH, top_nets)
+        if len(ports) != len(TOP_NETS):
+            raise BenchError(f"{TOP} has {len(ports)} ports, the bench connects {len(TOP_NETS)}")
+        transistors = flatten(subcircuits, TOP, PATH, TOP_NETS)
         if not transistors:
             raise BenchError(f"{TOP} holds no MOS devices")
         nets = {net for device in transistors for net in (device.drain, device.gate, device.source)} - {"0"}

@@ -72,6 +72,19 @@ end
 op
 let residual = (v(out) - v(src0))*1000
 set residual = "$&residual"
+
+* the same code at the ends of the buffer's input range
+let top = v(vdd) - 1.4
+set top = "$&top"
+alter vsrc dc = 0.5
+op
+let low = (v(out) - v(src0))*1000
+set low = "$&low"
+alter vsrc dc = $top
+op
+let upper = (v(out) - v(src0))*1000
+set upper = "$&upper"
+alter vsrc dc = 1.0
 option temp=-40
 op
 let cold = (v(out) - v(src0))*1000
@@ -90,6 +103,8 @@ if $searched eq 6
   echo "vos_mv = $untrimmed"
   echo "code = $&code"
   echo "residual_mv = $residual"
+  echo "residual_low_mv = $low"
+  echo "residual_top_mv = $upper"
   echo "residual_cold_mv = $cold"
   echo "residual_hot_mv = $hot"
   echo "repeat_uv = $&drift"

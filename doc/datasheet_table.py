@@ -33,6 +33,7 @@ CONFIGURATIONS = {
 # configuration's own core at each corner.
 MODEL_BENCH = "model"
 SAMPLED = re.compile(r"^(?P<corner>[^,\s]+), 3sigma of (?P<count>\d+) samples$")
+EACH_SAMPLE = re.compile(r"^(?P<corner>[^,\s]+) sample (?P<index>\d+)$")
 AT = re.compile(r"^(?P<corner>[^,\s]+) (?P<setting>\w+=\S+)$")
 
 
@@ -89,6 +90,8 @@ def corner_of(where):
     """The corner of a values.csv place, with what the row added to it."""
     if found := SAMPLED.match(where):
         return found["corner"], f"{found['count']} samples"
+    if found := EACH_SAMPLE.match(where):
+        return found["corner"], "each sample"
     if found := AT.match(where):
         return found["corner"], found["setting"]
     if re.fullmatch(r"[^,\s]+", where):
@@ -107,7 +110,7 @@ def cells(row, entries, corners):
         raise TableError(f"row {row['name']} was judged at {', '.join(unknown)}, which is no corner")
     values = [value for _, value in places]
     typical = [value for (corner, _), value in places if corner == TYPICAL]
-    sampled = any(note.endswith("samples") for (_, note), _ in places)
+    sampled = any(note.endswith("samples") or note == "each sample" for (_, note), _ in places)
 
     # A sampled row gives mean minus and plus three sigma, which are its range.
     least, largest = min(values), max(values)
@@ -115,6 +118,8 @@ def cells(row, entries, corners):
     worst_value = worst(values, row)
     where = next(corner for (corner, _), value in places if value == worst_value)
     notes = sorted({note for (_, note), _ in places if note})
+    if notes == ["each sample"]:
+        notes = [f"each of {len(places)} samples"]
     return f"{least:.4g}", middle, f"{largest:.4g}", where + (f" ({', '.join(notes)})" if notes else "")
 
 

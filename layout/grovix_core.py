@@ -47,16 +47,29 @@ POWER_TRUNK_WIDTH = 1.2
 # trim DAC
 # Its nets run on Metal3 lines over its own rows, one lane a net, so the left trunks
 # keep their count. The lanes sit over the middle of the rows that they join.
-LANES = ["vbt", "vbp", "ga", "gb", "rs", "signb", "vss", "unit", "n0", "n1", "n2", "n3", "n4", "n5"]
+LANES = ["vbt", "vbp", "ga", "gb", "rs", "signb", "vss", "unit", "n0", "n1", "n2", "n3", "n4", "n5", "da"]
 LANE_START = 55.6
 WELL_TIE_SPACE = 1.5    # NWell edge to the next substrate tie or NMOS
 SINK_LEFT_SPACE = 1.7   # input quad's NWell to the sink array
+SUPPLY_LEFT = 47.0      # the supply row, clear of the PMOS cascodes' tracks
 
-# Sink array: one pair of unit fingers a letter, sharing its drain, rows point-symmetric
-# about the centre. The centre row starts with the least significant finger and a dummy
-# on n0, the other rows with two dummies on vss.
-SINKS = {"A": "n5", "B": "n4", "C": "n3", "D": "n2", "E": "n1", "U": "unit"}
-SINK_ROWS = ["ABCA", "BAAU", "ACBA", "AUBA", "DUUD", "ABEA", "ABCA", "UAAB", "ACBA"]
+# Sink array: 0.5/16 um unit fingers turned upright, a column a finger, in two rows
+# about a shared substrate tie. The lower row is the upper one turned by 180 degrees,
+# with a dummy across from the least significant finger F, so every bit is
+# point-symmetric about the array's centre. Each row has two gate plates: the sinks,
+# the unit diode U and their dummies x on unit, and the difference mirror L (XMla)
+# and M (XMlb) interleaved between dummies y on da.
+COLUMNS = {"A": "n5", "B": "n4", "C": "n3", "D": "n2", "E": "n1", "F": "n0", "U": "unit", "x": "vss",
+           "L": "da", "M": "unit", "y": "vss"}
+SINK_ROW = "xUABACAUBADABUACABAUFEABACAUBADABUACABAUx"
+MIRROR_ROW = "yLMMLy"
+COLUMN_L = 16.0         # unit finger length, along the column
+COLUMN_W = 0.5
+COLUMN_PITCH = 0.9
+COLUMN_HEIGHT = COLUMN_L + 0.68    # Activ of one turned finger
+PLATE_END = 0.9         # poly past the outer column, for the plate's contacts
+PLATE_GAP = 1.8         # between the sink plate's and the mirror plate's outer columns
+TIE_GAP = 0.45          # substrate tie's Activ to the columns' Activ
 
 
 class Mos(Fingers):
@@ -105,14 +118,6 @@ class Space:
         self.width = width
 
 
-def sink_row(pattern, least):
-    stripes, gates = (["n0", "n0", "vss"], ["n0", "unit"]) if least else (["vss"] * 3, ["vss"] * 2)
-    for letter in pattern:
-        stripes += [SINKS[letter], "vss"]
-        gates += ["unit", "unit"]
-    return Strip("n", 1.0, "4u", " ".join(stripes + ["vss"]), " ".join(gates + ["vss"]))
-
-
 def well_tie(net, well):
     tie = Tie("n", net)
     tie.well = well
@@ -133,19 +138,19 @@ def trim_rows():
         # beside the PMOS cascodes, in the vdd well
         "supply": [
             well_tie("vdd", "vdd"),
-            pmos(4.0, "4u", "vdd ga vdd", "vbp vbp"),
-            pmos(5.0, "2u", "vdd rs", "vbt"),
+            pmos(4.0, "4u", "vdd ga vdd ga vdd", "vbp vbp vbp vbp"),
+            pmos(2.5, "2u", "vdd rs", "vbt"),
             pmos(2.0, "0.5u", "vdd signb", "trim6"),
             well_tie("vdd", "vdd"),
         ],
-        # replica pair in its own well on rs, then the gate-drop diode and the difference mirror
+        # replica pair ABBA between dummies, in its own well on rs, then the gate-drop diode
         "replica": [
             well_tie("rs", "rs"),
-            Strip("p", 10.0, "1u", "da rs unit", "ga gb", well="rs"),
+            Strip("p", 5.0, "2u", "da da rs unit rs da da", "da ga gb gb ga da", well="rs"),
             well_tie("rs", "rs"),
             Space(0.7 + WELL_TIE_SPACE - 2 * UNIT_GAP),
             substrate_tie(),
-            nmos(5.0, "4u", "vss gb vss da vss unit vss vss", "gb gb da da da da vss"),
+            nmos(5.0, "4u", "vss gb vss gb vss", "gb gb gb gb"),
             substrate_tie(),
         ],
         # beside the NMOS cascodes: bit and sign switches, power-down
@@ -386,7 +391,7 @@ class Drawing:
                               if net not in gate_nets and net not in item.stripes and net not in stacked]
             else:
                 nets = []
-            sd_nets += [net for net in nets if net not in sd_nets]
+            sd_nets += [net for net in dict.fromkeys(nets) if net not in sd_nets]
         sd_places, bottom_of_zone = self.zone(sd_nets, top, -1)
         base = bottom_of_zone - ZONE_MARGIN + TRACK_SPACE - height
         gate_places, end = self.zone(gate_nets, base - 0.49 - ZONE_MARGIN, -1)
@@ -451,6 +456,75 @@ class Drawing:
                 self.via1(tap, centre)
             self.shape(METAL1, tuple(band))
 
+    # sink array: upright unit fingers, two rows about one substrate tie, tracks above and below
+    def columns(self, top, left):
+        upper = SINK_ROW + MIRROR_ROW
+        lower = upper[::-1].replace("F", "x")
+        xs, x = [], left + PLATE_END
+        for index in range(len(upper)):
+            xs.append(x)
+            x += COLUMN_PITCH if index != len(SINK_ROW) - 1 else COLUMN_W + PLATE_GAP
+        right = xs[-1] + COLUMN_W + PLATE_END
+        mirrored = [left + right - COLUMN_W - x for x in reversed(xs)]
+
+        order = ["vss", "da", "unit", "n5", "n4", "n3", "n2", "n1", "n0"]
+        upper_places, bottom_of_zone = self.zone([net for net in order if net in {COLUMNS[c] for c in upper}],
+                                                 top, -1)
+        upper_base = bottom_of_zone + TRACK_SPACE - ZONE_MARGIN - COLUMN_HEIGHT
+        tie_top = upper_base - TIE_GAP
+        lower_base = tie_top - 0.6 - TIE_GAP - COLUMN_HEIGHT
+        lower_places, end = self.zone([net for net in order if net in {COLUMNS[c] for c in lower}],
+                                      lower_base - ZONE_MARGIN + TRACK_SPACE, -1)
+
+        column = self.layout.create_cell("nmosHV", "SG13_dev", {"w": f"{COLUMN_W:g}u", "l": f"{COLUMN_L:g}u", "ng": "1"})
+        for letters, places, base, up, plates in (
+                (upper, upper_places, upper_base, True, ((xs[:len(SINK_ROW)], "unit", -1), (xs[len(SINK_ROW):], "da", 1))),
+                (lower, lower_places, lower_base, False, ((mirrored[:len(MIRROR_ROW)], "da", -1),
+                                                          (mirrored[len(MIRROR_ROW):], "unit", 1)))):
+            for letter, x in zip(letters, xs if up else mirrored):
+                self.top.insert(db.DCellInstArray(column.cell_index(), db.DTrans(1, False, x + COLUMN_W, base)))
+                self.activ.append((None, (x, base, x + COLUMN_W, base + COLUMN_HEIGHT)))
+                # drain up (upper row) or down (lower row) to its track
+                centre, _ = places[COLUMNS[letter]]
+                middle = x + COLUMN_W / 2
+                if up:
+                    self.shape(METAL1, (middle - 0.11, base + COLUMN_HEIGHT - 0.3, middle + 0.11, centre + 0.145))
+                else:
+                    self.shape(METAL1, (middle - 0.11, centre - 0.145, middle + 0.11, base + 0.3))
+                self.via1(middle, centre)
+
+            # each gate plate joins its fingers' poly, with contacts past its outer column
+            for plate, net, side in plates:
+                low, high = plate[0] - 0.18, plate[-1] + COLUMN_W + 0.18
+                contact = plate[0] - PLATE_END + 0.25 if side < 0 else plate[-1] + COLUMN_W + PLATE_END - 0.25
+                low, high = min(low, contact - 0.25), max(high, contact + 0.25)
+                self.shape(GATPOLY, (low, base + 0.34, high, base + COLUMN_HEIGHT - 0.34))
+                ys = [base + COLUMN_HEIGHT / 2 + step for step in (-1.0, 0.0, 1.0)]
+                for y in ys:
+                    self.shape(CONT, (contact - 0.08, y - 0.08, contact + 0.08, y + 0.08))
+                centre, _ = places[net]
+                if up:
+                    self.shape(METAL1, (contact - 0.13, ys[0] - 0.13, contact + 0.13, centre + 0.145))
+                else:
+                    self.shape(METAL1, (contact - 0.13, centre - 0.145, contact + 0.13, ys[-1] + 0.13))
+                self.via1(contact, centre)
+
+        # sources: one Metal1 bar over both rows' source ends and the tie between them,
+        # with a vss track on it for the lane
+        self.pcell("ptap1", {"w": f"{xs[-1] + COLUMN_W - xs[0]:.3f}u", "l": "0.6u"}, xs[0], tie_top - 0.6)
+        self.shape(METAL1, (xs[0], lower_base + COLUMN_HEIGHT - 0.23, xs[-1] + COLUMN_W, upper_base + 0.23))
+        middle = tie_top - 0.3
+        self.shape(METAL2, (left, middle - POWER_WIDTH / 2, right, middle + POWER_WIDTH / 2))
+        self.local.setdefault("vss", []).append((middle, left, right))
+        for x in xs[::8]:
+            self.via1(x + COLUMN_W / 2, middle)
+
+        for places in (upper_places, lower_places):
+            for net, (centre, width) in places.items():
+                self.shape(METAL2, (left, centre - width / 2, right, centre + width / 2))
+                self.local.setdefault(net, []).append((centre, left, right))
+        return end + TRACK_SPACE - ROW_SPACE
+
     # Via1 and Via2 on one Metal2 pad, for a Metal3 lane onto a Metal1 gate strap
     # or resistor head
     def stack(self, net, x, y):
@@ -489,18 +563,14 @@ class Drawing:
         fold_top, _, fold_end = self.ends[5]
 
         # supply row beside the PMOS cascodes, on their vdd track
-        self.local_row(rows_by_name["supply"], cascode_top, lanes["vbt"] - 0.6, first=["vdd"], joins=["vdd"])
+        self.local_row(rows_by_name["supply"], cascode_top, SUPPLY_LEFT, first=["vdd"], joins=["vdd"])
 
         # replica row below the vdd well, right of the input quad's well
         replica_left = quad + 0.7 + WELL_SPACE + 0.7
         top, _ = self.local_row(rows_by_name["replica"], replica_top, replica_left, first=["vss"])
 
-        # sink array, a substrate tie under the vss track of each row
-        sinks_left = quad + 0.7 + SINK_LEFT_SPACE
-        for index, pattern in enumerate(SINK_ROWS):
-            row = sink_row(pattern, index == len(SINK_ROWS) // 2)
-            self.pcell("ptap1", {"w": f"{row.width:.3f}u", "l": "0.6u"}, sinks_left, top - 0.6)
-            top, _ = self.local_row([row], top, sinks_left, first=["vss"], stacked={"unit": lanes["unit"]})
+        # sink array
+        self.columns(top, quad + 0.7 + SINK_LEFT_SPACE)
 
         # switch row beside the NMOS cascodes, continuing their vss, foldl and foldr tracks
         switches_end, _ = self.local_row(rows_by_name["switches"], fold_top, fold_end,

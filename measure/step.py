@@ -89,9 +89,10 @@ def mode(folder, raw_name, source_name, supply, figures, notes):
     inside = time < leave - EDGE_MARGIN
     deviation = out[inside] - source[inside]
     figures["enter_final_mv"] = abs(deviation[-1]) * 1e3
+    # Out first leaves the band as the buffer turns off. If it never does, nothing shows
+    # that the switch took over (out could be held on its load), so there is no figure.
     if np.max(np.abs(deviation[time[inside] > enter])) <= BAND:
-        figures["enter_ns"] = 0.0
-        notes.append("out stayed within the band of the source after byp rose")
+        notes.append("no settling time for enter_ns: out never left the band of the source after byp rose")
     else:
         try:
             figures["enter_ns"] = settling_time(time[inside], deviation, BAND, enter, final=0.0) * 1e9

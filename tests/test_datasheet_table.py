@@ -40,6 +40,7 @@ def test_places():
     assert corner_of("ss_hot") == ("ss_hot", "")
     assert corner_of("tt temp=85") == ("tt", "temp=85")
     assert corner_of("tt, 3sigma of 30 samples") == ("tt", "30 samples")
+    assert corner_of("tt sample 17") == ("tt", "each sample")
     with pytest.raises(TableError):
         corner_of("tt, something else")
 
@@ -54,6 +55,13 @@ def test_cells_of_a_sampled_row_have_no_typical():
     entries = [("tt, 3sigma of 30 samples", -2.717, "mV"), ("tt, 3sigma of 30 samples", 2.652, "mV")]
 
     assert cells(OFFSET, entries, CORNERS) == ("-2.717", "", "2.652", "tt (30 samples)")
+
+
+def test_cells_of_a_row_held_in_each_sample():
+    step = {"name": "trim_step_mismatch", "max": 0.15}
+    entries = [("tt sample 1", 0.0771, "mV"), ("tt sample 2", 0.0920, "mV"), ("tt sample 3", 0.0719, "mV")]
+
+    assert cells(step, entries, CORNERS) == ("0.0719", "", "0.092", "tt (each of 3 samples)")
 
 
 def test_cells_refuse_an_unknown_corner():

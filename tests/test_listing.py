@@ -11,8 +11,7 @@ sys.path.insert(0, str(Path(__file__).parent.parent / "bench"))
 import listing
 from listing import Case, NetlistError, Transistor
 
-TOP_NETS = [f"in{index}" for index in range(8)] + [f"sel{index}" for index in range(8)]
-TOP_NETS += ["en", "ibias", "out", "vdd", "0"]
+TOP_NETS = listing.TOP_NETS
 TOP_PORTS = " ".join(TOP_NETS[:-1]) + " vss"
 
 CELLS = f"""\
@@ -110,15 +109,23 @@ LEVELS = {
     "disabled": {"in0": 0.0, "in1": 0.0, "xdut.mux": 0.0, "out": 0.0, "vdd": 3.2},
     "overdrive": {"in0": 1.0, "in1": spiked, "xdut.mux": 1.0, "out": 1.0, "vdd": 3.3},
     "injection": {"in0": 1.0, "in1": -0.8, "xdut.mux": 0.0, "out": 1.0, "vdd": 3.3},
+    "bypass_low": {"in0": 3.3, "in1": 0.0, "xdut.mux": 3.3, "out": 3.3, "vdd": 3.3},
+    "bypass_high": {"in0": 0.0, "in1": 3.3, "xdut.mux": 0.0, "out": 0.0, "vdd": 3.3},
+    "trim_up": {"in0": 1.0, "in1": 0.5, "xdut.mux": 1.0, "out": 1.0, "vdd": 3.3},
+    "trim_down": {"in0": 1.0, "in1": 1.9, "xdut.mux": 1.0, "out": 1.0, "vdd": 3.3},
 }
 EXPECTED = ["xmux.xm1,sg13_hv_nmos,enabled,2.0000,1.5000,0.5000",
             "xmux.xm1,sg13_hv_nmos,disabled,0.0000,0.0000,0.0000",
             "xmux.xm1,sg13_hv_nmos,overdrive,2.8000,2.8000,0.0000",
             "xmux.xm1,sg13_hv_nmos,injection,0.8000,1.8000,1.0000",
+            "xmux.xm1,sg13_hv_nmos,bypass,3.3000,3.3000,0.0000",
+            "xmux.xm1,sg13_hv_nmos,trim,0.9000,0.9000,0.0000",
             "xcore.xm2,sg13_hv_pmos,enabled,3.5000,3.5000,2.8000",
             "xcore.xm2,sg13_hv_pmos,disabled,3.2000,0.0000,3.2000",
             "xcore.xm2,sg13_hv_pmos,overdrive,2.3000,0.0000,2.3000",
-            "xcore.xm2,sg13_hv_pmos,injection,3.3000,1.0000,2.3000"]
+            "xcore.xm2,sg13_hv_pmos,injection,3.3000,1.0000,2.3000",
+            "xcore.xm2,sg13_hv_pmos,bypass,3.3000,0.0000,3.3000",
+            "xcore.xm2,sg13_hv_pmos,trim,2.3000,0.0000,2.3000"]
 
 
 def simulate(folder, case):
@@ -156,7 +163,7 @@ def test_largest_over_states(tmp_path, monkeypatch, capsys):
     assert code == 0, captured.err
     assert (folder / "listing.csv").read_text().splitlines()[1:] == EXPECTED
     assert captured.out.splitlines() == ["devices = 2", "over_rating = 1", "vgs_max_v = 3.5",
-                                         "vgd_max_v = 3.5", "vds_max_v = 3.2"]
+                                         "vgd_max_v = 3.5", "vds_max_v = 3.3"]
     assert "| xcore.xm2 | sg13_hv_pmos | **3.500** | **3.500** | 2.800 |" in (folder / "listing.md").read_text()
     deck = (folder / "enabled_low.sp").read_text()
     assert "grovix_core.spice" not in deck and 'grovix_mux8.spice"' in deck
@@ -185,3 +192,19 @@ def test_bench_fails_without_a_table(tmp_path, monkeypatch, capsys, change, mess
     assert captured.out == ""
     assert captured.err.startswith("listing: ") and message in captured.err
     assert not (folder / "listing.md").exists()
+
+
+def test_network_drives_bypass_and_trim_code():
+    case = Case("trim", "trim", "{vdd}", False, {"src0": 1.0, "src1": 0.5, "rest": 0.5}, "Vsrc", 0.5, 1.9, 0.01,
+                False, code=-5)
+    lines = listing.network(case, 3.3)
+
+    assert "Vbyp byp 0 0" in lines
+    levels = {line.split()[1]: line.split()[3] for line in lines if line.startswith("Vtrim")}
+    assert levels == {"trim0": "{vdd}", "trim1": "0", "trim2": "{vdd}", "trim3": "0", "trim4": "0", "trim5": "0",
+                      "trim6": "{vdd}"}
+    assert lines[-1] == "xdut " + " ".join(TOP_NETS[:-1]) + " 0 grovix"
+
+    bypass = Case("bypass", "bypass", "{vdd}", False, {"src0": 1.0, "src1": 0.0, "rest": 0.0}, "Vsrc", 0.0, 3.3,
+                  0.01, False, bypass=True)
+    assert "Vbyp byp 0 {vdd}" in listing.network(bypass, 3.3)

@@ -65,8 +65,11 @@ def missing(node, scope, cells):
     return None if net in {name.lower() for name in scope["nets"]} else net
 
 
-@pytest.mark.parametrize("deck", ["offset.sp", "scan.sp", "wake.sp", "en_edge.sp", "ota_ac.sp", "settle16.sp", "leak16.sp"])
-def test_every_nodeset_names_a_net(deck):
+# the decks, each with the least count of nodesets that its fixtures and its own lines give
+@pytest.mark.parametrize("deck, least", [("offset.sp", 100), ("scan.sp", 100), ("wake.sp", 100), ("en_edge.sp", 100),
+                                         ("ota_ac.sp", 100), ("settle16.sp", 100), ("leak16.sp", 100),
+                                         ("trim_step.sp", 17)])
+def test_every_nodeset_names_a_net(deck, least):
     cells = library()
     own, top = definitions(deck_text(deck))
     cells.update(own)
@@ -76,7 +79,7 @@ def test_every_nodeset_names_a_net(deck):
         for node in scope["nodesets"]:
             assert missing(node, scope, cells) is None, f"{deck}: no net {node}"
             checked += 1
-    assert checked > 100
+    assert checked >= least
 
 
 def test_a_renamed_net_is_found():

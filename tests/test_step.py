@@ -355,7 +355,9 @@ def test_mode_entering_and_leaving(tmp_path, monkeypatch, capsys):
     assert figures["enter_final_mv"] < 1e-3 and figures["leave_final_mv"] < 1e-3
 
 
-def test_mode_entering_inside_the_band(tmp_path, monkeypatch, capsys):
+def test_mode_out_never_leaving_the_band(tmp_path, monkeypatch, capsys):
+    # out stays within 0.5 mV of the source after byp rises, as it would if the switch
+    # never closed and the load held out; then entering has no figure
     waves = mode_waves(kick=0.5e-3)
     waves["v(out)"] = np.where(waves["time"] > 4e-6, 1.0 - 0.1 * np.exp(-np.clip(waves["time"] - 4.001e-6, 0, None)
                                                                          / TAU), waves["v(out)"])
@@ -364,8 +366,9 @@ def test_mode_entering_inside_the_band(tmp_path, monkeypatch, capsys):
     code, figures, error = run(["mode", "--source", "v(src0)", "--supply", "i(vsup)"], tmp_path, monkeypatch, capsys)
 
     assert code == 0
-    assert figures["enter_ns"] == 0
-    assert "stayed within the band" in error
+    assert "enter_ns" not in figures
+    assert "out never left the band" in error
+    assert figures["leave_ns"] > 0
 
 
 def test_mode_entering_away_from_the_source(tmp_path, monkeypatch, capsys):
