@@ -36,7 +36,7 @@ Note that the leakage row sets its own temperature of 85 C. At a cold crossing t
 
 .. include:: crossings_table.rst
 
-The table comes from ``make crossings`` at commit a88d733, on the extracted macro and leaves. No block stopped working at a crossing, and every row was met. Every scan found all eight channels, and every wake run started and settled. As at the locked corners, the phase margin is least at the cold crossings, and the gain and unity-gain frequency are least at the hot ones. The passives hardly matter, since tt_wcs and tt_bcs differ by less than 0.2 degrees of phase margin. The overdrive and injection shifts are all below 1 uV, under the simulator's default voltage tolerance, so they bound the shift rather than measure it. The trim's LSB moves with the corner only as the replica follows the input pair, and its largest step is 0.112 mV at ss_hot_3v6, while the smallest range is 5.59 mV at ff_cold_3v6, where the review of the plan had found a fixed-current LSB short of the 3.5 mV range. The bypass step is slowest at fs_hot_3v0, 315.8 ns, where the path's resistance peak is the highest of the crossings (7.19 kOhm at 2.14 V).
+The table comes from ``make crossings`` at commit a88d733, on the extracted macro and leaves. No block stopped working at a crossing, and every row was met. Every scan found all eight channels, and every wake run started and settled. As at the locked corners, the phase margin is least at the cold crossings, and the gain and unity-gain frequency are least at the hot ones. The passives hardly matter, since tt_wcs and tt_bcs differ by less than 0.2 degrees of phase margin. The overdrive and injection shifts are all below 1 uV, under the simulator's default voltage tolerance, so they bound the shift rather than measure it. The trim's LSB moves with the corner only as the replica follows the input pair, and its largest step is 0.112 mV at ss_hot_3v6, while the smallest range is 5.59 mV at ff_cold_3v6, where the review of the plan had found a fixed-current LSB short of the 3.5 mV range. These trim figures are from the first trim, with an LSB of about 0.1 mV; the trim redrawn at commit cbd24c7, with an LSB of about 70 uV, has not been run at the crossings. The bypass step is slowest at fs_hot_3v0, 315.8 ns, where the path's resistance peak is the highest of the crossings (7.19 kOhm at 2.14 V).
 
 Two earlier runs of the same crossings failed at fs_cold_3v0, both in the wake bench with en low. With an earlier sizing of the T switch's select logic, ngspice found no operating point there and stopped with "timestep too small". With the final switch, the operating point failed again, ngspice fell back to a transient operating point that ignored the bench's ``.ic v(out)=0``, and out started at 55.5 mV, which missed the wake_undriven row (at most 50 mV). Most OTA nodes hang between off devices when en is low, and at -40 C their leakage is too small for the solver. The wake bench then put 1 TOhm from every node to ground, which let the operating point converge. Since the power-down holds every inner node at a rail, the wake bench needs no such shunt. The crossing fs_cold_3v0 is kept as a corner of ``signoff/grovix.toml``, so CI judges every row there.
 

@@ -68,7 +68,9 @@ The largest values of both conditions come from the point above vdd, where the p
 
 At VDD = 3.6 V every device whose gate swings rail to rail sees 3.6 V from gate to source or drain, in either en state. These devices use L of 0.6 um (NMOS) and 0.5 um (PMOS), the lengths at which the kit rates VGS to 3.3 V, so the top of the supply range is 0.3 V above that rating. With en low and out at 0 V, the output-side PMOS cascode of the OTA (xmpcr) also sees 3.60 V from gate to drain, because vcp is pulled to vdd.
 
-The listing comes from ``make listing`` at commit 6c4682c on the schematic, before the bypass switch and the trim came in, so their devices are not in it (build/listing/spec/listing/ff_hot, as listing.md and listing.csv). It gives every MOS device's largest gate-source, gate-drain and drain-source voltage with en high over the input range, with en low and out held at 0 V, at both overdrive points and at both injection points. The vertical PNP of each protection is not in the listing.
+In bypass, with byp and en high and channel 0 swept from 0 V to VDD while the off pads sit at 0 V and at VDD, no device sees more than VDD. 45 devices see more there than in any state without bypass, each 3.6 V at most: the clamps of every protection but that of pad 1, whose overdrive already reaches further, the NMOS halves of the T switches (pad side in those seven channels, mux side in all eight), channel 0's PMOS halves and shunt, the bypass NMOS, and the OTA's input quad and output-side NMOS cascode, whose gates follow the mux node and out up to VDD while the core is off. At trim codes 63 and -63, buffering over the input range, the trim's drain switches and its foldr sign switch see 3.35 V from gate to source, their gates at VDD and their sources on the summing node near 0.25 V, against 0.27 V at code 0. Like every rail-driven device they stand 0.3 V above the kit's 3.3 V rating only at the top of the supply range.
+
+The listing comes from ``make listing`` on the tree of commit cbd24c7, on the schematic at ff_hot (build/listing/spec/listing/ff_hot, as listing.md and listing.csv), and holds 349 MOS devices. It gives every MOS device's largest gate-source, gate-drain and drain-source voltage with en high over the input range, with en low and out held at 0 V, at both overdrive points, at both injection points, in bypass from 0 V to VDD, and at trim codes 63 and -63. The vertical PNP of each protection is not in the listing.
 
 Performance
 -----------
@@ -85,9 +87,9 @@ The corners are tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.
 
 .. include:: datasheet_table.rst
 
-The plots below come from the runs of ``make plots`` at commit a88d733, and each PNG names its run in its metadata (Description). The target stopped at the trim histogram, whose script could not describe a run that holds only the macro's netlist. The script was mended and drew the histogram from the same runs, and the plots after it were drawn by hand with the target's own commands.
+The plots below come from the runs of ``make plots`` at commit a88d733, and each PNG names its run in its metadata (Description). The target stopped at the trim histogram, whose script could not describe a run that holds only the macro's netlist. The script was mended and drew the histogram from the same runs, and the plots after it were drawn by hand with the target's own commands. Once the trim was redrawn, its histogram and the three layout pictures were drawn again with the target's own commands on the tree of commit cbd24c7; the other plots were not redrawn, and the rows behind them moved by under 1.2 % (Performance table).
 
-The supply current is 257.6 uA at tt with en high, of which about 15 uA feeds the trim's replica, and 0.06 nA (ss_cold) to 46 nA (ff_hot) with en low (wake_off_current). The channel-change dip, the drop of out for about 1 ns when the selects change, was 10.6 mV to 13.3 mV (worst at ff_hot) in the scan testbench of the same run, against 11.7 mV to 14.4 mV before the T switch's halves were parted (commit 02d1130). It has no row.
+The supply current is 265.3 uA at tt with en high, of which about 23 uA feeds the trim's replica and its gate drop, and 0.06 nA (ss_cold) to 42 nA (ff_hot) with en low (wake_off_current). The channel-change dip, the drop of out for about 1 ns when the selects change, was 10.6 mV to 13.3 mV (worst at ff_hot) in the scan testbench of the same run, against 11.7 mV to 14.4 mV before the T switch's halves were parted (commit 02d1130). It has no row.
 
 Loop gain
 ~~~~~~~~~
@@ -127,14 +129,14 @@ The path's resistance peaks where both halves of each transmission gate are weak
 =========== ============ ================ ================= ================ ================
 corner      path's peak  path at the peak 1 V step to 1 mV  entering bypass  leaving bypass
 =========== ============ ================ ================= ================ ================
-tt          2.33 V       5.85 kOhm        274.0 ns          80.8 ns          301.4 ns
-ss_cold     2.00 V       7.38 kOhm        335.6 ns          81.6 ns          302.9 ns
-ss_hot      2.06 V       8.18 kOhm        369.6 ns          97.9 ns          314.2 ns
-ff_hot      2.68 V       4.96 kOhm        233.6 ns          79.4 ns          298.6 ns
-fs_cold_3v0 2.07 V       6.37 kOhm        276.5 ns          76.7 ns          293.2 ns
+tt          2.33 V       5.85 kOhm        274.0 ns          80.8 ns          310.1 ns
+ss_cold     2.00 V       7.38 kOhm        335.6 ns          81.6 ns          311.8 ns
+ss_hot      2.06 V       8.18 kOhm        369.6 ns          97.9 ns          323.2 ns
+ff_hot      2.68 V       4.96 kOhm        233.6 ns          79.4 ns          307.2 ns
+fs_cold_3v0 2.07 V       6.37 kOhm        276.5 ns          76.7 ns          301.9 ns
 =========== ============ ================ ================= ================ ================
 
-The path's resistance includes the 1 kOhm source. At every corner the slowest edge is the fall from the top of the range, which ends at VDD-1.05 V, close to the path's peak. Entering bypass takes out within 1 mV of the source, and leaving it restarts the OTA as a wake from en does, to 1 mV of the source. Both edges disturb out on the way. When byp rises, the core turns off with the same kick into out as when en falls, and out drops by 141 mV to 160 mV (ss_cold) for a few tens of ns before the switch pulls it back. When byp falls, the switch opens while the OTA starts, and the start-up drives out 587 mV to 619 mV (ss_cold) above the source for about 150 ns before the loop takes hold. An ADC must therefore not sample out within the leaving time of the table after byp falls. These excursions were read from the bypass_mode waveforms of the same run, and no row judges them. With no load current, out stays within 2.4 uV of the source from 0.05 V to VDD-0.05 V (bypass_static, ff_hot), whether en is high or low. The figures come from the sign-off run of signoff/grovix.toml in ``.ci/run`` at commit a88d733, on the extracted macro, and their rows are in the performance table.
+The path's resistance includes the 1 kOhm source. At every corner the slowest edge is the fall from the top of the range, which ends at VDD-1.05 V, close to the path's peak. Entering bypass takes out within 1 mV of the source, and leaving it restarts the OTA as a wake from en does, to 1 mV of the source. Both edges disturb out on the way. When byp rises, the core turns off with the same kick into out as when en falls, and out drops by 141 mV to 160 mV (ss_cold) for a few tens of ns before the switch pulls it back. When byp falls, the switch opens while the OTA starts, and the start-up drives out 587 mV to 619 mV (ss_cold) above the source for about 150 ns before the loop takes hold. An ADC must therefore not sample out within the leaving time of the table after byp falls. These excursions were read from the bypass_mode waveforms of the run at commit a88d733, and no row judges them. With no load current, out stays within 3.7 uV of the source from 0 V to VDD (bypass_static, ff_hot), whether en is high or low. The table's figures and the bypass_static figure come from the sign-off run of signoff/grovix.toml in ``.ci/run`` on a clean clone of commit cbd24c7, on the extracted macro; against the run at commit a88d733 only the leaving times moved, by about 9 ns, and their rows are in the performance table. The entering row needs out to leave the 1 mV band after byp rises and come back, so a switch that never closed, with out held on its load, would have no entering time and fail the row.
 
 The selects and the rules for the source stay as in the buffer's mode. Note that in bypass the ADC's sampling charge is taken from the source itself, so the source must settle the sampling capacitor through about 5 kOhm to 8 kOhm within the ADC's sampling time.
 
@@ -143,21 +145,32 @@ Offset trim
 
 The trim DAC, grovix_trim inside grovix_core, draws a binary-weighted current from one of the OTA's folding nodes. trim0 to trim5 set the magnitude in units of one LSB, and trim6 picks the node. With trim6 low the current is drawn from foldl and out rises, and with trim6 high it is drawn from foldr and out falls, so the code runs from -63 to +63 with trim6 as its sign. Code 0 draws no current.
 
-The LSB current comes from a replica of the OTA's tail and input pair at one twentieth of its current, whose gates sit 20 mV apart. Its difference current is the pair's gm times 20 mV over 20, so one LSB moves the input by about 0.1 mV at every corner and temperature, where a current taken from the fixed reference would move by about -15 % at -40 C and +12 % at 85 C. The replica and the DAC draw about 15 uA from vdd, and en low turns them off with the rest of the core.
+The LSB current comes from a replica of the OTA's tail and input pair at one fortieth of its current, whose gates sit 40 mV apart. Its difference current is the pair's gm times 40 mV over 40, and fourteen unit fingers in a diode divide it, so one LSB moves the input by about 70 uV at every corner and temperature, where a current taken from the fixed reference would move by about -15 % at -40 C and +12 % at 85 C. Each bit is a count of 0.5/16 um unit fingers, matched to about 2.2 % a finger, and the replica's 40 mV holds its pair's threshold mismatch to about 4 % of the LSB. The replica and the DAC draw about 23 uA from vdd, and en low turns them off with the rest of the core.
 
-The trim_step testbench sweeps the code from -63 to +63 on the core as a follower at 1.0 V:
+The trim_step testbench sweeps the code from -63 to +63 on the core as a follower at 1.0 V, in eighth steps at reltol 1e-5, and reads the output at each code. The step is signed, from each code to the next one up, so a trim that goes backwards shows a step below zero. At the corners, without mismatch:
 
-=========== ========= ============= ============== ================
-corner      LSB       largest step  range upwards  range downwards
-=========== ========= ============= ============== ================
-tt          99.7 uV   0.100 mV      6.28 mV        6.28 mV
-ss_cold     105.1 uV  0.105 mV      6.62 mV        6.62 mV
-ss_hot      110.9 uV  0.111 mV      6.99 mV        6.98 mV
-ff_hot      93.5 uV   0.094 mV      5.89 mV        5.89 mV
-fs_cold_3v0 96.7 uV   0.097 mV      6.09 mV        6.09 mV
-=========== ========= ============= ============== ================
+=========== ========= ============= ============== ============== ================
+corner      LSB       largest step  smallest step  range upwards  range downwards
+=========== ========= ============= ============== ============== ================
+tt          70.9 uV   0.071 mV      0.070 mV       4.47 mV        4.47 mV
+ss_cold     76.6 uV   0.077 mV      0.076 mV       4.83 mV        4.83 mV
+ss_hot      77.7 uV   0.078 mV      0.077 mV       4.90 mV        4.90 mV
+ff_hot      65.4 uV   0.065 mV      0.065 mV       4.12 mV        4.12 mV
+fs_cold_3v0 70.4 uV   0.071 mV      0.070 mV       4.43 mV        4.43 mV
+=========== ========= ============= ============== ============== ================
 
-These figures are from the extracted core in the same sign-off run, and the crossings are in the crossings note.
+Over 30 mismatch samples at tt every step is above zero and at most 0.15 mV, and the range is at least 3.5 mV either way, in each sample (the rows trim_step_mismatch, trim_monotonic_mismatch and trim_range_mismatch):
+
+============================== ===================== ===================== ===============
+figure, each of 30 samples     extracted core        schematic core        limit
+============================== ===================== ===================== ===============
+LSB                            66.3 uV to 77.3 uV    65.6 uV to 76.9 uV
+largest step                   0.072 mV to 0.092 mV  0.072 mV to 0.107 mV  0.15 mV at most
+smallest step                  0.047 mV to 0.075 mV  0.048 mV to 0.072 mV  above 0
+smaller range either way       4.17 mV to 4.87 mV    4.13 mV to 4.84 mV    3.5 mV at least
+============================== ===================== ===================== ===============
+
+The LSB's sigma over the samples is 3.6 % (extracted) and 3.5 % (schematic). All these figures are from the runs of ``.ci/run`` on a clean clone of commit cbd24c7, the extracted core in signoff/grovix.toml and the schematic core in signoff/grovix_schematic.toml. The crossings in the crossings note are older than this trim.
 
 Trim procedure
 ~~~~~~~~~~~~~~
@@ -171,22 +184,24 @@ The trim is meant for final test, once a part, at room temperature. We would run
 5. Compare the offset of the code found with that of the next code up in magnitude, and keep the closer one.
 6. Store the seven bits in the microcontroller's nonvolatile memory and drive trim0 to trim6 from a register at every start-up. The pins are static, so the code must not change during a conversion.
 
-The trim_search testbench runs exactly this search on the extracted macro for each of the offset testbench's 30 mismatch samples at tt, and then measures the same code at -40 C and at 85 C in the same run:
+The trim_search testbench runs exactly this search on the extracted macro for each of the offset testbench's 30 mismatch samples at tt, then measures the same code with the source at 0.5 V and at VDD-1.4 V, and at 1.0 V at -40 C and at 85 C, in the same run:
 
-========================== ============================ ===========
-figure, 30 samples at tt   mean minus and plus 3 sigma  limit
-========================== ============================ ===========
-offset at code 0           -2.62 mV to 2.78 mV          7 mV
-offset at the code found   -0.089 mV to 0.094 mV        0.2 mV
-the same code at -40 C     -0.100 mV to 0.126 mV        0.5 mV
-the same code at 85 C      -0.112 mV to 0.092 mV        0.5 mV
-========================== ============================ ===========
+=========================================== ============================ ===================== ===========
+figure, 30 samples at tt                    mean minus and plus 3 sigma  least and largest     limit
+=========================================== ============================ ===================== ===========
+offset at code 0, 1.0 V                     -2.49 mV to 2.02 mV          -2.16 mV to 1.11 mV   7 mV
+offset at the code found, 1.0 V             -0.062 mV to 0.061 mV        -0.037 mV to 0.034 mV 0.2 mV
+the same code, source at 0.5 V              0.047 mV to 0.171 mV         0.072 mV to 0.147 mV
+the same code, source at VDD-1.4 V (1.9 V)  -0.201 mV to -0.078 mV       -0.176 mV to -0.106 mV
+the same code at -40 C, 1.0 V               -0.100 mV to 0.114 mV        -0.063 mV to 0.078 mV 0.5 mV
+the same code at 85 C, 1.0 V                -0.072 mV to 0.061 mV        -0.044 mV to 0.042 mV 0.5 mV
+=========================================== ============================ ===================== ===========
 
-The codes found run from -17 to +16. The trimmed offset is under one LSB of the trim and under an eighth of a 12-bit LSB at 3.3 V. With the same code it stays under a sixth of that LSB from -40 C to 85 C, because the trim's LSB follows the pair's gm.
+The codes found run from -15 to +31. At 1.0 V the trimmed offset is under one LSB of the trim and under a tenth of a 12-bit LSB at 3.3 V, and with the same code it stays under a sixth of that LSB from -40 C to 85 C, because the trim's LSB follows the pair's gm. Over the input range the channel's systematic offset moves the trimmed figure by about +0.11 mV at 0.5 V and -0.14 mV at VDD-1.4 V, so across the range the trimmed offset stays within 0.21 mV, about a quarter of a 12-bit LSB. A trim found at the level where the ADC's accuracy matters most takes that part out at that level. The 0.5 V and VDD-1.4 V figures have no row. They come from the same runs as the table above.
 
 .. image:: trim_histogram.png
 
-The same 30 samples at code 0 and at the code that the search found (trim_search in signoff/grovix.toml, extracted macro, tt). The plot comes from ``make plots`` at commit a88d733.
+The same 30 samples at code 0 and at the code that the search found (trim_search in signoff/grovix.toml, extracted macro, tt). The plot comes from the trim_search run and doc/plot_trim.py of ``make plots``, run on the tree of commit cbd24c7.
 
 Model
 -----
@@ -222,19 +237,19 @@ Layout
 
 .. image:: grovix_layout.png
 
-The macro grovix measures 157.2 um by 240.5 um, 37803 um2 against the 40000 um2 budget, with 2915 fF of extracted wiring capacitance (grovix.area_um2 and grovix.wiring_fF of the signoff/grovix_macro.toml run at commit a88d733, which passed DRC, LVS and the LEF check). The eight channels stand in a column on the left, each a protection and a T switch side by side, with every other row mirrored so that rails of the same net abut, and grovix_bypass sits on top of the column. Seven vertical Metal3 lanes between the column and grovix_core carry vdd, vss, the mux node, out, en, en_core and ibias. The trim DAC fills space in the core that was empty before, so the core kept its size and its wiring grew from 1145 fF to 1765 fF.
+The macro grovix measures 157.2 um by 240.5 um, 37803 um2 against the 40000 um2 budget, with 2921 fF of extracted wiring capacitance (grovix.area_um2 and grovix.wiring_fF of the signoff/grovix_macro.toml run at commit cbd24c7, which passed DRC, LVS and the LEF check). The eight channels stand in a column on the left, each a protection and a T switch side by side, with every other row mirrored so that rails of the same net abut, and grovix_bypass sits on top of the column. Seven vertical Metal3 lanes between the column and grovix_core carry vdd, vss, the mux node, out, en, en_core and ibias. The trim DAC fills space in the core that was empty before, so the core kept its size and its wiring grew from 1145 fF to 1765 fF.
 
 ================ ========================== ========= ===========================
 cell             size                       area      extracted wiring
 ================ ========================== ========= ===========================
-grovix           157.2 um by 240.5 um       37803 um2 2915 fF
-grovix_core      91.8 um by 240.5 um        22084 um2 1765 fF
+grovix           157.2 um by 240.5 um       37803 um2 2921 fF
+grovix_core      91.8 um by 240.5 um        22084 um2 1771 fF
 grovix_prot      29.9 um by 28.0 um         837 um2   36.5 fF
 grovix_tgate     27.4 um by 28.0 um         766 um2   96.0 fF
 grovix_bypass    21.4 um by 12.2 um         261 um2   36.2 fF
 ================ ========================== ========= ===========================
 
-The figures come from the runs of ``.ci/run`` at commit a88d733. In grovix_core the input quad is common-centroid with dummies, the bottom NMOS pair and the PMOS sources are interdigitated, and guard rings hold every N+ area within 17.0 um of a substrate tie (LU.b, at most 20 um).
+The figures come from the runs of ``.ci/run`` on a clean clone of commit cbd24c7. In grovix_core the input quad is common-centroid with dummies, the bottom NMOS pair and the PMOS sources are interdigitated, and guard rings hold every N+ area within 17.1 um of a substrate tie (LU.b, at most 20 um); the farthest points are the ends of the trim's 16 um fingers. The trim's sinks, its unit diode and its difference mirror stand upright, a column a finger, in two rows about one substrate tie, the lower row the upper one turned by 180 degrees, so that each is point-symmetric about the array's centre, and the replica pair stands ABBA between dummies.
 
 The inputs are guarded against the minority carriers that a pad driven past a rail injects. With 2.5 mA the protection node sits 0.70 V to 0.76 V below vss or 0.80 V to 0.96 V above vdd, so every diffusion on it is forward-biased. In each protection the NMOS clamps, the sense NMOS and the inverter NMOS stand in a substrate-tie ring inside an n-well ring on vdd, both closed on four sides, so that the n-well collects the electrons injected below vss before they reach the neighbouring channel across the shared vss rail. The PMOS clamp with the pull-up and inverter PMOS has an n-well ring of its own, and the vertical PNP keeps its own base and collector rings. In each T switch the pad-side and mux-side halves share no diffusion: a substrate-tie stripe stands between the two switch NMOS, and the pad-side PMOS has an n-well and n-tie ring of its own. The closest diffusions on the pad side and on the mux node are 3.28 um apart, and every straight line between them crosses a tie. Both guards are rows on the drawn cells (bench/guards.py).
 
@@ -266,7 +281,7 @@ grovix16 is the sixteen-channel form of Grovix. It holds sixteen grovix_prot and
 
 The left half is the macro grovix as drawn, with channels 0 to 7 and the bypass switch. A second column of eight channels stands on the right of grovix_core, mirrored left to right so that its pads and selects face the right edge, with channel 8 at the foot and channel 15 at the top. Between the core and that column three Metal3 lanes carry mux, vss and vdd, and three Metal4 wires cross the core to the lanes of the same nets on the left. The core is drawn on Metal1 to Metal3 alone, so Metal4 crosses it without meeting any of its wires. The mux wire crosses level with the core's inp, 97 um long, and the power wires, 2 um wide, run 3 um inside the bottom and top edges.
 
-The macro measures 219.3 um by 240.5 um, 52753 um2 against the 56000 um2 budget, with 4032 fF of extracted wiring capacitance (grovix16.area_um2 and grovix16.wiring_fF of the run of signoff/grovix16.toml at commit 4f82944, which passed DRC, LVS and the LEF check). ``make layout`` builds its LEF abstract, build/lef/grovix16.lef, from its GDS.
+The macro measures 219.3 um by 240.5 um, 52753 um2 against the 56000 um2 budget, with 4038 fF of extracted wiring capacitance (grovix16.area_um2 and grovix16.wiring_fF of the run of signoff/grovix16.toml at commit cbd24c7, which passed DRC, LVS and the LEF check). ``make layout`` builds its LEF abstract, build/lef/grovix16.lef, from its GDS.
 
 ============== ======== ========================================= ========================
 pins           layer    place                                     LEF direction and use
@@ -322,7 +337,7 @@ Disabled output
 
 With en low every bias current is cut and every inner node of grovix_core is held: the tail, the folding nodes and the mirror node are pulled to vss, and the PMOS source nodes and bias lines to vdd. Out is high-impedance, held only by the 5 pF load, so an ADC must not sample it while en is low. When en falls, the tail, which also carries the input pair's n-well, drops from about 1.9 V to vss, and about 6 % of that step couples into out through the input pair. In the undriven testbench, out starts at 1.0 V with en high, then en falls and the source drops to 0.55 V 1 us later. Out falls by 110 mV to 120 mV (ss_cold) when en falls and then holds within 0.011 mV/us. The 0.45 V input drop moves it by only 1.9 mV more, since the tail no longer floats.
 
-Through both en edges no inner node goes more than 0.124 V beyond a rail (en_edge_excursion, ss_cold, at most 0.3 V), where the PMOS source nodes went 0.32 V to 0.47 V above vdd before they were held. The probed nodes include the trim's replica source, its gate, its unit diode and its summing node. In the wake testbench of the sign-off run at commit a88d733, out started at 0 V with the source at 1.0 V and stayed within 0.24 mV of 0 V (ff_hot) for the 2 us with en low, with no helper resistance on any node. After en rose, the output settled to 1 mV of the source in at most 327 ns.
+Through both en edges no inner node goes more than 0.123 V beyond a rail (en_edge_excursion, ss_cold, at most 0.3 V, run at commit cbd24c7), where the PMOS source nodes went 0.32 V to 0.47 V above vdd before they were held. The probed nodes include the trim's replica source, its gate, its unit diode and its summing node. In the wake testbench of the sign-off run at commit a88d733, out started at 0 V with the source at 1.0 V and stayed within 0.24 mV of 0 V (ff_hot) for the 2 us with en low, with no helper resistance on any node. After en rose, the output settled to 1 mV of the source in at most 327 ns.
 
 Off-pad overdrive
 ~~~~~~~~~~~~~~~~~

@@ -147,7 +147,7 @@ The plan for the drawn macro, the hardened inputs and the defined power-down was
    * - W1
      - A sign bit and five magnitude bits with a fixed LSB current cannot meet both trim rows. The output shift per uA drawn from a folding node runs from 1.35 mV (ff_cold_3v6) to 1.88 mV (ss_hot), so an LSB held to 0.15 mV at ss_hot reaches only 3.33 mV with 31 steps at ff_cold_3v6, against the 3.5 mV range. The same gm ratio moves a fixed-current trim by +12 % at 85 C and -15 % at -40 C.
      - serious
-     - A sign bit and six magnitude bits (trim0..trim6) in grovix_trim. The LSB current comes from a replica of the tail and input pair at one twentieth, with 20 mV across its gates, so it follows the pair's gm over process and temperature. The LSB at the input is 93.5 uV (ff_hot) to 110.9 uV (ss_hot).
+     - A sign bit and six magnitude bits (trim0..trim6) in grovix_trim. The LSB current comes from a replica of the tail and input pair at one twentieth, with 20 mV across its gates, so it follows the pair's gm over process and temperature. The LSB at the input is 93.5 uV (ff_hot) to 110.9 uV (ss_hot). The replica later moved to one fortieth with 40 mV across its gates, and the LSB to about 70 uV (L5 below).
      - The trim_step bench at every corner with the rows trim_step (0.15 mV) and trim_range (3.5 mV): 0.111 mV at ss_hot and 5.89 mV at ff_hot (CI), and 0.112 mV at ss_hot_3v6 and 5.59 mV at ff_cold_3v6 at the crossings (``make crossings`` at commit a88d733). The trim_search bench over the offset bench's 30 samples at tt, with the same codes at -40 C and 85 C in the same run: residual -0.089 mV to 0.094 mV (0.2 mV), -0.100 mV to 0.126 mV cold and -0.112 mV to 0.092 mV hot (0.5 mV), against -2.62 mV to 2.78 mV untrimmed (CI). The planted fault ``tests/faults/trim_bits_crossed.patch`` swaps the sinks of trim4 and trim5 and is caught by trim_step in ``signoff/grovix_schematic.toml``.
    * - W3
      - In bypass the path is the source, the rppd, the T switch and the bypass switch. The first three reach 7.5 kOhm at 2.0 V (ss_hot, VDD 3.0 V), where both halves of each transmission gate are weak, and a bypass switch of the mux gate's size would take a 1 V step near the 400 ns row.
@@ -235,3 +235,47 @@ The plan for grovix16 and the repairs above were reviewed before they were built
      - ibias DIRECTION INPUT and USE ANALOG, and byp and trim0..trim6 DIRECTION INPUT and USE SIGNAL since they came in.
      - As B3, with the row lef_pin_kinds reading every pin of the macro, byp and trim0..trim6 among them (CI).
 
+Review of the bypass and trim modes as built
+--------------------------------------------
+
+The bypass and trim modes and the guards as built (commit b6c20d2) were reviewed, with eight findings. L1 and L2 belong to stage 7, a buffer that stays stable while the ADC's sampler is open, which is not built yet. L3 to L8 are mended. Figures marked CI come from the runs of ``.ci/run`` on a clean clone of commit cbd24c7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L5
+     - The trim rows were judged at the corners without mismatch, where a binary DAC is uniform by construction, and the step figure was the largest magnitude, so a step that went backwards passed. Over 30 mismatch samples at tt the largest step reached 0.20 mV to 0.22 mV (7 of 30 schematic samples above 0.15 mV), the smallest was 0.001 mV in one sample, and the LSB spread from 74 uV to 123 uV. Causes: 1/4 um sink fingers at about 56 nA, a replica pair with 20 mV across its gates in one diffusion without dummies, and a difference mirror side by side.
+     - serious
+     - Unit fingers of 0.5/16 um (about 2.2 % a finger) standing upright in two point-symmetric rows; 40 mV across a replica at one fortieth, drawn ABBA between dummies; its mirror of 0.5/16 um fingers interleaved between dummies; the LSB at about 70 uV. The step is signed from each code to the next one up. trim_step takes eighth steps at reltol 1e-5, since at 1e-4 a point can be off by more than a step (Design failures, Trim under mismatch).
+     - The rows trim_step_mismatch, trim_monotonic_mismatch and trim_range_mismatch in ``signoff/grovix.toml`` (extracted core) and ``signoff/grovix_schematic.toml``, each sample held: largest step 0.092 mV and 0.107 mV (0.15 mV), smallest 0.047 mV and 0.048 mV (above 0), range 4.17 mV and 4.13 mV (3.5 mV), LSB 66.3 uV to 77.3 uV on the extracted core. At the corners trim_step 0.078 mV (ss_hot), trim_monotonic 0.065 mV and trim_range 4.12 mV (ff_hot). trim_residual -0.062 mV to 0.061 mV (CI). ``tests/faults/trim_bits_crossed.patch`` is still caught by trim_step, 1.32 mV at ss_hot (CI).
+   * - L6
+     - The README called the sink rows point-symmetric, but row 3 was AUBA and row 5 ABEA, and the least significant finger sat at the left end of the centre row. A net on two stripes of one strip got two Metal2 track slots.
+     - minor
+     - The new array's lower row is its upper row turned by 180 degrees, with a dummy across from the least significant finger, so every bit, the unit diode and the mirror are point-symmetric about the array's centre. layout/grovix_core.py takes each strip's nets once. The README says what is drawn.
+     - tests/test_trim_array.py: every finger of the schematic drawn on its plate, the rows point-symmetric, each bit centred, and a strip with a net on two stripes no taller than one with it on one (the old code fails the last). drc and lvs of ``signoff/grovix_core.toml``, latchup tie distance 17.1 um (CI).
+   * - L3
+     - The trim is found at 1.0 V, and the systematic offset over the range moves the trimmed channel by about +0.1 mV at 0.5 V and -0.14 mV at VDD-1.4 V. The datasheet gave the trimmed figure at 1.0 V alone.
+     - minor
+     - trim_search measures the code found at 0.5 V and at VDD-1.4 V as well, and the datasheet's trim section states all three.
+     - trim_search over 30 samples at tt on the extracted macro, mean minus and plus 3 sigma: -0.062 mV to 0.061 mV at 1.0 V, 0.047 mV to 0.171 mV at 0.5 V and -0.201 mV to -0.078 mV at VDD-1.4 V (CI). The last two have no row.
+   * - L4
+     - The voltage listing behind the ratings was from before the bypass switch and the trim, and ``make listing`` no longer ran: the bench connected 21 nets to a macro of 29 ports.
+     - minor
+     - bench/listing.py drives byp and the trim pins, and adds the states bypass (byp and en high, the source from 0 V to VDD, the off pads at either rail) and trim (codes 63 and -63 over the input range). The datasheet's ratings say what they found.
+     - ``make listing`` at ff_hot on the tree of commit cbd24c7: 349 devices; nothing above VDD in bypass or at the trim's end codes, and the trim's switches at 3.35 V from gate to source. tests/test_listing.py holds the bench on a toy macro with every state, and the decoding of a code into the trim pins.
+   * - L7
+     - bypass_mode printed an entering time of 0 when out never left the 1 mV band after byp rose, so a switch that never closed, with out held on 5 pF, would have passed.
+     - minor
+     - No entering time unless out first leaves the band, so that the row fails as unmeasured.
+     - The pytest case test_mode_out_never_leaving_the_band in tests/test_step.py. bypass_enter 97.9 ns at ss_hot (CI), where out leaves the band as the core turns off.
+   * - L8
+     - bypass_static swept 0.05 V to VDD-0.05 V against a claimed 0 V to VDD.
+     - minor
+     - The sweep runs from 0 V, with an operating point at VDD itself.
+     - bypass_static_error at every corner: 3.7 uV at ff_hot (CI).

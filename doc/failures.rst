@@ -137,11 +137,45 @@ Offset trim
 -----------
 
 - The first trim_step deck set each code with alter, ran an operating point and kept the output in a vector. Every operating point opens a new plot, so the vectors of the earlier codes were gone by the end of the loop, and a comparison written with ``<`` in the control section was read by ngspice as an input redirection. The deck now runs one dc sweep of a code voltage from -63 to 63, which B sources decode into the sign bit and the six magnitude bits, so that every code's output lies in one plot. Comparisons in the control sections are written with lt and gt.
-- The upper bits' sinks were first drawn as fingers 4 um wide beside the 1 um unit. Their narrow-width effect is not the unit's, so the step at the carry from code 31 to 32 was the largest of the sweep. Every sink is now a number of 1/4 um unit fingers, and in the sign-off run the largest step is within 0.2 % of the mean step at every corner.
+- The upper bits' sinks were first drawn as fingers 4 um wide beside the 1 um unit. Their narrow-width effect is not the unit's, so the step at the carry from code 31 to 32 was the largest of the sweep. Every sink became a number of unit fingers (1/4 um then, 0.5/16 um now, see Trim under mismatch), and in the sign-off run of that design the largest step was within 0.2 % of the mean step at every corner.
 - The sign bit was first wired the other way round, so that a positive code lowered out, while the search takes a negative code for a positive offset. foldl now takes the current while trim6 is low, which raises out.
 - Two planted faults needed new context once the trim came in. The quad fault's patch of layout/grovix_core.py pointed at lines that the DAC's drawing had moved. The enable fault's patch ended its hunk on the ``.ends`` line of grovix_ota, which the trim's instance now precedes, and signoff reported the fault run as an error ("patch exited with 1"), not as a fault caught. Both patches now carry the new context.
 - The first ``make plots`` with the trim histogram stopped at doc/plot_trim.py, which took the netlist's name from the offset plot's helper. That helper looks for a grovix_core netlist, and a run of the whole channel holds only the macro's. The script now names the extracted macro itself.
 - With the DAC drawn, ota_ac on the extracted core found no operating point at ss_cold and fs_cold_3v0. Dynamic and true gmin stepping and source stepping failed in turn, and the transient operating point ended in NaN. The schematic core converged at once, and so did the extracted core alone as a follower and every whole-channel bench on the extracted macro. In scratch runs of one channel and one core at ss_cold, nodesets on every net of the trim, the default solver in place of KLU and 500 Newton iterations each failed the same way. With ``.option rshunt=1e12`` the deck converges from its nodesets at every corner without stepping, all five in 34 s, and at tt every figure is the same to five digits as in the run that converged through source stepping. We have not found the cause. The extracted core now holds one net with no DC path, the body of the trim's rppd resistor, which signoff ties to ground through 1e15 Ohm, as it does the protection's resistor body.
+
+Trim under mismatch
+-------------------
+
+The trim met its step and range rows at every corner, where the binary DAC has no mismatch and is uniform by construction. Over 30 mismatch samples at tt (trim_step run on a copy, commit b6c20d2) the largest step reached 0.201 mV on the schematic core and 0.220 mV on the extracted one, 7 of 30 schematic samples above the 0.15 mV row, the smallest step was 0.001 mV in one sample, and the LSB spread from 74 uV to 123 uV. Those figures were taken with whole code steps at reltol 1e-4 (see the bench note below), so each may be off by tens of uV, but the spread is far larger than that. Three causes, worked out from the kit's mismatch (7 mV um for the hv NMOS threshold, 4.5 mV um for the PMOS):
+
+- Each sink finger was 1/4 um, 4 um2, at about 56 nA with gm/I near 17/V: about 6 % of current a finger, so the step at the carry from code 31 to 32, where 31 fingers hand over to 32 others, had a sigma of about half an LSB.
+- The replica pair had 20 mV across its gates against 2.0 mV of threshold mismatch between its two 10/1 um devices, about 10 % of the LSB, and its difference mirror added about as much again, since the mirror's error is taken from the 2.5 uA branch and lands on the 0.56 uA difference.
+- The pair shared one diffusion with no dummies, and the mirror stood side by side.
+
+The fix, in one pass (attempt 1, which held):
+
+- Each unit finger is 0.5/16 um, 8 um2, at about 45 nA, where gm/I is near 9/V (measured in a scratch sweep of one diode-connected finger: 19/V for 1/4 um, 12/V for 0.5/8 um, 9/V for 0.5/16 um at 40 nA), so a finger matches to about 2.2 % and the major carry's step to about a fifth of an LSB. Fingers 8 um long in the old rows would have made the array about 85 um tall, so the fingers stand upright, a column each, in two rows about one substrate tie, and the array kept its place and the core its size.
+- 40 mV across the replica's gates, the replica at one fortieth of the tail with 10/2 um devices drawn ABBA between dummies, its mirror of 0.5/16 um fingers interleaved between dummies, and 14 unit fingers in the diode. The LSB moved from about 100 uV to about 70 uV, so that the range stays above 3.5 mV at the low end of the LSB's spread.
+- The rows judge the step signed: its largest value at 0.15 mV and its smallest above zero, at every corner and in each of 30 samples, with the range in each sample as well.
+
+Over the same 30 samples the schematic core's steps now run from 0.048 mV to 0.107 mV and its range from 4.13 mV to 4.84 mV (signoff sim of trim_step on the tree of commit cbd24c7). The extracted core's figures are in the README.
+
+The layout script also gave a net that appeared twice in one strip two Metal2 track slots, since the check for a net already placed ran against the list as it was before the strip. It now takes each strip's nets once.
+
+Bench notes of the trim
+~~~~~~~~~~~~~~~~~~~~~~~
+
+- The trim_step deck stepped the code by one, so every switch whose bit changed saw its gate jump by VDD, and on the extracted core 95 of the 127 points fell back to gmin stepping (52 s a run). With more Newton iterations (itl2 of 400) the same points still failed, and the run took 146 s. The deck now takes eighth steps with each bit ramped linearly between its levels at two neighbouring codes, and reads the output at the whole codes; the same run took 20 s with 2 gmin steppings and gave the same steps within 7 nV.
+- At the default reltol of 1e-4 a point may still be 100 uV from the solution when it converges, more than a step. On one schematic sample the smallest step read 39.3 uV at 1e-4 and 55.3 uV at 1e-6, and the largest 95.1 uV against 76.2 uV. At 1e-5 the steps agreed with those at 1e-6 within 0.1 nV, and the deck sets that tolerance before its sweep. At 1e-6 and 3e-6, and at 1e-5 with sixteenth steps, the same sample took 84 s to 99 s against 17 s, with more points through gmin stepping.
+- At reltol 1e-5 the first point of the sweep at ss_cold found no operating point until ngspice's transient fallback, and signoff noted it. The deck now starts from nodesets of the core's bias lines, OTA nodes and trim nodes, as the channel benches do, and every run converges without it (2.9 s and 3 gmin steppings at ss_cold on the schematic, against 17 gmin steppings and the transient fallback).
+- trim_search keeps reltol 1e-4. Its 30 samples gave the same codes and residuals at 1e-5.
+
+Bench repairs of the review
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- bypass_mode printed an entering time of 0 when out never left the 1 mV band after byp rose, so a bypass switch that never closed, with out held on its load, would have passed. It now prints no entering time then, and the row fails as unmeasured; a pytest case holds it.
+- bypass_static swept 0.05 V to VDD-0.05 V, while the port table claimed 0 V to VDD in bypass. It now sweeps from 0 V, with an operating point at VDD itself.
+- ``make listing`` stopped with "grovix has 29 ports, the bench connects 21" once byp and the trim pins were added, so the ratings still came from the listing at commit 6c4682c. The bench now drives byp and the trim pins, and lists two more states: bypass, with the source from 0 V to VDD and the off pads at either rail, and the trim at codes 63 and -63.
 
 Bypass
 ------

@@ -2,7 +2,7 @@
 
 Grovix is an eight-channel analog input multiplexer with a unity-gain buffer, placed in front of a microcontroller's on-chip ADC. It is built on IHP SG13G2 with the thick-oxide sg13_hv devices only, for VDD from 3.0 V to 3.6 V and -40 C to 85 C. Each pad passes a secondary protection stage, an 8:1 multiplexer of T switches picks one channel, and a PMOS-input folded-cascode OTA in unity feedback drives the 5 pF sampling capacitor of the ADC. Every block is drawn with the kit's PCells, and the macro grovix places the eight protected channels in a column beside grovix_core, the OTA with its bias generator and offset trim. The channel is judged on the extracted macro, and a LEF abstract is built from its GDS.
 
-Two modes sit beside the buffer. With byp high a bypass switch connects the mux node straight to out and the core is turned off, so a low-impedance source anywhere from 0 V to VDD reaches the ADC. A 7-bit trim DAC (a sign bit and six magnitude bits) draws a binary-weighted current from one of the OTA's folding nodes, with an LSB of about 0.1 mV at the input, which a factory trim uses to take the offset under a quarter of a 12-bit LSB. The trim's LSB current comes from a small replica of the OTA's tail and input pair, so it follows the pair's gm over process and temperature.
+Two modes sit beside the buffer. With byp high a bypass switch connects the mux node straight to out and the core is turned off, so a low-impedance source anywhere from 0 V to VDD reaches the ADC. A 7-bit trim DAC (a sign bit and six magnitude bits) draws a binary-weighted current from one of the OTA's folding nodes, with an LSB of about 70 uV at the input, which a factory trim uses to take the offset under a quarter of a 12-bit LSB. The trim's LSB current comes from a small replica of the OTA's tail and input pair, so it follows the pair's gm over process and temperature.
 
 grovix16 is the second product, a sixteen-channel macro built from the same leaves. It carries every pin of grovix and adds in8..in15 and sel8..sel15. A second column of eight channels stands on the core's right, mirrored so that its pads face the right edge, and its mux wire reaches the core's input across the core on Metal4.
 
@@ -32,7 +32,7 @@ Each channel's T switch is two transmission gates in series whose middle node is
 | sel0 .. sel7 | static logic input | INPUT, SIGNAL | one-hot channel select, high closes the channel |
 | en | static logic input | INPUT, SIGNAL | high enables the bias and the OTA; low cuts every bias current, holds every inner node at a rail and leaves out high-impedance |
 | byp | static logic input | INPUT, SIGNAL | high closes the bypass switch from the mux node to out and turns the core off, whatever en is |
-| trim0 .. trim5 | static logic input | INPUT, SIGNAL | offset trim magnitude, trim0 the least significant bit, about 0.1 mV a step |
+| trim0 .. trim5 | static logic input | INPUT, SIGNAL | offset trim magnitude, trim0 the least significant bit, about 70 uV a step |
 | trim6 | static logic input | INPUT, SIGNAL | offset trim sign; low draws the trim current from foldl and raises out, high draws it from foldr and lowers out |
 | ibias | analog input | INPUT, ANALOG | 10 uA reference current pushed into the pin |
 | out | analog output | OUTPUT, ANALOG | buffered channel, drives 5 pF |
@@ -43,7 +43,7 @@ grovix16 has the same ports with sixteen pads and selects, in0..in15 and sel0..s
 
 ## Results
 
-The figures come from the runs of `.ci/run` on a clean clone of commit 4f82944, which ended SIGNOFF PASS for all eight configurations. Every figure of the seven configurations that were there before is the same as in the runs of commit a88d733. In signoff/grovix.toml the whole-channel benches simulate the extracted macro (capacitance only), so the mux wire is the drawn one, and the benches of one block (ota_ac, sat, model, tgate_hold, trim_step) its own extracted leaf. The runs cover the corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C) and the crossing fs_cold_3v0 (fs, 3.0 V, -40 C). Where gives the corner of the worst case. doc/datasheet.rst has min, typical and max of every row of every configuration, the schematic's among them, with the plots and the application notes.
+The figures come from the runs of `.ci/run` on a clean clone of commit cbd24c7, which ended SIGNOFF PASS for all eight configurations. Against the runs of commit 4f82944, the redesigned trim moved the offset (its fixed-seed draws follow the extraction's device order), the supply current (by 7.7 uA), the start-up and the time to leave bypass (by about 9 ns), the off current at ff_hot (46 nA to 42 nA) and the trim's own rows. Every other row's worst figure moved by under 1.2 %, except the bypass error, whose sweep now reaches both rails (0.0024 mV to 0.0037 mV), and the rows below the simulator's voltage tolerance. In signoff/grovix.toml the whole-channel benches simulate the extracted macro (capacitance only), so the mux wire is the drawn one, and the benches of one block (ota_ac, sat, model, tgate_hold, trim_step) its own extracted leaf. The runs cover the corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C) and the crossing fs_cold_3v0 (fs, 3.0 V, -40 C). Where gives the corner of the worst case. doc/datasheet.rst has min, typical and max of every row of every configuration, the schematic's among them, with the plots and the application notes.
 
 | figure | specification | worst, extracted | where |
 |---|---|---|---|
@@ -51,53 +51,57 @@ The figures come from the runs of `.ci/run` on a clean clone of commit 4f82944, 
 | unity-gain frequency into 5 pF | 8 MHz or more | 14.3 MHz | ss_hot |
 | phase margin | 60 deg or more | 63.9 deg | ss_cold |
 | follower gain error, 100 mV windows | 0.2 % or less | 0.033 % | ss_hot |
-| offset, mean plus and minus 3 sigma, 30 samples | within 7 mV | -2.62 mV to 2.78 mV | tt |
+| offset, mean plus and minus 3 sigma, 30 samples | within 7 mV | -2.49 mV to 2.02 mV | tt |
 | settling of a 1 V step to 1 mV | 400 ns or less (300 ns stretch) | 163 ns | ss_hot |
-| supply current | 600 uA or less | 258 uA | tt |
+| supply current | 600 uA or less | 265 uA | tt |
 | off-channel pad leakage at 85 C (stretch) | 100 pA or less | 56.3 pA | ff_hot |
 | saturation margin of the OTA's signal path | 0 mV or more | 68.4 mV | fs_cold_3v0 |
 | channels passed by the scan | 8 | 8 | every corner |
-| Verilog-A model's 1 mV settling time against the transistors' | 15 % or less | 0.92 % | ff_hot |
-| start-up from en | 2000 ns or less | 327 ns | ss_hot |
-| supply current with en low | 1 uA or less | 0.046 uA | ff_hot |
+| Verilog-A model's 1 mV settling time against the transistors' | 15 % or less | 0.91 % | ff_hot |
+| start-up from en | 2000 ns or less | 337 ns | ss_hot |
+| supply current with en low | 1 uA or less | 0.042 uA | ff_hot |
 | output with en low | 50 mV or less | 0.24 mV | ff_hot |
 | output after the wake step | 10 mV or less | 0.077 mV | ff_hot |
 | shift of the selected output with an off pad overdriven | 0.4 mV or less | below 0.001 mV | ff_hot |
-| rising slew of the core, fitted for the model | 4 V/us or more | 9.51 V/us | ss_hot |
+| rising slew of the core, fitted for the model | 4 V/us or more | 9.52 V/us | ss_hot |
 | shift of the selected output with 2.5 mA into or out of an off pad | 0.25 mV or less | below 0.001 mV | ff_hot |
 | protection node beyond the rail it is pushed past, 2.5 mA | 1.0 V or less | 0.955 V | ss_cold |
 | shift of the mux node, off T switch with its pad side 1.0 V beyond a rail | 0.25 mV or less | below 0.001 mV | ff_hot |
-| largest excursion of an inner core node beyond a rail, en edges | 0.3 V or less | 0.124 V | ss_cold |
-| bypass: out minus the source, 0.05 V to VDD-0.05 V | 0.1 mV or less | 0.0024 mV | ff_hot |
+| largest excursion of an inner core node beyond a rail, en edges | 0.3 V or less | 0.123 V | ss_cold |
+| bypass: out minus the source, 0 V to VDD | 0.1 mV or less | 0.0037 mV | ff_hot |
 | bypass: 1 V step settling to 1 mV, one step ending at the path's peak | 400 ns or less | 370 ns | ss_hot |
 | bypass: entering, out within 1 mV of the source | 400 ns or less | 98 ns | ss_hot |
 | bypass: supply current | 1 uA or less | 0.042 uA | ff_hot |
-| bypass: leaving, the OTA's start-up to 1 mV | 2000 ns or less | 314 ns | ss_hot |
+| bypass: leaving, the OTA's start-up to 1 mV | 2000 ns or less | 323 ns | ss_hot |
 | bypass: output after leaving | 10 mV or less | 0.077 mV | ff_hot |
-| trim: largest step between codes | 0.15 mV or less | 0.111 mV | ss_hot |
-| trim: range either way | 3.5 mV or more | 5.89 mV | ff_hot |
-| trim: offset at the code found, mean plus and minus 3 sigma, 30 samples | within 0.2 mV | -0.089 mV to 0.094 mV | tt |
-| trim: the same codes at -40 C and at 85 C | within 0.5 mV | -0.112 mV to 0.126 mV | tt |
-| Verilog-A model's 1 mV settling time after the falling step | 15 % or less | 1.42 % | ff_hot |
+| trim: largest step from a code to the next up | 0.15 mV or less | 0.078 mV | ss_hot |
+| trim: smallest step from a code to the next up | above 0 | 0.065 mV | ff_hot |
+| trim: range either way | 3.5 mV or more | 4.12 mV | ff_hot |
+| trim: largest step, in each of 30 mismatch samples | 0.15 mV or less | 0.092 mV | tt |
+| trim: smallest step, in each of 30 mismatch samples | above 0 | 0.047 mV | tt |
+| trim: range either way, in each of 30 mismatch samples | 3.5 mV or more | 4.17 mV | tt |
+| trim: offset at the code found, mean plus and minus 3 sigma, 30 samples | within 0.2 mV | -0.062 mV to 0.061 mV | tt |
+| trim: the same codes at -40 C and at 85 C | within 0.5 mV | -0.100 mV to 0.114 mV | tt |
+| Verilog-A model's 1 mV settling time after the falling step | 15 % or less | 1.40 % | ff_hot |
 
-The rows after the start-up row are the project's own, from the stages beyond the specification. Three hold the wake bench to the disabled state, so a channel that ignores en, or never starts, can't pass the start-up row. The overdrive row drives off pad 1 through its 1 kOhm to -0.5 V and to VDD+0.5 V while channel 0 passes 1.0 V, and the injection rows draw 2.5 mA out of that pad and push 2.5 mA into it. Their shifts are below the simulator's default voltage tolerance of 1 uV, so the table gives them as a bound. The tgate_hold row judges the T switch at the limit that the clamp row allows, and the en edge row every probed node of the core through 2 us with en low. The slew row holds the rising slew that the model bench fits. The bypass rows run with byp high on the extracted macro, whose path is the source's 1 kOhm, the rppd, the T switch and the bypass switch, and the path's peak lies at 2.00 V to 2.68 V (8.18 kOhm at ss_hot). The trim rows sweep the code from -63 to 63 on the core, and search each mismatch sample's code on the channel as a factory trim would, then keep that code at -40 C and 85 C in the same run. In the same run the scan bench printed a dip of out at a channel change of 10.6 mV to 13.3 mV (ff_hot), against 11.7 mV to 14.4 mV in the run of commit 02d1130. It lasts about 1 ns and has no row.
+The rows after the start-up row are the project's own, from the stages beyond the specification. Three hold the wake bench to the disabled state, so a channel that ignores en, or never starts, can't pass the start-up row. The overdrive row drives off pad 1 through its 1 kOhm to -0.5 V and to VDD+0.5 V while channel 0 passes 1.0 V, and the injection rows draw 2.5 mA out of that pad and push 2.5 mA into it. Their shifts are below the simulator's default voltage tolerance of 1 uV, so the table gives them as a bound. The tgate_hold row judges the T switch at the limit that the clamp row allows, and the en edge row every probed node of the core through 2 us with en low. The slew row holds the rising slew that the model bench fits. The bypass rows run with byp high on the extracted macro, whose path is the source's 1 kOhm, the rppd, the T switch and the bypass switch, and the path's peak lies at 2.00 V to 2.68 V (8.18 kOhm at ss_hot). The trim rows sweep the code from -63 to 63 on the core, at the corners and over 30 mismatch samples at tt, with the step from each code to the next one up signed, so that a trim that goes backwards fails; and they search each mismatch sample's code on the channel as a factory trim would, then keep that code at -40 C and 85 C in the same run. The same run measures that code with the source at 0.5 V and at VDD-1.4 V, where the trimmed offset is 0.047 mV to 0.171 mV and -0.201 mV to -0.078 mV (mean minus and plus 3 sigma, no row). In the same run the scan bench printed a dip of out at a channel change of 10.6 mV to 13.3 mV (ff_hot), against 11.7 mV to 14.4 mV in the run of commit 02d1130. It lasts about 1 ns and has no row.
 
-The extracted channel's offset moved from -2.77 mV to 2.48 mV in the run of commit 0a15732 to -2.62 mV to 2.78 mV. The drawn trim added devices to the core and changed the order in which the extraction lists them, and with a fixed seed the 30 samples' draws follow that order, as they did when the protection and T switch were redrawn (-1.83 mV to 2.25 mV at commit 02d1130). The schematic's offset moved from -2.91 mV to 2.95 mV to -2.57 mV to 2.38 mV, because the trim's devices take draws of their own.
+The extracted channel's offset moved from -2.77 mV to 2.48 mV in the run of commit 0a15732 to -2.62 mV to 2.78 mV with the first trim, and to -2.49 mV to 2.02 mV with the redrawn one. Each drawn trim changed the order in which the extraction lists the core's devices, and with a fixed seed the 30 samples' draws follow that order, as they did when the protection and T switch were redrawn (-1.83 mV to 2.25 mV at commit 02d1130). The schematic's offset moved from -2.91 mV to 2.95 mV to -2.57 mV to 2.38 mV when the first trim's devices took draws of their own, and the redesign left it there.
 
 The model, model/grovix_ota.va, is fitted at each corner by the model bench (bench/model.py) from runs of the core alone: gain, unity-gain frequency and phase margin from its loop gain, offset and output range from an open-loop sweep, and slew rates, overshoot and the gate charge of the pair's off side from a step, and the trim's step from a sweep of the sign bit. It then runs the settle bench's stimulus on the channel, rising and falling, with the transistors and with the model in place of grovix_core. The datasheet gives its equations and fitted parameters.
 
-| configuration | what it judges | run at commit 4f82944 |
+| configuration | what it judges | run at commit cbd24c7 |
 |---|---|---|
-| signoff/grovix.toml | every row of the specification and the channel's own rows, on the extracted macro and leaves | 35 rows passed |
+| signoff/grovix.toml | every row of the specification and the channel's own rows, on the extracted macro and leaves | 37 rows passed |
 | signoff/grovix_macro.toml | the drawn macro: drc, lvs, extraction, the LEF check, the LEF's pin directions and uses, settle on the macro alone and its area | settle 163 ns (ss_hot), 37803 um2 against 40000, no wrong pin of 29 |
 | signoff/grovix16.toml | the drawn sixteen-channel macro: drc, lvs, extraction, the LEF check, the LEF's pin directions and uses, the scan of all sixteen channels, settle on channel 8, off-pad leakage at 85 C and its area | 16 channels at every corner, settle 164 ns (ss_hot), 56.3 pA (ff_hot), 52753 um2 against 56000, no wrong pin of 45, lvs catches the crossed selects |
 | signoff/grovix_core.toml | the drawn core: drc, lvs, extraction, its gain and two layout rules | 67.7 dB (ss_hot), lvs catches the quad fault |
 | signoff/grovix_prot.toml | the drawn protection: drc, lvs, extraction, its pad leakage at 85 C, pad from 0 V to VDD (100 pA), and its n-well ring | 53.3 pA (ff_hot), every N+ area in the ring |
 | signoff/grovix_tgate.toml | the drawn T switch: drc, lvs, extraction, its on-resistance over the input range (2 kOhm), and the ties between a and b | 1.70 kOhm (ss_hot), no open pair, lvs catches the shunt drawn onto the pad side |
 | signoff/grovix_bypass.toml | the drawn bypass switch: drc, lvs, extraction, its on-resistance from 0 V to VDD with byp high (1.8 kOhm), and en_core and the switch at the four settings of en and byp | 0.68 kOhm (ss_hot), no wrong setting |
-| signoff/grovix_schematic.toml | saturation, offset, the model, the off current, injection_hold and the trim's step and range on the schematic, with the circuit faults | all five faults caught |
+| signoff/grovix_schematic.toml | saturation, offset, the model, the off current, injection_hold and the trim's step and range on the schematic, at the corners and over 30 samples, with the circuit faults | all five faults caught |
 
-The circuit faults of signoff/grovix_schematic.toml were caught with: saturation -694 mV at ss_hot with the vcn diode unscaled, off current 260 uA at ff_hot with en ignored, a fitted slew of 1.68 V/us at ss_hot with the vbp diode drawn five times too wide, a mux node shift of 68 mV at ff_hot with the T switch's shunt back at its first-cut 2/0.6 um, and a trim step of 3.44 mV at ss_hot with the sinks of trim4 and trim5 swapped. The core's layout fault, the input quad's drains swapped, is caught by lvs in signoff/grovix_core.toml, and grovix16's, the right column's selects each labelled with its neighbour's number, by lvs in signoff/grovix16.toml. The crossings outside CI are in doc/crossings.rst, from `make crossings` at commit a88d733, and the mismatch runs there are older than the trim.
+The circuit faults of signoff/grovix_schematic.toml were caught with: saturation -694 mV at ss_hot with the vcn diode unscaled, off current 267 uA at ff_hot with en ignored, a fitted slew of 1.68 V/us at ss_hot with the vbp diode drawn five times too wide, a mux node shift of 68 mV at ff_hot with the T switch's shunt back at its first-cut 2/0.6 um, and a trim step of 1.32 mV at ss_hot with the sinks of trim4 and trim5 swapped. The core's layout fault, the input quad's drains swapped, is caught by lvs in signoff/grovix_core.toml, and grovix16's, the right column's selects each labelled with its neighbour's number, by lvs in signoff/grovix16.toml. The crossings outside CI are in doc/crossings.rst, from `make crossings` at commit a88d733, and the mismatch runs there are older than the trim.
 
 ### grovix16
 
@@ -112,7 +116,7 @@ signoff/grovix16.toml judges the drawn sixteen-channel macro on its own extracti
 
 Channel 8, at the foot of the right column, is the farthest from the core's inp along the mux wire: 137 um down its lane and 97 um across the core. The mux node carries 325 fF of extracted wiring capacitance against 195 fF in grovix (the sum of the capacitors on the net in the settle16 netlist at tt), and channel 8 of grovix16 settles within 0.5 ns of channel 0 of grovix at every corner (163.5 ns against 163.1 ns at ss_hot). The off-pad leakage is the same as grovix's to the last printed digit, because each off pad sees the same protection and T switch at the same voltages. In the scan the dip of out at a channel change was 8.0 mV (ss_cold) to 10.3 mV (ff_hot), less than grovix's 10.6 mV to 13.3 mV, because the mux node carries more capacitance.
 
-The scan is one command bench, bench/scan16.py. It writes four decks of four 1 us slots each and runs them side by side, one ngspice with one thread each, in folders of their own, and adds up the channels that pass. Each deck starts from the nodesets of bench/start16.inc with its first channel closed. In the CI run above the four decks of a corner took 118 s to 135 s each while the other configurations ran beside them.
+The scan is one command bench, bench/scan16.py. It writes four decks of four 1 us slots each and runs them side by side, one ngspice with one thread each, in folders of their own, and adds up the channels that pass. Each deck starts from the nodesets of bench/start16.inc with its first channel closed. In the CI run above the four decks of a corner took 334 s to 382 s each, at the lower priority, while the other configurations ran beside them, against 118 s to 135 s at normal priority in the run of commit 4f82944.
 
 ## Layout
 
@@ -122,21 +126,21 @@ layout/grovix_core.py, layout/grovix_prot.py, layout/grovix_tgate.py and layout/
 
 | cell | size | area | extracted wiring capacitance |
 |---|---|---|---|
-| grovix | 157.2 um by 240.5 um | 37803 um2 | 2915 fF |
-| grovix_core | 91.8 um by 240.5 um | 22084 um2 | 1765 fF |
+| grovix | 157.2 um by 240.5 um | 37803 um2 | 2921 fF |
+| grovix_core | 91.8 um by 240.5 um | 22084 um2 | 1771 fF |
 | grovix_prot | 29.9 um by 28.0 um | 837 um2 | 36.5 fF |
 | grovix_tgate | 27.4 um by 28.0 um | 766 um2 | 96.0 fF |
 | grovix_bypass | 21.4 um by 12.2 um | 261 um2 | 36.2 fF |
 
-layout/grovix16.py draws grovix16 from the same script: it places the macro grovix and adds a second column of eight channels on the core's right, mirrored left to right so that its pads and selects face the right edge, with channel 8 at the foot and channel 15 at the top. Three Metal3 lanes (mux, vss, vdd) run between the core and that column, and three Metal4 wires cross the core to the lanes of the same nets on the left, the mux wire level with the core's inp and the vss and vdd wires 3 um inside the bottom and top edges. The core is drawn on Metal1 to Metal3 alone, so nothing of it meets Metal4. The macro measures 219.3 um by 240.5 um, with 4032 fF of extracted wiring (grovix16.area_um2 and grovix16.wiring_fF of the run at commit 4f82944).
+layout/grovix16.py draws grovix16 from the same script: it places the macro grovix and adds a second column of eight channels on the core's right, mirrored left to right so that its pads and selects face the right edge, with channel 8 at the foot and channel 15 at the top. Three Metal3 lanes (mux, vss, vdd) run between the core and that column, and three Metal4 wires cross the core to the lanes of the same nets on the left, the mux wire level with the core's inp and the vss and vdd wires 3 um inside the bottom and top edges. The core is drawn on Metal1 to Metal3 alone, so nothing of it meets Metal4. The macro measures 219.3 um by 240.5 um, with 4038 fF of extracted wiring (grovix16.area_um2 and grovix16.wiring_fF of the run at commit cbd24c7).
 
 ![grovix16](doc/grovix16_layout.png)
 
 | cell | size | area | extracted wiring capacitance |
 |---|---|---|---|
-| grovix16 | 219.3 um by 240.5 um | 52753 um2 | 4032 fF |
+| grovix16 | 219.3 um by 240.5 um | 52753 um2 | 4038 fF |
 
-Areas and capacitances of the table above the picture are CELL.area_um2 and CELL.wiring_fF of the runs at commit a88d733, and the same in the runs at commit 4f82944. In the core the devices stand in rows with vertical fingers, the input quad is common-centroid in its own n-well, and the ports and every probed inner net are labelled on Metal2 in the top cell. The trim DAC fills space that was empty in the core, so the core kept its size. Its sinks are pairs of 1/4 um unit fingers in rows that are point-symmetric about the centre, with the least significant finger in the centre row. layout_rules in signoff/grovix_core.toml measured 17.0 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and 0.06 um of margin beside a wide Metal2 line. In each protection the NMOS clamps stand in a ring of substrate ties and the PMOS clamp in an n-well ring of its own, so that injected carriers are collected before they reach the mux.
+Areas and capacitances of the tables are CELL.area_um2 and CELL.wiring_fF of the runs at commit cbd24c7; the redrawn trim added 6 fF to the core's wiring and kept every area. In the core the devices stand in rows with vertical fingers, the input quad is common-centroid in its own n-well, and the ports and every probed inner net are labelled on Metal2 in the top cell. The trim DAC fills space that was empty in the core, so the core kept its size. Its sinks are 0.5/16 um unit fingers standing upright, a column each, in two rows about one substrate tie. The lower row is the upper one turned by 180 degrees, with a dummy across from the least significant finger, so every bit, the unit diode and the replica's difference mirror are point-symmetric about the array's centre. The replica pair stands ABBA between dummies. Each row has one Metal2 track a net. layout_rules in signoff/grovix_core.toml measured 17.1 um as the largest distance from N+ to a substrate tie (LU.b, 20 um), at the far ends of the trim's 16 um fingers, and 0.06 um of margin beside a wide Metal2 line. In each protection the NMOS clamps stand in a ring of substrate ties and the PMOS clamp in an n-well ring of its own, so that injected carriers are collected before they reach the mux.
 
 ### Guards at the inputs
 
@@ -175,7 +179,7 @@ The project also needs `signoff`, the sign-off command of this workplace, which 
 
 `make test` is the test command that `.ci/run` calls. It runs the Python tests, builds every GDS and both LEFs from their scripts, and then runs the eight configurations side by side, each with every core, so that the system shares the cores among their simulations. grovix16 runs at a lower priority (nice 10), because its scan starts sixteen simulations at once and the channel's configuration is the longest. Each configuration's output is printed whole when it ends. Their run folders go to a temporary folder outside the project, which the line `sign-off runs in` names, because a planted fault runs on a copy of the project with its build/ folder, and that copy must not meet a folder that another configuration is still writing.
 
-`.ci/run` on a clean clone of commit 5127144, with an empty HOME and ../shared beside it, took 7 min 49 s on 8 cores (58 min of CPU time) and passed: the venv set up, the Python tests (341 cases, 14 s), every GDS and both LEFs built, the eight sign-off runs, each SIGNOFF PASS, and the eight planted faults. grovix16 ended last, its rows after 437 s, and the rows of signoff/grovix.toml took 425 s. On a clean clone of commit 4f82944, where grovix16 still ran at normal priority, it took 8 min 36 s (63 min of CPU time), and the rows of signoff/grovix.toml took 488 s, against 353 s in a run on a clean clone of commit b6c20d2, before grovix16. At commit a88d733, without grovix16, it took 7 min 1 s (53 min of CPU time). The bypass and trim benches and the falling step of the model bench took it from 3 min 21 s at commit 0a15732 (22 min of CPU time), and earlier clean-clone runs took 2 min 24 s at commit 02d1130 and 3 min 13 s at commit 59a9860. On a clean clone of commit da3d541 it failed, because the layout faults of two configurations built their GDS at once and the kit's PCell library deleted a temporary file under one of them (Design failures, section CI time). At commit 205a1d8 it took 25 min (136 min of CPU time). Three changes brought it down, each described in Design failures, section CI time:
+`.ci/run` on a clean clone of commit cbd24c7, with an empty HOME and ../shared beside it, took 9 min 28 s on 8 cores (71 min of CPU time) and passed: the venv set up, the Python tests (344 cases, 13 s), every GDS and both LEFs built, the eight sign-off runs, each SIGNOFF PASS, and the eight planted faults. The rows of signoff/grovix.toml took 531 s and those of grovix16 534 s. On a clean clone of commit 5127144, before the trim's rows over mismatch samples, it took 7 min 49 s (58 min of CPU time), grovix16 ended last, its rows after 437 s, and the rows of signoff/grovix.toml took 425 s. On a clean clone of commit 4f82944, where grovix16 still ran at normal priority, it took 8 min 36 s (63 min of CPU time), and the rows of signoff/grovix.toml took 488 s, against 353 s in a run on a clean clone of commit b6c20d2, before grovix16. At commit a88d733, without grovix16, it took 7 min 1 s (53 min of CPU time). The bypass and trim benches and the falling step of the model bench took it from 3 min 21 s at commit 0a15732 (22 min of CPU time), and earlier clean-clone runs took 2 min 24 s at commit 02d1130 and 3 min 13 s at commit 59a9860. On a clean clone of commit da3d541 it failed, because the layout faults of two configurations built their GDS at once and the kit's PCell library deleted a temporary file under one of them (Design failures, section CI time). At commit 205a1d8 it took 25 min (136 min of CPU time). Three changes brought it down, each described in Design failures, section CI time:
 
 - The whole-channel benches start their operating points from nodesets, in bench/start.inc, which bench/channel.inc includes, and with the same values in ota_ac. From a cold start the extracted channel took 180 to 2000 Newton iterations through gmin or source stepping at every corner. From the nodesets it takes 16 to 21, to the same solution. signoff renames the nets of a .nodeset line on the extracted macro as it renames probes: in the offset deck, v(xdut.xmux.xch1.shunt) became v(xdut.xmux_xch1_shunt), with the continuation lines joined.
 - The transient benches let the solver choose its step under a cap of 2 ns (10 ns in the scan) in place of 0.5 ns and 1 ns. This moved the settling times by under 0.4 ns and the start-up times by under 2 ns.
