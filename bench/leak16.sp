@@ -48,56 +48,22 @@ let vtop = v(vdd) - 1.4
 set top = $&vtop
 alter vsrc0 dc = $top
 op
-let low = abs(i(vsrc1))
-let low = max(low, abs(i(vsrc2)))
-let low = max(low, abs(i(vsrc3)))
-let low = max(low, abs(i(vsrc4)))
-let low = max(low, abs(i(vsrc5)))
-let low = max(low, abs(i(vsrc6)))
-let low = max(low, abs(i(vsrc7)))
-let low = max(low, abs(i(vsrc8)))
-let low = max(low, abs(i(vsrc9)))
-let low = max(low, abs(i(vsrc10)))
-let low = max(low, abs(i(vsrc11)))
-let low = max(low, abs(i(vsrc12)))
-let low = max(low, abs(i(vsrc13)))
-let low = max(low, abs(i(vsrc14)))
-let low = max(low, abs(i(vsrc15)))
+let low = 0
+foreach pad 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let low = max(low, abs(i(vsrc$pad)))
+end
 set lowest = $&low
 
 * reversed: off pads at the top, selected pad at the bottom
 alter vsrc0 dc = 0.5
-alter vsrc1 dc = $top
-alter vsrc2 dc = $top
-alter vsrc3 dc = $top
-alter vsrc4 dc = $top
-alter vsrc5 dc = $top
-alter vsrc6 dc = $top
-alter vsrc7 dc = $top
-alter vsrc8 dc = $top
-alter vsrc9 dc = $top
-alter vsrc10 dc = $top
-alter vsrc11 dc = $top
-alter vsrc12 dc = $top
-alter vsrc13 dc = $top
-alter vsrc14 dc = $top
-alter vsrc15 dc = $top
+foreach pad 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter vsrc$pad dc = $top
+end
 op
-let high = abs(i(vsrc1))
-let high = max(high, abs(i(vsrc2)))
-let high = max(high, abs(i(vsrc3)))
-let high = max(high, abs(i(vsrc4)))
-let high = max(high, abs(i(vsrc5)))
-let high = max(high, abs(i(vsrc6)))
-let high = max(high, abs(i(vsrc7)))
-let high = max(high, abs(i(vsrc8)))
-let high = max(high, abs(i(vsrc9)))
-let high = max(high, abs(i(vsrc10)))
-let high = max(high, abs(i(vsrc11)))
-let high = max(high, abs(i(vsrc12)))
-let high = max(high, abs(i(vsrc13)))
-let high = max(high, abs(i(vsrc14)))
-let high = max(high, abs(i(vsrc15)))
+let high = 0
+foreach pad 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let high = max(high, abs(i(vsrc$pad)))
+end
 
 let pa = max($lowest, high)*1e12
 let low_pa = $lowest*1e12

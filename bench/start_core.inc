@@ -11,5 +11,5 @@
 + v(xdut.mux)=1.0 v(out)=1.0
 
 * the trim's replica, its unit diode and the summing node, which sits on foldl at code 0
-.nodeset v(xdut.xcore.xota.xtrim.ga)=0.9 v(xdut.xcore.xota.xtrim.rs)=1.65 v(xdut.xcore.xota.xtrim.unit)=0.61
+.nodeset v(xdut.xcore.xota.xtrim.ga)=0.9 v(xdut.xcore.xota.xtrim.rs)=1.65 v(xdut.xcore.xota.xtrim.unit)=0.77
 + v(xdut.xcore.xota.xtrim.sum)=0.24

@@ -169,6 +169,7 @@ Bench notes of the trim
 - At the default reltol of 1e-4 a point may still be 100 uV from the solution when it converges, more than a step. On one schematic sample the smallest step read 39.3 uV at 1e-4 and 55.3 uV at 1e-6, and the largest 95.1 uV against 76.2 uV. At 1e-5 the steps agreed with those at 1e-6 within 0.1 nV, and the deck sets that tolerance before its sweep. At 1e-6 and 3e-6, and at 1e-5 with sixteenth steps, the same sample took 84 s to 99 s against 17 s, with more points through gmin stepping.
 - At reltol 1e-5 the first point of the sweep at ss_cold found no operating point until ngspice's transient fallback, and signoff noted it. The deck now starts from nodesets of the core's bias lines, OTA nodes and trim nodes, as the channel benches do, and every run converges without it (2.9 s and 3 gmin steppings at ss_cold on the schematic, against 17 gmin steppings and the transient fallback).
 - trim_search keeps reltol 1e-4. Its 30 samples gave the same codes and residuals at 1e-5.
+- A review of the deck found that it read the output at every eighth point without checking that the sweep had them, so a sweep cut short or stepped otherwise would have printed figures from the wrong points. It now prints its figures only when the sweep holds 1009 points and each whole code sits at its place; a copy swept at quarter steps printed none.
 
 Bench repairs of the review
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -375,6 +375,12 @@ class Drawing:
         self.via1(tap, centre)
         reach[(item.g, centre)] = max(reach.get((item.g, centre), 0), tap + 0.2)
 
+    # A Metal2 track of the trim DAC from left to right, where a lane can land on it; a
+    # joined track starts further left, at the end of a main row's track.
+    def local_track(self, net, centre, width, left, right, start=None):
+        self.shape(METAL2, (left if start is None else start, centre - width / 2, right, centre + width / 2))
+        self.local.setdefault(net, []).append((centre, left, right))
+
     # trim DAC rows: tracks local to the row, joined by Metal3 lines
     def local_row(self, items, top, left, first=(), joins=(), stacked=None):
         stacked = stacked or {}
@@ -415,8 +421,7 @@ class Drawing:
                 if net in joins:
                     main = [track for track in self.tracks[net] if abs(track[0] - centre) < 1e-6]
                     start = main[0][1]
-                self.shape(METAL2, (start, centre - width / 2, right, centre + width / 2))
-                self.local.setdefault(net, []).append((centre, left, right))
+                self.local_track(net, centre, width, left, right, start)
         return end + TRACK_SPACE - ROW_SPACE, right
 
     def strip(self, item, x, base, sd_places, gate_places, stacked):
@@ -493,7 +498,9 @@ class Drawing:
                     self.shape(METAL1, (middle - 0.11, centre - 0.145, middle + 0.11, base + 0.3))
                 self.via1(middle, centre)
 
-            # each gate plate joins its fingers' poly, with contacts past its outer column
+            # Each gate plate joins its fingers' poly, with contacts past its outer column. As
+            # the PCell draws a finger, its poly stops 0.34 um short of each end of the Activ,
+            # where the source and drain contacts sit, and reaches 0.18 um past its sides.
             for plate, net, side in plates:
                 low, high = plate[0] - 0.18, plate[-1] + COLUMN_W + 0.18
                 contact = plate[0] - PLATE_END + 0.25 if side < 0 else plate[-1] + COLUMN_W + PLATE_END - 0.25
@@ -514,15 +521,13 @@ class Drawing:
         self.pcell("ptap1", {"w": f"{xs[-1] + COLUMN_W - xs[0]:.3f}u", "l": "0.6u"}, xs[0], tie_top - 0.6)
         self.shape(METAL1, (xs[0], lower_base + COLUMN_HEIGHT - 0.23, xs[-1] + COLUMN_W, upper_base + 0.23))
         middle = tie_top - 0.3
-        self.shape(METAL2, (left, middle - POWER_WIDTH / 2, right, middle + POWER_WIDTH / 2))
-        self.local.setdefault("vss", []).append((middle, left, right))
+        self.local_track("vss", middle, POWER_WIDTH, left, right)
         for x in xs[::8]:
             self.via1(x + COLUMN_W / 2, middle)
 
         for places in (upper_places, lower_places):
             for net, (centre, width) in places.items():
-                self.shape(METAL2, (left, centre - width / 2, right, centre + width / 2))
-                self.local.setdefault(net, []).append((centre, left, right))
+                self.local_track(net, centre, width, left, right)
         return end + TRACK_SPACE - ROW_SPACE
 
     # Via1 and Via2 on one Metal2 pad, for a Metal3 lane onto a Metal1 gate strap
