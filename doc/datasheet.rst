@@ -83,7 +83,7 @@ The table below holds every row of the eight sign-off configurations, as judged 
 - schematic: every block from its schematic (signoff/grovix_schematic.toml);
 - model against ...: the model bench, which fits the Verilog-A model to that core at each corner.
 
-The corners are tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C), and in signoff/grovix.toml also fs_cold_3v0 (fs, 3.0 V, -40 C). The passives follow the process (wcs at ss, bcs at ff). Offset rows give mean minus and plus three sigma of 30 fixed-seed mismatch samples at tt, and the leakage row is taken at 85 C at each corner. The overdrive and injection shifts are far below the simulator's 1 uV voltage tolerance, so their figures are a bound of under 1 uV and not a measurement. The own rows of the bypass and trim stage are the bypass, trim and model_fall rows of the channel's configuration, and bypass_on_resistance and bypass_gating on the bypass switch alone. The offset row's extracted figures moved from -1.83 mV to 2.25 mV (commit 02d1130) and -2.77 mV to 2.48 mV (commit 0a15732) to -2.62 mV to 2.78 mV, because the drawn trim changed the order in which the extraction lists the devices, and the fixed-seed draws follow that order. The schematic's offset, on a netlist whose OTA only gained the trim, is -2.57 mV to 2.38 mV against -2.91 mV to 2.95 mV before, since the trim's devices take mismatch draws of their own.
+The corners are tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 85 C), ff_hot (ff, 3.6 V, 85 C), and in signoff/grovix.toml also fs_cold_3v0 (fs, 3.0 V, -40 C). The passives follow the process (wcs at ss, bcs at ff). Offset rows give mean minus and plus three sigma of 30 fixed-seed mismatch samples at tt, and the leakage row is taken at 85 C at each corner, with the off pads at 0.5 V and at VDD-1.4 V. An off pad nearer VDD, as a bypass source may hold it, draws more through its T switch's pad-side devices, and with an off pad at VDD the current misses the 100 pA stretch row at ff_hot. The overdrive and injection shifts are far below the simulator's 1 uV voltage tolerance, so their figures are a bound of under 1 uV and not a measurement. The own rows of the bypass and trim stage are the bypass, trim and model_fall rows of the channel's configuration, and bypass_on_resistance and bypass_gating on the bypass switch alone. The offset row's extracted figures moved from -1.83 mV to 2.25 mV (commit 02d1130) and -2.77 mV to 2.48 mV (commit 0a15732) to -2.62 mV to 2.78 mV, because the drawn trim changed the order in which the extraction lists the devices, and the fixed-seed draws follow that order. The schematic's offset, on a netlist whose OTA only gained the trim, is -2.57 mV to 2.38 mV against -2.91 mV to 2.95 mV before, since the trim's devices take mismatch draws of their own.
 
 .. include:: datasheet_table.rst
 
@@ -311,7 +311,7 @@ ss_hot      163.5 ns                            163.1 ns
 ff_hot      159.8 ns                            159.6 ns
 =========== =================================== ===================================
 
-The largest current into an off pad is the same as in grovix to the last printed digit (56.3 pA at ff_hot and 85 C), since each off pad sees the same protection and T switch at the same voltages. In the scan, each pad selected for 1 us in turn from 0.55 V at in0 to 1.55 V at in15, all sixteen channels came within 10 mV of their pads at every corner. The dip of out at a channel change was 8.0 mV (ss_cold) to 10.3 mV (ff_hot), less than grovix's 10.6 mV to 13.3 mV because the larger mux node takes the switches' charge. It has no row.
+The current into an off pad at 0.5 V or at VDD-1.4 V is the same as in grovix to the last printed digit (56.3 pA at ff_hot and 85 C), since each off pad sees the same protection and T switch at the same voltages. In the scan, each pad selected for 1 us in turn from 0.55 V at in0 to 1.55 V at in15, all sixteen channels came within 10 mV of their pads at every corner. The dip of out at a channel change was 8.0 mV (ss_cold) to 10.3 mV (ff_hot), less than grovix's 10.6 mV to 13.3 mV because the larger mux node takes the switches' charge. It has no row.
 
 The layout fault of the configuration labels each select of the right column with its neighbour's number (sel8 on channel 9, sel9 on channel 8, and so on up the column), and lvs finds the nets of the right column's switches wired differently.
 
@@ -337,7 +337,7 @@ Disabled output
 
 With en low every bias current is cut and every inner node of grovix_core is held: the tail, the folding nodes and the mirror node are pulled to vss, and the PMOS source nodes and bias lines to vdd. Out is high-impedance, held only by the 5 pF load, so an ADC must not sample it while en is low. When en falls, the tail, which also carries the input pair's n-well, drops from about 1.9 V to vss, and about 6 % of that step couples into out through the input pair. In the undriven testbench, out starts at 1.0 V with en high, then en falls and the source drops to 0.55 V 1 us later. Out falls by 110 mV to 120 mV (ss_cold) when en falls and then holds within 0.011 mV/us. The 0.45 V input drop moves it by only 1.9 mV more, since the tail no longer floats.
 
-Through both en edges no inner node goes more than 0.123 V beyond a rail (en_edge_excursion, ss_cold, at most 0.3 V, run at commit cbd24c7), where the PMOS source nodes went 0.32 V to 0.47 V above vdd before they were held. The probed nodes include the trim's replica source, its gate, its unit diode and its summing node. In the wake testbench of the sign-off run at commit a88d733, out started at 0 V with the source at 1.0 V and stayed within 0.24 mV of 0 V (ff_hot) for the 2 us with en low, with no helper resistance on any node. After en rose, the output settled to 1 mV of the source in at most 327 ns.
+Through both en edges no inner node goes more than 0.123 V beyond a rail (en_edge_excursion, ss_cold, at most 0.3 V, run at commit cbd24c7), where the PMOS source nodes went 0.32 V to 0.47 V above vdd before they were held. The probed nodes include the trim's replica source, its gate, its unit diode and its summing node. In the wake testbench of the sign-off run at commit a88d733, out started at 0 V with the source at 1.0 V and stayed within 0.24 mV of 0 V (ff_hot) for the 2 us with en low, with no helper resistance on any node. After en rose, the output settled to 1 mV of the source in at most 327 ns. From out near VDD the start-up takes longer.
 
 Off-pad overdrive
 ~~~~~~~~~~~~~~~~~

@@ -54,11 +54,11 @@ The figures come from the runs of `.ci/run` on a clean clone of commit cbd24c7, 
 | offset, mean plus and minus 3 sigma, 30 samples | within 7 mV | -2.49 mV to 2.02 mV | tt |
 | settling of a 1 V step to 1 mV | 400 ns or less (300 ns stretch) | 163 ns | ss_hot |
 | supply current | 600 uA or less | 265 uA | tt |
-| off-channel pad leakage at 85 C (stretch) | 100 pA or less | 56.3 pA | ff_hot |
+| off-channel pad leakage at 85 C, off pads at 0.5 V and VDD-1.4 V (stretch) | 100 pA or less | 56.3 pA | ff_hot |
 | saturation margin of the OTA's signal path | 0 mV or more | 68.4 mV | fs_cold_3v0 |
 | channels passed by the scan | 8 | 8 | every corner |
 | Verilog-A model's 1 mV settling time against the transistors' | 15 % or less | 0.91 % | ff_hot |
-| start-up from en | 2000 ns or less | 337 ns | ss_hot |
+| start-up from en, out starting at 0 V | 2000 ns or less | 337 ns | ss_hot |
 | supply current with en low | 1 uA or less | 0.042 uA | ff_hot |
 | output with en low | 50 mV or less | 0.24 mV | ff_hot |
 | output after the wake step | 10 mV or less | 0.077 mV | ff_hot |
