@@ -114,7 +114,7 @@ signoff/grovix16.toml judges the drawn sixteen-channel macro on its own extracti
 | current into an off pad at 85 C, off pads at 0.5 V and at VDD-1.4 V | 100 pA or less | 56.3 pA | ff_hot |
 | bounding box of the macro | 56000 um2 or less | 52753 um2 | |
 
-Channel 8, at the foot of the right column, is the farthest from the core's inp along the mux wire: 137 um down its lane and 97 um across the core. The mux node carries 325 fF of extracted wiring capacitance against 195 fF in grovix (the sum of the capacitors on the net in the settle16 netlist at tt), and channel 8 of grovix16 settles within 0.5 ns of channel 0 of grovix at every corner (163.5 ns against 163.1 ns at ss_hot). The off-pad leakage is the same as grovix's to the last printed digit, because each off pad sees the same protection and T switch at the same voltages. In the scan the dip of out at a channel change was 8.0 mV (ss_cold) to 10.3 mV (ff_hot), less than grovix's 10.6 mV to 13.3 mV, because the mux node carries more capacitance.
+Channel 8, at the foot of the right column, is the farthest from the core's inp along the mux wire: 137 um down its lane and 97 um across the core. The mux node carries 325 fF of extracted wiring capacitance against 195 fF in grovix (the sum of the capacitors on the net in the settle16 netlist at tt), and channel 8 of grovix16 settles within 0.5 ns of channel 0 of grovix at every corner (163.5 ns against 163.1 ns at ss_hot). The current into an off pad at 0.5 V or at VDD-1.4 V is the same as grovix's to the last printed digit, because each off pad sees the same protection and T switch at the same voltages. In the scan the dip of out at a channel change was 8.0 mV (ss_cold) to 10.3 mV (ff_hot), less than grovix's 10.6 mV to 13.3 mV, because the mux node carries more capacitance.
 
 The scan is one command bench, bench/scan16.py. It writes four decks of four 1 us slots each and runs them side by side, one ngspice with one thread each, in folders of their own, and adds up the channels that pass. Each deck starts from the nodesets of bench/start16.inc with its first channel closed. In the CI run above the four decks of a corner took 334 s to 382 s each, at the lower priority, while the other configurations ran beside them, against 118 s to 135 s at normal priority in the run of commit 4f82944.
 
