@@ -75,11 +75,66 @@ def tie_distance(layout, top):
     return high * step * layout.dbu
 
 
+def stretches(metal, wide, search):
+    """Pieces of space beside a wide line, as (distance, neighbour, direction, pair) in dbu.
+
+    Each merged polygon of the layer is numbered, so that a piece knows the
+    neighbour it belongs to. A jog in the neighbour's edge (a via's enclosure,
+    say) splits the edge, and its pieces are joined again by their markers.
+    """
+    numbered = db.Region()
+    for number, polygon in enumerate(metal.each()):
+        numbered.insert(db.PolygonWithProperties(polygon, {"neighbour": number}))
+    keep = db.Region.NoPropertyConstraint
+    options = (False, db.Region.Projection, None, None, None, True, db.Region.NoOppositeFilter,
+               db.Region.NoRectFilter, False, keep)
+
+    # Shielding drops a pair whose first edge is an edge of the wide part too, so
+    # the spaces between wide parts come from a check of their own.
+    beside = numbered.separation_check(wide, search, *options)
+    between = numbered.and_(wide, keep).space_check(search, *options)
+
+    pieces = []
+    for pairs in (beside, between):
+        for pair in pairs.each():
+            edge = pair.first
+            direction = "x" if edge.dy() == 0 else "y" if edge.dx() == 0 else None
+            pieces.append((pair.distance(), pair.properties()["neighbour"], direction, pair))
+    return pieces
+
+
+def longest_run(pieces, below):
+    """Longest run beside one neighbour with the space at most the given distance, and its centre, dbu."""
+    groups = {}
+    longest = (0, None)
+    for distance, neighbour, direction, pair in pieces:
+        if distance > below:
+            continue
+        if direction is None:
+            # a slanted edge has no neighbours to join, so its run is its own
+            run = min(pair.first.length(), pair.second.length())
+            longest = max(longest, (run, pair.bbox().center()), key=lambda item: item[0])
+            continue
+        groups.setdefault((neighbour, direction), db.Region()).insert(pair.polygon(0))
+
+    for (_, direction), markers in groups.items():
+        for marker in markers.merged().each():
+            box = marker.bbox()
+            run = box.width() if direction == "x" else box.height()
+            longest = max(longest, (run, box.center()), key=lambda item: item[0])
+    return longest
+
+
 def wide_spacing(layout, top):
-    """Least space minus rule beside a wide line, with the place it was found."""
+    """Least space minus rule beside a wide line, with the place it was found.
+
+    The run of a space is the length over which a neighbour stays nearer than
+    that space, so the margin comes from the least distance under which some
+    run exceeds the rule's run.
+    """
     dbu = layout.dbu
     least = None
-    pieces = 0
+    pieces_of_wide = 0
     for name, layer, rules in WIDE_RULES:
         metal = flat_region(layout, top, layer)
         if metal.is_empty():
@@ -91,27 +146,34 @@ def wide_spacing(layout, top):
             half = round(width / dbu / 2)
             wide = metal.sized(-half).sized(half) & metal
             if order == 0:
-                pieces += wide.count()
+                pieces_of_wide += wide.count()
             if wide.is_empty():
                 continue
 
-            search = round((space + SEARCH_BEYOND) / dbu)
-            pairs = metal.separation_check(wide, search, False, db.Region.Projection)
-            for pair in pairs.each():
-                # the edges come clipped to the stretch where they face each other
-                overlap = min(pair.first.length(), pair.second.length()) * dbu
-                if overlap <= run:
-                    continue
-                margin = pair.distance() * dbu - space
-                if least is None or margin < least[0]:
-                    least = (margin, name, pair.bbox().center())
+            pieces = stretches(metal, wide, round((space + SEARCH_BEYOND) / dbu))
+            distances = sorted({piece[0] for piece in pieces})
+            limit = round(run / dbu)
+            if not distances or longest_run(pieces, distances[-1])[0] <= limit:
+                continue
 
-    if pieces == 0:
+            # the shortest distance whose run is longer than the rule's
+            low, high = -1, len(distances) - 1
+            while high - low > 1:
+                middle = (low + high) // 2
+                if longest_run(pieces, distances[middle])[0] > limit:
+                    high = middle
+                else:
+                    low = middle
+            margin = distances[high] * dbu - space
+            if least is None or margin < least[0]:
+                least = (margin, name, longest_run(pieces, distances[high])[1])
+
+    if pieces_of_wide == 0:
         raise LayoutError("there is no wide line to judge")
     if least is None:
-        return SEARCH_BEYOND, pieces, None
+        return SEARCH_BEYOND, pieces_of_wide, None
     margin, name, center = least
-    return margin, pieces, f"{name} near ({center.x * dbu:.3f}, {center.y * dbu:.3f}) um"
+    return margin, pieces_of_wide, f"{name} near ({center.x * dbu:.3f}, {center.y * dbu:.3f}) um"
 
 
 def main():

@@ -137,6 +137,43 @@ def test_narrow_line_and_short_run(tmp_path):
     assert values["wide_lines"] == 1
 
 
+def test_two_wide_lines(tmp_path):
+    values = figures(tmp_path, TIE_STRIP + SMALL_NPLUS + [(METAL1, (0, 0, 10, 1)), (METAL1, (0, 1.2, 10, 2.2))])
+
+    assert values["wide_space_margin_um"] == pytest.approx(-0.02, abs=1e-6)
+    assert values["wide_lines"] == 2
+
+
+def test_run_across_a_jog(tmp_path):
+    # a via's enclosure steps the neighbour's edge down, so no edge alone is 1 um long
+    neighbour = [(METAL1, (0, 1.21, 0.9, 1.47)), (METAL1, (0.9, 1.195, 1.12, 1.485)), (METAL1, (1.12, 1.21, 1.14, 1.47))]
+
+    values = figures(tmp_path, TIE_STRIP + SMALL_NPLUS + [(METAL1, (0, 0, 10, 1))] + neighbour)
+
+    assert values["wide_space_margin_um"] == pytest.approx(-0.01, abs=1e-6)
+
+
+def test_run_held_apart_by_a_step(tmp_path):
+    # 0.2 um over two stretches of 0.6 um, with the edge 0.5 um away between them
+    neighbour = [(METAL1, (0, 1.2, 0.6, 1.8)), (METAL1, (0.6, 1.5, 0.7, 1.8)), (METAL1, (0.7, 1.2, 1.3, 1.8))]
+
+    values = figures(tmp_path, TIE_STRIP + SMALL_NPLUS + [(METAL1, (0, 0, 10, 1))] + neighbour)
+
+    assert values["wide_space_margin_um"] == pytest.approx(0.28, abs=1e-6)
+
+
+def test_two_neighbours_make_no_run(tmp_path):
+    # each 0.9 um long and 0.2 um away, 0.18 um apart from each other
+    neighbours = [(METAL1, (0, 1.2, 0.9, 1.4)), (METAL1, (1.08, 1.2, 1.98, 1.4))]
+
+    done = run(write_gds(tmp_path / "cell.gds", TIE_STRIP + SMALL_NPLUS + [(METAL1, (0, 0, 10, 1))] + neighbours),
+               TOP)
+
+    assert done.returncode == 0, done.stderr
+    assert "wide_space_margin_um = 2.000" in done.stdout
+    assert "lower bound" in done.stderr
+
+
 @pytest.mark.parametrize("run_length, margin", [(12, -0.10), (5, 0.26)])
 def test_very_wide_metal2(tmp_path, run_length, margin):
     shapes = [(METAL2, (0, 0, 12, 12)), (METAL2, (0, 12.5, run_length, 12.7))]
