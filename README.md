@@ -93,15 +93,15 @@ The model, model/grovix_ota.va, is fitted at each corner by the model bench (ben
 | configuration | what it judges | run at commit cbd24c7 |
 |---|---|---|
 | signoff/grovix.toml | every row of the specification and the channel's own rows, on the extracted macro and leaves | 37 rows passed |
-| signoff/grovix_macro.toml | the drawn macro: drc, lvs, extraction, the LEF check, the LEF's pin directions and uses, settle on the macro alone and its area | settle 163 ns (ss_hot), 37803 um2 against 40000, no wrong pin of 29 |
-| signoff/grovix16.toml | the drawn sixteen-channel macro: drc, lvs, extraction, the LEF check, the LEF's pin directions and uses, the scan of all sixteen channels, settle on channel 8, off-pad leakage at 85 C and its area | 16 channels at every corner, settle 164 ns (ss_hot), 56.3 pA (ff_hot), 52753 um2 against 56000, no wrong pin of 45, lvs catches the crossed selects |
+| signoff/grovix_macro.toml | the drawn macro: drc, lvs, extraction, the LEF check, the LEF's pin directions and uses, the space beside wide lines, settle on the macro alone and its area | settle 163 ns (ss_hot), 37803 um2 against 40000, no wrong pin of 29 |
+| signoff/grovix16.toml | the drawn sixteen-channel macro: drc, lvs, extraction, the LEF check, the LEF's pin directions and uses, the space beside wide lines, the scan of all sixteen channels, settle on channel 8, off-pad leakage at 85 C and its area | 16 channels at every corner, settle 164 ns (ss_hot), 56.3 pA (ff_hot), 52753 um2 against 56000, no wrong pin of 45, lvs catches the crossed selects |
 | signoff/grovix_core.toml | the drawn core: drc, lvs, extraction, its gain and two layout rules | 67.7 dB (ss_hot), lvs catches the quad fault |
 | signoff/grovix_prot.toml | the drawn protection: drc, lvs, extraction, its pad leakage at 85 C, pad from 0 V to VDD (100 pA), and its n-well ring | 53.3 pA (ff_hot), every N+ area in the ring |
-| signoff/grovix_tgate.toml | the drawn T switch: drc, lvs, extraction, its on-resistance over the input range (2 kOhm), and the ties between a and b | 1.70 kOhm (ss_hot), no open pair, lvs catches the shunt drawn onto the pad side |
+| signoff/grovix_tgate.toml | the drawn T switch: drc, lvs, extraction, its on-resistance over the input range (2 kOhm), the ties between a and b, and the space beside wide lines | 1.70 kOhm (ss_hot), no open pair, lvs catches the shunt drawn onto the pad side |
 | signoff/grovix_bypass.toml | the drawn bypass switch: drc, lvs, extraction, its on-resistance from 0 V to VDD with byp high (1.8 kOhm), and en_core and the switch at the four settings of en and byp | 0.68 kOhm (ss_hot), no wrong setting |
 | signoff/grovix_schematic.toml | saturation, offset, the model, the off current, injection_hold and the trim's step and range on the schematic, at the corners and over 30 samples, with the circuit faults | all five faults caught |
 
-The circuit faults of signoff/grovix_schematic.toml were caught with: saturation -694 mV at ss_hot with the vcn diode unscaled, off current 267 uA at ff_hot with en ignored, a fitted slew of 1.68 V/us at ss_hot with the vbp diode drawn five times too wide, a mux node shift of 68 mV at ff_hot with the T switch's shunt back at its first-cut 2/0.6 um, and a trim step of 1.32 mV at ss_hot with the sinks of trim4 and trim5 swapped. The core's layout fault, the input quad's drains swapped, is caught by lvs in signoff/grovix_core.toml, and grovix16's, the right column's selects each labelled with its neighbour's number, by lvs in signoff/grovix16.toml. The crossings outside CI are in doc/crossings.rst, from `make crossings` at commit a88d733, and the mismatch runs there are older than the trim.
+The circuit faults of signoff/grovix_schematic.toml were caught with: saturation -694 mV at ss_hot with the vcn diode unscaled, off current 267 uA at ff_hot with en ignored, a fitted slew of 1.68 V/us at ss_hot with the vbp diode drawn five times too wide, a mux node shift of 68 mV at ff_hot with the T switch's shunt back at its first-cut 2/0.6 um, and a trim step of 1.32 mV at ss_hot with the sinks of trim4 and trim5 swapped. The core's layout fault, the input quad's drains swapped, is caught by lvs in signoff/grovix_core.toml, grovix16's, the right column's selects each labelled with its neighbour's number, by lvs in signoff/grovix16.toml, and the T switch's, the pad PMOS's gate strap 0.21 um from its ring, by wide_line_space in signoff/grovix_tgate.toml. The crossings outside CI are in doc/crossings.rst, from `make crossings` at commit a88d733, and the mismatch runs there are older than the trim.
 
 ### grovix16
 
@@ -140,7 +140,7 @@ layout/grovix16.py draws grovix16 from the same script: it places the macro grov
 |---|---|---|---|
 | grovix16 | 219.3 um by 240.5 um | 52753 um2 | 4038 fF |
 
-Areas and capacitances of the tables are CELL.area_um2 and CELL.wiring_fF of the runs at commit cbd24c7; the redrawn trim added 6 fF to the core's wiring and kept every area. In the core the devices stand in rows with vertical fingers, the input quad is common-centroid in its own n-well, and the ports and every probed inner net are labelled on Metal2 in the top cell. The trim DAC fills space that was empty in the core, so the core kept its size. Its sinks are 0.5/16 um unit fingers standing upright, a column each, in two rows about one substrate tie. The lower row is the upper one turned by 180 degrees, with a dummy across from the least significant finger, so every bit, the unit diode and the replica's difference mirror are point-symmetric about the array's centre. The replica pair stands ABBA between dummies. Each row has one Metal2 track a net. layout_rules in signoff/grovix_core.toml measured 17.1 um as the largest distance from N+ to a substrate tie (LU.b, 20 um), at the far ends of the trim's 16 um fingers, and 0.06 um of margin beside a wide Metal2 line. In each protection the NMOS clamps stand in a ring of substrate ties and the PMOS clamp in an n-well ring of its own, so that injected carriers are collected before they reach the mux.
+Areas and capacitances of the tables are CELL.area_um2 and CELL.wiring_fF of the runs at commit cbd24c7; the redrawn trim added 6 fF to the core's wiring and kept every area. In the core the devices stand in rows with vertical fingers, the input quad is common-centroid in its own n-well, and the ports and every probed inner net are labelled on Metal2 in the top cell. The trim DAC fills space that was empty in the core, so the core kept its size. Its sinks are 0.5/16 um unit fingers standing upright, a column each, in two rows about one substrate tie. The lower row is the upper one turned by 180 degrees, with a dummy across from the least significant finger, so every bit, the unit diode and the replica's difference mirror are point-symmetric about the array's centre. The replica pair stands ABBA between dummies. Each row has one Metal2 track a net. layout_rules in signoff/grovix_core.toml measured 17.1 um as the largest distance from N+ to a substrate tie (LU.b, 20 um), at the far ends of the trim's 16 um fingers, and 0.06 um of margin beside a wide Metal2 line. The wide-line row (wide_line_space) also stands on the T switch and both macros, where the least margin is 0.02 um, on Metal1 between the pad PMOS's gate strap and its ring in every channel (bench/layout_rules.py on the GDS of commit 4034996). signoff's drc passed a space under M1.e whose run a jog split into shorter edges, the step that a via's enclosure puts in a strap, so the bench measures each run over the whole length that the neighbour stays within the space. That stays open as a tool row in signoff/pending. In each protection the NMOS clamps stand in a ring of substrate ties and the PMOS clamp in an n-well ring of its own, so that injected carriers are collected before they reach the mux.
 
 ### Guards at the inputs
 
