@@ -106,23 +106,21 @@ def stretches(metal, wide, search):
 def longest_run(pieces, below):
     """Longest run beside one neighbour with the space at most the given distance, and its centre, dbu."""
     groups = {}
-    longest = (0, None)
+    runs = [(0, None)]
     for distance, neighbour, direction, pair in pieces:
         if distance > below:
             continue
         if direction is None:
             # a slanted edge has no neighbours to join, so its run is its own
-            run = min(pair.first.length(), pair.second.length())
-            longest = max(longest, (run, pair.bbox().center()), key=lambda item: item[0])
-            continue
-        groups.setdefault((neighbour, direction), db.Region()).insert(pair.polygon(0))
+            runs.append((min(pair.first.length(), pair.second.length()), pair.bbox().center()))
+        else:
+            groups.setdefault((neighbour, direction), db.Region()).insert(pair.polygon(0))
 
     for (_, direction), markers in groups.items():
         for marker in markers.merged().each():
             box = marker.bbox()
-            run = box.width() if direction == "x" else box.height()
-            longest = max(longest, (run, box.center()), key=lambda item: item[0])
-    return longest
+            runs.append((box.width() if direction == "x" else box.height(), box.center()))
+    return max(runs, key=lambda item: item[0])
 
 
 def wide_spacing(layout, top):

@@ -115,7 +115,7 @@ Guards at the inputs
 - The same rule set the protection's width. With the NMOS group moved right by only as much as the PNP needed, the corner of the new ring came within about 1 um of the PMOS group's buried layer and within 0.5 um of its well (NW.b, 0.62 um), so the PNP and the PMOS group moved right by 2.9 um. NBL.f (0.5 um from the buried layer to a substrate tie) keeps the ring's bottom side 1.64 um above the cell's edge, clear of the vss rail's tie.
 - The first run of the LEF pin row stopped with "the command of bench lef_pins never read $SIGNOFF_NETLIST, so its figures are not this circuit's", because the port list was typed into its command line. bench/lef_pins.py now takes the ports from the cell's .subckt line in the netlist that signoff hands it, and the LEF must have exactly those pins.
 - signoff's lef check passed a LEF of grovix with out as DIRECTION INPUT and USE SIGNAL and vdd as USE SIGNAL, so it judges neither. That stays open as a tool row in signoff/pending, with our own row standing in.
-- In the T switch the pad PMOS's gate strap stood 0.21 um above the 0.6 um Metal1 of its ring over 1.14 um (0.195 um at its via), under the 0.22 um of M1.e, in the cell and in every channel of both macros. signoff's drc passed it, and so did the kit's DRC deck run on its own, which measures the run edge by edge, because the via's enclosure steps the strap's edge and each piece of it was shorter than the rule's 1 um run. Our own wide-line bench, which then judged only the core, also measured edge by edge and gave that layout 0.06 um of margin, where it now gives -0.01 um. The ring's bottom side now stands 0.73 um below the PMOS's Activ instead of 0.7 um, so the strap is 0.24 um from it and its via 0.225 um. bench/layout_rules.py now joins the pieces beside one neighbour into one run, and checks the spaces between two wide lines on their own, which its shielded check had dropped. Its row stands on the T switch and both macros as well as the core, and signoff/pending holds the tool row.
+- In the T switch the pad PMOS's gate strap stood 0.21 um above the 0.6 um Metal1 of its ring over 1.14 um (0.195 um at its via), under the 0.22 um of M1.e, in the cell and in every channel of both macros at commit 4650cbb. signoff's drc passed it, and so did the kit's DRC deck run on its own, which measures the run edge by edge, because the via's enclosure steps the strap's edge and each piece of it was shorter than the rule's 1 um run. Our own wide-line bench, which then judged only the core, also measured edge by edge and gave that layout 0.06 um of margin (bench/layout_rules.py of commit 4650cbb on its GDS), where the bench of commit 4034996 gives -0.01 um. The ring's bottom side now stands 0.73 um below the PMOS's Activ instead of 0.7 um, so the strap is 0.24 um from it and its via 0.225 um. bench/layout_rules.py now joins the pieces beside one neighbour into one run, and checks the spaces between two wide lines on their own, which its shielded check had dropped. Its row stands on the T switch and both macros as well as the core, and signoff/pending holds the tool row.
 
 CI time
 -------

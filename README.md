@@ -140,7 +140,7 @@ layout/grovix16.py draws grovix16 from the same script: it places the macro grov
 |---|---|---|---|
 | grovix16 | 219.3 um by 240.5 um | 52753 um2 | 4038 fF |
 
-Areas and capacitances of the tables are CELL.area_um2 and CELL.wiring_fF of the runs at commit cbd24c7; the redrawn trim added 6 fF to the core's wiring and kept every area. In the core the devices stand in rows with vertical fingers, the input quad is common-centroid in its own n-well, and the ports and every probed inner net are labelled on Metal2 in the top cell. The trim DAC fills space that was empty in the core, so the core kept its size. Its sinks are 0.5/16 um unit fingers standing upright, a column each, in two rows about one substrate tie. The lower row is the upper one turned by 180 degrees, with a dummy across from the least significant finger, so every bit, the unit diode and the replica's difference mirror are point-symmetric about the array's centre. The replica pair stands ABBA between dummies. Each row has one Metal2 track a net. layout_rules in signoff/grovix_core.toml measured 17.1 um as the largest distance from N+ to a substrate tie (LU.b, 20 um), at the far ends of the trim's 16 um fingers, and 0.06 um of margin beside a wide Metal2 line. The wide-line row (wide_line_space) also stands on the T switch and both macros, where the least margin is 0.02 um, on Metal1 between the pad PMOS's gate strap and its ring in every channel (bench/layout_rules.py on the GDS of commit 4034996). signoff's drc passed a space under M1.e whose run a jog split into shorter edges, the step that a via's enclosure puts in a strap, so the bench measures each run over the whole length that the neighbour stays within the space. That stays open as a tool row in signoff/pending. In each protection the NMOS clamps stand in a ring of substrate ties and the PMOS clamp in an n-well ring of its own, so that injected carriers are collected before they reach the mux.
+Areas and capacitances of the tables are CELL.area_um2 and CELL.wiring_fF of the runs at commit cbd24c7; the redrawn trim added 6 fF to the core's wiring and kept every area. In the core the devices stand in rows with vertical fingers, the input quad is common-centroid in its own n-well, and the ports and every probed inner net are labelled on Metal2 in the top cell. The trim DAC fills space that was empty in the core, so the core kept its size. Its sinks are 0.5/16 um unit fingers standing upright, a column each, in two rows about one substrate tie. The lower row is the upper one turned by 180 degrees, with a dummy across from the least significant finger, so every bit, the unit diode and the replica's difference mirror are point-symmetric about the array's centre. The replica pair stands ABBA between dummies. Each row has one Metal2 track a net. layout_rules in signoff/grovix_core.toml measured 17.1 um as the largest distance from N+ to a substrate tie (LU.b, 20 um), at the far ends of the trim's 16 um fingers, and 0.06 um of margin beside a wide Metal2 line. The wide-line row (wide_line_space) also stands on the T switch and both macros, where the least margin is 0.02 um, on Metal1 between the pad PMOS's gate strap and its ring in every channel (bench/layout_rules.py on the GDS of commit 4034996). signoff's drc passed a space under M1.e at commit 4650cbb whose run a jog split into shorter edges, the step that a via's enclosure puts in a strap, so the bench measures each run over the whole length that the neighbour stays within the space. That stays open as a tool row in signoff/pending. In each protection the NMOS clamps stand in a ring of substrate ties and the PMOS clamp in an n-well ring of its own, so that injected carriers are collected before they reach the mux.
 
 ### Guards at the inputs
 
